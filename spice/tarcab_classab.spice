@@ -1,0 +1,27 @@
+.subckt tarcab_classab gp gn vout cpi cpo cni cno vbp vbn vdda vss
+
+* OUTPUT PAIR
+* 150 uA quiescent; gm near 3.5 mS puts the second pole above 2.8 x UGB into 5 pF
+XMop vout gp vdda vdda sg13_hv_pmos w=150u l=0.5u ng=10 as=33p ad=28.5p ps=184u pd=154u
+XMon vout gn vss vss sg13_hv_nmos w=90u l=0.6u ng=10 as=19.8p ad=17.1p ps=112u pd=93.8u  ; moderate inversion, saturated at vout 0.2 V
+
+* FLOATING CLASS-AB CONTROL
+XMfp gn vbp_ab gp vdda sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMfn gp vbn_ab gn vss sg13_hv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* PMOS TRANSLINEAR LOOP
+* Vsg(Mop) + Vsg(Mfp) = Vsg(Mdp1) + Vsg(Mdp2), Mdp1 is Mop / 15
+XMdp1 loop_p loop_p vdda vdda sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+XMdp2 vbp_ab vbp_ab loop_p vdda sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMsp vbp_ab vbn vss vss sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u  ; 10 uA
+
+* NMOS TRANSLINEAR LOOP
+XMsn vbn_ab vbp vdda vdda sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u  ; 10 uA
+XMdn2 vbn_ab vbn_ab loop_n vss sg13_hv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMdn1 loop_n loop_n vss vss sg13_hv_nmos w=6u l=0.6u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+
+* MILLER CAPACITORS
+* 0.6 pF each, 1.2 pF in all; the plates reach gp, gn and vout through tarcab_switch
+XCp cpi cpo cap_cmim w=20u l=20u
+XCn cni cno cap_cmim w=20u l=20u
+.ends tarcab_classab

@@ -1,0 +1,18 @@
+.subckt tarcab_fold fold_l fold_r gp gn vbn vbcn vbcp vdda vss
+
+* FOLD SINKS
+* 35 uA each: 15 uA of the input pair plus 20 uA for the cascode branch
+XMkl fold_l vbn vss vss sg13_hv_nmos w=70u l=2u ng=7 as=14.8p ad=14.8p ps=83u pd=83u
+XMkr fold_r vbn vss vss sg13_hv_nmos w=70u l=2u ng=7 as=14.8p ad=14.8p ps=83u pd=83u
+
+* NMOS CASCODES
+XMcl pm vbcn fold_l vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u  ; 1 uA/um, low Vgs keeps gn headroom
+XMcr gn vbcn fold_r vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+
+* PMOS MIRROR
+* low-voltage cascode mirror, gates on the cascode drain pm
+XMtl top_l pm vdda vdda sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u  ; 80 um2 against mismatch, pole near 150 MHz
+XMtr top_r pm vdda vdda sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
+XMpl pm vbcp top_l vdda sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
+XMpr gp vbcp top_r vdda sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
+.ends tarcab_fold

@@ -1,0 +1,27 @@
+.subckt tarcab_slicer inp inn en enb vbp cmp vdda vddd vss
+
+* BIAS SWITCH
+XMpass bias enb vbp vdda sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; carries no DC current, so minimum size
+XMpark bias en vdda vdda sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; parks both current sources off when disabled
+
+* INPUT PAIR
+XMtail tail bias vdda vdda sg13_hv_pmos w=10u l=3u as=3.4p ad=3.4p ps=20.7u pd=20.7u      ; about 3.3 uA from the 10 uA w=20u l=2u bias diode
+XMinp d1 inp tail tail sg13_hv_pmos w=4u l=1.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; 6 um2 keeps inn below 11 fF, body on the tail for headroom at inn = 1.7 V
+XMinn d2 inn tail tail sg13_hv_pmos w=4u l=1.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; same as the inp device
+
+* MIRROR LOAD
+XMload2 d2 d2 vss vss sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u             ; 16 um2 in moderate inversion for low offset, Vgs below 0.85 V for the pair at inn = 0.2 V
+XMload1 d1 d2 vss vss sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u             ; same as the diode
+
+* GAIN STAGE
+XMgainp s2 bias vdda vdda sg13_hv_pmos w=5u l=3u as=1.7p ad=1.7p ps=10.7u pd=10.7u         ; half the tail, as one side of the mirror carries at balance
+XMgainn s2 d1 vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u             ; mirror W/L at a sixteenth of its gate area to keep d1 light
+XMclear s2 enb vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; holds cmp low when disabled
+
+* DOWN SHIFTER
+XMdownp s3 s2 vddd vddd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; wide because it has only 1.08 V of gate drive at ss
+XMdownn s3 s2 vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; sees the whole vdda swing on its gate
+XMoutn cmp s3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; drives one standard-cell input
+XMoutp cmp s3 vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+.ends

@@ -1,0 +1,15 @@
+.subckt tarcab_sre sre_l sre_r fold_l fold_r vbn vss
+
+* DEAD-ZONE RECTIFIERS
+* each sink takes 12 uA, so the diode passes only SRE drain current above I_1/2 + 2 uA
+* the sink also pulls the mirror gate down once the step ends, so no mirror decays as 1/t
+XMzl sre_l vbn vss vss sg13_hv_nmos w=24u l=2u ng=2 as=8.16p ad=4.56p ps=49.4u pd=24.8u
+XMzr sre_r vbn vss vss sg13_hv_nmos w=24u l=2u ng=2 as=8.16p ad=4.56p ps=49.4u pd=24.8u
+XMdl sre_l sre_l vss vss sg13_hv_nmos w=2.4u l=0.6u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMdr sre_r sre_r vss vss sg13_hv_nmos w=2.4u l=0.6u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+
+* M = 5 MIRRORS
+* crossed: a rising step turns on sre_l and sinks from fold_r, which pulls the output gates down
+XMml fold_r sre_l vss vss sg13_hv_nmos w=12u l=0.6u ng=4 as=2.64p ad=2.64p ps=16.6u pd=16.6u
+XMmr fold_l sre_r vss vss sg13_hv_nmos w=12u l=0.6u ng=4 as=2.64p ad=2.64p ps=16.6u pd=16.6u
+.ends tarcab_sre

@@ -1,0 +1,70 @@
+.subckt tarcab_switch c vin vinn vout gp gn cpi cpo cni cno vdda vss
+
+* INTERLOCK DELAYS
+* two slow stages, about 5 ns each, order the gates inside the vdda domain
+XMa1n cd1_n c vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMa1p cd1_n c vdda vdda sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCa1 cd1_n vss cap_cmim w=5u l=5u
+XMa2n cd1 cd1_n vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMa2p cd1 cd1_n vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb1n cd2_n cd1 vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMb1p cd2_n cd1 vdda vdda sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCb1 cd2_n vss cap_cmim w=5u l=5u
+XMb2n cd2 cd2_n vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMb2p cd2 cd2_n vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* SHORT = c AND cd2
+* closes last on entry and opens first on exit
+XMs1n sh_b c sh_x vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs2n sh_x cd2 vss vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs1p sh_b c vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs2p sh_b cd2 vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs3n sh sh_b vss vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs3p sh sh_b vdda vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* FEEDBACK = NOR(c, cd2)
+* opens first on entry and closes last on exit
+XMf1p fb_x c vdda vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMf2p fb cd2 fb_x vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMf1n fb c vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMf2n fb cd2 vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMf3n fb_b fb vss vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMf3p fb_b fb vdda vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* MILLER = NOR(cd1, cd2)
+XMm1p mi_x cd1 vdda vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMm2p mi cd2 mi_x vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMm1n mi cd1 vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMm2n mi cd2 vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMm3n mi_b mi vss vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMm3p mi_b mi vdda vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* FEEDBACK GATE AND DUMMY
+* the dummy is half size with both ends on vinn, so it takes back the charge the gate leaves there
+XMfbn vout fb vinn vss sg13_hv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMfbp vout fb_b vinn vdda sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMdmn vinn fb_b vinn vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMdmp vinn fb vinn vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* INPUT SHORT
+XMshn vin sh vinn vss sg13_hv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMshp vin sh_b vinn vdda sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+
+* MILLER PLATE GATES
+* about 1 kOhm each, in series with the capacitor like a nulling resistor
+XMgpn gp mi cpi vss sg13_hv_nmos w=6u l=0.6u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XMgpp gp mi_b cpi vdda sg13_hv_pmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.7u pd=24.7u
+XMopn vout mi cpo vss sg13_hv_nmos w=6u l=0.6u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XMopp vout mi_b cpo vdda sg13_hv_pmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.7u pd=24.7u
+XMgnn gn mi cni vss sg13_hv_nmos w=6u l=0.6u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XMgnp gn mi_b cni vdda sg13_hv_pmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.7u pd=24.7u
+XMonn vout mi cno vss sg13_hv_nmos w=6u l=0.6u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XMonp vout mi_b cno vdda sg13_hv_pmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.7u pd=24.7u
+
+* MILLER DISCHARGE
+* empties each floating capacitor in COMPARE, so its plates come back inside the rails
+XMcpn cpi sh cpo vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMcpp cpi sh_b cpo vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMcnn cni sh cno vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMcnp cni sh_b cno vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends tarcab_switch

@@ -4,8 +4,8 @@
 * INPUT PAIR
 * vin on the fold_r side makes the buffer non-inverting from vin
 XMtail tail vbp vdda vdda sg13_hv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u  ; 30 uA at the bias density
-XM1l fold_l vinn tail tail sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u  ; 80 um2 each for about 1 mV sigma, gm near 0.2 mS
-XM1r fold_r vin tail tail sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
+XM1l fold_l vinn tail tail sg13_hv_pmos w=60u l=1.5u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u  ; 90 um2 each for about 1 mV sigma, gm/ID near 11
+XM1r fold_r vin tail tail sg13_hv_pmos w=60u l=1.5u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
 
 * SRE PAIR
 XMsen sre_enb sre_en vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -11,8 +11,8 @@ XMcr gn vbcn fold_r vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd
 
 * PMOS MIRROR
 * low-voltage cascode mirror, gates on the cascode drain pm
-XMtl top_l pm vdda vdda sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u  ; 80 um2 against mismatch, pole near 150 MHz
-XMtr top_r pm vdda vdda sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
+XMtl top_l pm vdda vdda sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u  ; small gate area puts the mirror pole near 5 x UGB
+XMtr top_r pm vdda vdda sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
 XMpl pm vbcp top_l vdda sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
 XMpr gp vbcp top_r vdda sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
 .ends tarcab_fold

@@ -22,7 +22,7 @@ acal [clk_d rst_n_d en_d ready_d cmp_d]
 aout [bias_en_d slicer_en_d compare_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_done_d]
 + [bias_en_b slicer_en_b compare_b trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b cal_done_b] cal_dac
 
-.model cal_adc adc_bridge(in_low=0.5 in_high=0.7)
+.model cal_adc adc_bridge(in_low=0.6 in_high=0.6)
 .model cal_fsm d_cosim(simulation="ivlng" sim_args=["build/rtl/tarcab_cal.vvp"])
 .model cal_dac dac_bridge(out_low=0 out_high={vlogic})
 

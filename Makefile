@@ -1,0 +1,26 @@
+PYTHON ?= python3
+
+include mk/rtl.mk
+include mk/gmid.mk
+
+.PHONY: all sizing test smoke signoff clean
+
+all: rtl rtl-lint gmid sizing
+
+sizing: gmid
+	$(PYTHON) -m tarcab.sizing --gmid $(GMID_DIR)
+
+test: rtl
+	$(PYTHON) -m pytest -q
+	$(MAKE) smoke
+
+# the FSM smoke deck must run from the project root, where its d_cosim path points
+smoke: rtl
+	ngspice -b tests/cases/cal_cosim_smoke.sp > build/rtl/cal_cosim_smoke.log 2>&1 || { tail -20 build/rtl/cal_cosim_smoke.log; exit 1; }
+	grep -E "cal_cycles|trim_code|PASS" build/rtl/cal_cosim_smoke.log
+
+signoff: all
+	signoff run signoff/tarcab.toml
+
+clean:
+	rm -rf build

@@ -30,11 +30,11 @@ XMrdi isense iref vss vss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20
 XMrdp isense vss vdda vdda sg13_hv_pmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * READY, SUPPLY
-* two PMOS diodes and an NMOS threshold put the trip point near 2 V
+* one PMOS diode and an NMOS threshold put the trip point near 1.5 V, below
+* 3.0 V with margin at ss_cold, so it only guards against a missing supply
 XMsv1 sv1 sv1 vdda vdda sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMsv2 sv2 sv2 sv1 vdda sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMsvl sv2 vdda vss vss sg13_hv_nmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMsvn vlow sv2 vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsvl sv1 vdda vss vss sg13_hv_nmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMsvn vlow sv1 vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMsvp vlow vss vdda vdda sg13_hv_pmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * READY, NOR OF THE TWO FAULTS

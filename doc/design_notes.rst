@@ -1,0 +1,106 @@
+Design notes
+============
+
+Each note records a failure met while building the buffer, with its cause and
+the fix. Figures are from the schematic at tt unless a corner is named.
+
+Operating point ends in NaN
+---------------------------
+
+The AC benches failed their operating point with every node at NaN, and the
+failure came and went with unrelated edits (a capacitor model, the source
+resistance). The kit's PSP devices have no Newton limiting, so the first
+iterations from an all-zero guess drive the bench current's node and the
+interlock logic far beyond the rails, where the model returns NaN. We give the
+AC benches nodesets for the bias lines, the interlock gates and every level
+shifter latch (benches/include/nodeset.sp). The transient benches start from
+zero with uic and supplies that ramp in 1 us, so they need no operating point.
+
+Fold mirror pole took 13 degrees
+--------------------------------
+
+With a 40/2 um top mirror the phase margin fell from 64 to 58 degrees when the
+UGB was raised by 28 percent. The mirror's gm of 0.12 mS on 0.5 pF of gate
+capacitance put a pole near 35 MHz with its zero at 70 MHz, which costs about
+13 degrees at an 18 MHz crossover. The mirror is now 20/1 um, and the margin
+is back at 66 degrees at tt and 63 at ff_cold.
+
+UGB close to its limit at ss_hot
+--------------------------------
+
+The first input pair (40/2 um) ran at a gm/ID of about 8, so gm1 was 0.12 mS
+and the UGB only 10.1 MHz at ss_hot against a 10 MHz limit. The pair is now
+60/1.5 um at a gm/ID of about 10.5, which gives 13 MHz at ss_hot and keeps the
+gate area at 90 um2.
+
+FSM counted each clock edge twice
+---------------------------------
+
+On transistors the calibration ended after 69 cycles instead of 101, with
+COMPARE phases of 3 to 6 cycles. A dump of the Icarus side showed the clock
+passing 0, x, 1 on most rising edges. The input bridges had separate low and
+high thresholds, and with the fine time steps of the whole buffer a time point
+often fell between them, so the bridge sent x. In Verilog both 0 to x and
+x to 1 are posedges. The bridges now use one threshold at half of vddd, and
+the count is 101 cycles again.
+
+Slicer bias current five times too low
+--------------------------------------
+
+The slicer was first sized against a 4/2 um bias diode, but tarcab_bias uses a
+20/2 um diode so that the input tail stays saturated at vin = 1.7 V. Under the
+same vbp the slicer's tail would have carried about 0.7 uA. Its tail and gain
+source were widened five times (10/3 um and 5/3 um).
+
+Shifter latch lost the fight at low vddd
+----------------------------------------
+
+The first latch passed the paired corners, but at ss, 0 C with vdda = 3.6 V and
+vddd = 1.08 V it never flipped, because the 0.5/1 um pull-up gave more current
+than the pull-down with 1.08 V of gate drive. The supplies vary independently,
+so that case counts. The pull-downs are now 4 um wide and the pull-up of node a
+is 0.3/2 um. The pull-up of node b is 0.3/6 um, which keeps the state defined
+on vdda alone.
+
+Slicer offset against headroom and speed
+----------------------------------------
+
+A 1/2 um NMOS mirror gave 6.5 mV of offset sigma. A 1/8 um mirror raised its
+gate-source voltage to 1.14 V, and at inn = 0.2 V the pair went into triode.
+A 4/4 um mirror in moderate inversion gives 3.5 mV, but a 4/4 um gain device
+slowed one decision to 468 ns at ss_hot. The gain device is now 1/1 um, the
+same W/L at a sixteenth of the gate area, and the slowest decision takes 79 ns.
+
+Decision sampled without margin
+-------------------------------
+
+With two synchroniser flops, a decision read on the last COMPARE edge uses the
+slicer output sampled 1.0 us into COMPARE, which is the slicer's own estimate
+before the shifter and interlock delays. The FSM now applies the decision and
+the next trial bit one edge after COMPARE ends, so the value used was sampled
+1.25 us in. The sequence is still 96 cycles after the synchronisers.
+
+Comparison operators in ngspice control blocks
+----------------------------------------------
+
+In a .control block, ``>`` and ``<`` redirect output, so ``let x = v(a) > 0.6``
+wrote a file and left the vector undefined, and a later ``if`` on it did not
+stop the script. The decks use ``gt``, ``lt`` and ``eq``.
+
+Settling window read the output after the input had moved
+---------------------------------------------------------
+
+Ending each measurement window at the next source midpoint let the output
+start to move before the window closed, because the buffer follows vin behind
+10 kOhm. The window and the value before an edge now end at the last source
+sample still within 1 percent of its old level.
+
+Ready flag never rose at ss_cold
+--------------------------------
+
+At ss_cold the calibration never started, because ready stayed low at
+vdda = 3.0 V. The supply detector stacked two PMOS diodes ahead of an NMOS
+threshold, and at ss and 0 C the two diodes took 2.36 V, so the NMOS gate sat at
+0.64 V, below its threshold. One diode is used now, and a DC sweep of vdda puts
+the trip point at 1.0 V (ss_hot) to 1.4 V (ss_cold), with ready low at every
+corner when iref is absent.

@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in
+it. Each finding below was worked through a concrete case at the worst corner,
+and the plan was changed where it failed. A second review of the plan and the
+specification added the cases S1 to S4. The table gives the failing case, its
+severity, the fix (or the reason for none) and the bench that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A clock-long OPEN phase lets the feedback gate's charge on vinn be
+       integrated into the comparison, so the search ends 1 to 2 mV off.
+     - serious
+     - No OPEN phase. The interlock in tarcab_switch opens the feedback gate,
+       then the Miller gates, then closes the input short, a few ns apart in
+       the vdda domain, and reverses the order on exit. A half-size dummy sits
+       on vinn.
+     - system.offset_after_mv at every corner (row offset_after_transistors)
+   * - R2
+     - The second pole at 2 x UGB leaves no phase margin at ff_cold once the
+       gate capacitance of the output pair is counted.
+     - serious
+     - Output pair at about 210 uA with gm near 4 mS, a small fold mirror
+       (pole near 5 x UGB) and the plate gates in series with each Miller
+       capacitor.
+     - loop.pm_deg at every corner and vcm
+   * - R3
+     - A PMOS SRE mirror recharged only by its own diode turns off as 1/t and
+       leaves a settling tail of about 300 ns at ss_hot.
+     - serious
+     - Both SRE mirrors are NMOS and sink from the opposite fold node. The
+       dead-zone sink on each mirror gate pulls it down actively once the
+       step ends.
+     - step.settle_fall_ns and settle_rise_ns at every corner
+   * - R4
+     - With vdda or iref late, the slicer output is constant and the search
+       runs to a rail code, and with vddd absent the shifters could close the
+       feedback gate and the input short together.
+     - serious
+     - tarcab_bias makes a ready flag (iref flowing and vdda above 1.0 to 1.4 V),
+       the FSM waits until ready has been high for 16 cycles, and
+       tarcab_shift rests with its output low on vdda alone (bias off, short
+       off, feedback on).
+     - system bench power-up; the supply-order runs are not built yet
+   * - R5
+     - The search leaves up to a whole step, not half a step.
+     - minor
+     - A whole step is budgeted. The extra negative unit in COMPARE is kept
+       in reserve.
+     - trim bench, not built yet
+   * - R6
+     - Leaving COMPARE could overlap the input short and the feedback gate
+       through two shifters of unequal delay.
+     - minor
+     - The interlock of R1 orders both edges from one control bit.
+     - system bench
+   * - R7
+     - A Miller capacitor with one plate open drives its free plate beyond a
+       rail in COMPARE.
+     - minor
+     - A gate on each plate, so the capacitor floats whole.
+     - system.rail_excess_v (row rail_excess)
+   * - R8
+     - Gates see 3.6 V against the 3.3 V rating.
+     - minor
+     - Every device whose gate sees the full rail is drawn at 0.6 um (NMOS)
+       or 0.5 um (PMOS) or longer. The largest voltage is reported.
+     - system.gate_max_v at ff_cold
+   * - R9
+     - A fixed DAC current corrects more at 105 C than at 27 C.
+     - minor
+     - Reported as drift.
+     - drift bench, not built yet
+   * - R10
+     - The output NMOS cannot meet a fixed Vdsat rule hot.
+     - minor
+     - Restated as saturation at Vds = 0.2 V against the gm/ID tables.
+     - openloop.dc_gain_db at vcm = 0.2 V at every corner
+   * - R11
+     - The SRE pair's own tail and well capacitance weaken the rising edge.
+     - minor
+     - I_1 and M from a sweep, and the model's SRE fitted on each edge.
+     - step.sr_rise_vus; the M sweep and the model are not built yet
+   * - R12
+     - A trim bench that repeats the transistor transient costs about 240
+       core-minutes.
+     - minor
+     - The trim bench uses operating points and the model only.
+     - CI time, recorded at each landing
+   * - S1
+     - A slicer stuck low ends the search at code 63 with about +9 mV of
+       offset, while cal_cycles, function_corners and the model's trim row
+       still pass.
+     - serious
+     - A project row holds the transistor offset after cal_done within
+       1 mV at every corner. Measuring the decision offset on transistors
+       for the trim bench is not built yet.
+     - row offset_after_transistors
+   * - S2
+     - With a slow vdda ramp, ready rises near 1.4 V and the trim is made with
+       a starved tail, far below the 3.0 V minimum.
+     - moderate
+     - en must stay low until vdda is at least 3.0 V and iref has settled
+       (README, Ports). ready remains a guard against the loss of either.
+     - not simulated; a ramp of milliseconds is outside CI
+   * - S3
+     - A trim made at one input level is not checked at the others, and the
+       tail current and gm1 move over the signal range.
+     - moderate
+     - The trim bench must find the code at each end of the range and report
+       the worst offset at 0.2, 0.95 and 1.7 V.
+     - trim bench, not built yet
+   * - S4
+     - A floating Miller capacitor keeps its TRACK voltage, and reconnecting
+       it at a rail pushes the inner plate about 1 V beyond vdda.
+     - serious
+     - A discharge gate across each capacitor closes after both plate gates
+       open and opens before they close, so the plates come back within the
+       rails.
+     - row rail_excess at every corner

@@ -1,0 +1,98 @@
+# Tarcab
+
+Tarcab is a self-calibrating class-AB unity-gain buffer on IHP SG13G2. It
+drives the 5 pF sampling capacitor of a telemetry ADC from a 10 kOhm source, so
+that a 1.5 V step settles to within 1 mV in 250 ns. At every enable it trims its
+own offset with a 6-bit current DAC and only then raises cal_done. All analog
+devices are sg13_hv MOS on a 3.0 to 3.6 V supply (vdda), and the calibration
+FSM is 1.2 V logic (vddd).
+
+The amplifier is a PMOS-input folded cascode with a Miller-compensated class-AB
+output whose quiescent current is set by two translinear loops. A second PMOS
+pair, off for small signals, steers its tail current through dead-zone
+rectifiers into M = 5 NMOS mirrors on the fold nodes during a large step. This
+slew-rate enhancement follows "A Class AB Operational Transconductance
+Amplifier (OTA) with a Slew-Rate Enhancement (SRE) Auxiliary Circuit" (Li, Luo
+and Wei, Section III.A). In calibration, kit transmission gates open the
+feedback, float the Miller capacitors and short the inputs, so the two stages
+act as a comparator, and a successive-approximation FSM sets the trim code from
+the slicer's output.
+
+```
+             en  rst_n  clk                                   cal_done
+               |   |     |                                       ^
+          +----v---v-----v---------------------------------------+----+
+          | tarcab_cal (SystemVerilog SAR FSM, vddd)                  |
+          +---+------------+----------------+-----------------^------+
+              | mode       | trim[5:0]      | bias_en   ready |  cmp |
+          +---v------------v----------------v---+  +---------+--+---+
+          | tarcab_shift x 9 (vddd to vdda)      |  | tarcab_slicer  |
+          +---+------------+----------------+---+  +------^---------+
+              |            |                |             |
+ iref --> tarcab_bias --> tarcab_core --> tarcab_fold --> tarcab_classab --+--> vout (5 pF)
+                          (input pair,      ^   (folded       (translinear  |
+                           SRE pair,        |    cascode)      loops, Cc)   |
+                           trim DAC)    tarcab_sre                          |
+ vin (10 kOhm) --------------+----- tarcab_switch (feedback, short, Cc) ----+
+```
+
+| What | Where |
+|---|---|
+| Leaf cells, one hand-written subcircuit each | spice/tarcab_*.spice |
+| Analog top, included by the benches | spice/tarcab_analog.spice |
+| Calibration FSM and its d_cosim wrapper | rtl/ |
+| Benches (plain ngspice decks) and their post scripts | benches/ |
+| Measurement code, gm/ID tables and sizing | tarcab/ |
+| Sign-off configuration and open items | signoff/tarcab.toml, signoff/pending |
+| Design review and design notes | doc/ |
+
+## Signals
+
+| Signal | Direction | Domain | Description |
+|---|---|---|---|
+| vin | input | vdda | signal from a 10 kOhm source, 0.2 to 1.7 V |
+| vout | output | vdda | buffered signal into 5 pF |
+| iref | input | vdda | bench reference current, 10 uA into the pin |
+| clk | input | vddd | 4 MHz calibration clock |
+| en | input | vddd | high enables the buffer and starts a calibration |
+| rst_n | input | vddd | low resets the FSM (asynchronous assert, synchronous release) |
+| cal_done | output | vddd | high once trimmed; the ADC samples only after it rises |
+| vdda, vddd, vss | supply | | 3.0 to 3.6 V, 1.08 to 1.32 V, common ground |
+
+en must stay low until vdda is at least 3.0 V and iref has settled. The ready
+flag inside the buffer trips between 1.0 and 1.4 V of vdda and only guards against the loss of
+either, so a calibration started on a slowly rising supply would trim with a
+starved input tail. A drop of en, rst_n or ready ends a calibration and clears
+cal_done, and the next enable calibrates again.
+
+## Results
+
+Every figure below is from the schematic (no layout is drawn yet), simulated
+with `signoff sim` on the benches in benches/, one run per bench and corner.
+Corners are tt (3.3 V, 27 C), ss_hot (ss, 3.0 V, 105 C), ss_cold (ss, 3.0 V,
+0 C) and ff_cold (ff, 3.6 V, 0 C).
+
+RESULTS_TABLE
+
+Rows that are not built or not met yet are listed in signoff/pending, which CI
+prints.
+
+## Use
+
+Set up and run the main job (build, tests and sign-off), as CI does:
+
+    bash .ci/run
+
+Run the tests alone:
+
+    make test
+
+The project needs the `signoff` command, which is installed on the machine and
+judges every configuration in signoff/. Its last line decides: only
+`SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failure is
+on the pending list. One bench at one corner is run while designing with
+`signoff sim signoff/tarcab.toml BENCH --corner tt`.
+
+Other tools, all on the machine: ngspice 45 with the kit's PSP models, Icarus
+Verilog 13 (through ngspice's d_cosim), Yosys with read_slang, and Python 3
+with numpy and pytest (installed by .ci/run from PyPI).

@@ -67,12 +67,37 @@ cal_done, and the next enable calibrates again.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated
-with `signoff sim` on the benches in benches/, one run per bench and corner.
+Every figure below is from the schematic (no layout is drawn yet), from one
+`signoff run signoff/tarcab.toml` of the benches in benches/, one run per bench,
+corner and vcm, without mismatch.
 Corners are tt (3.3 V, 27 C), ss_hot (ss, 3.0 V, 105 C), ss_cold (ss, 3.0 V,
 0 C) and ff_cold (ff, 3.6 V, 0 C).
 
-RESULTS_TABLE
+| Figure | Bench | Limit | Worst | Where | Range over corners |
+|---|---|---|---|---|---|
+| DC open-loop gain | openloop | at least 80 dB | 102.4 dB | ff_cold, vcm 0.2 V | 102.4 to 145.8 dB |
+| Unity-gain bandwidth into 5 pF | loop | at least 10 MHz | 13.5 MHz | ss_hot, vcm 0.2 V | 13.5 to 23.2 MHz |
+| Phase margin into 5 pF | loop | at least 55 deg | 63.2 deg | ff_cold, vcm 0.95 V | 63.2 to 71.0 deg |
+| Slew rate, rising | step | at least 20 V/us | 35.3 V/us | ss_cold | 35.3 to 48.0 V/us |
+| Slew rate, falling | step | at least 20 V/us | 43.6 V/us | ss_cold | 43.6 to 60.5 V/us |
+| Settling to 1 mV, rising | step | at most 250 ns | 92.3 ns | tt | 85.2 to 92.3 ns |
+| Settling to 1 mV, falling | step | at most 250 ns | 96.8 ns | ff_cold | 90.9 to 96.8 ns |
+| Calibration cycles, transistors with logic | system | at most 256 | 101 | every corner | 101 |
+| Settling of the slower step after calibration | system | at most 250 ns | 101.9 ns | tt | 92.7 to 101.9 ns |
+| Offset after trim on transistors | system | within 1 mV | 0.13 mV | tt | -0.11 to 0.13 mV |
+| Inner node beyond a rail | system | at most 0.3 V | 0.10 V | ff_cold | 0.09 to 0.10 V |
+| Largest voltage between watched nodes | system | reported | 3.61 V | ff_cold | 3.00 to 3.61 V |
+| Supply current at rest | idle | at most 500 uA | 359 uA | tt only | |
+| Slew rate without the SRE pair, rising and falling | nosre | reported | 23.1 and 25.7 V/us | tt only | |
+| Input-referred noise, 1 Hz to 100 MHz | noise | reported | 498 uV rms | tt only | |
+
+The stretch row of 40 V/us is met on the falling edge and missed on the rising
+edge at ss_hot and ss_cold (35.3 V/us). The step overshoots by 56 to 103 mV
+when rising and 99 to 167 mV when falling before it settles, read from the
+same step runs. The input-referred noise is dominated by the band above the
+UGB, where the closed-loop gain falls. The offset after trim comes from one
+calibration per corner without mismatch, so it shows the search and not yet
+the spread.
 
 Rows that are not built or not met yet are listed in signoff/pending, which CI
 prints.

@@ -7,11 +7,7 @@ Vsrc vsrc 0 0.95
 Rsrc vsrc vin 10k
 Vsre sre_en 0 pwl(0 0 1u {vdd})
 
-* DUT
-.include $ROOT/spice/tarcab_analog.spice
-Xdut vin vout iref sre_en bias_en_d slicer_en_d compare_d
-+ trim0_d trim1_d trim2_d trim3_d trim4_d trim5_d ready_d cmp_d vdda vddd 0 tarcab_analog
-XCload vout 0 cap_cmim w=57.7u l=57.7u
+.include $ROOT/benches/include/dut.sp
 
 .option method=gear reltol=1e-4
 

@@ -40,11 +40,7 @@ Xbuf_trim1 trim1_d trim1_a vddd 0 sg13g2_buf_1
 Xbuf_trim0 trim0_d trim0_a vddd 0 sg13g2_buf_1
 Xbuf_done cal_done cal_done_a vddd 0 sg13g2_buf_1
 
-* DUT
-.include $ROOT/spice/tarcab_analog.spice
-Xdut vin vout iref sre_en bias_en_d slicer_en_d compare_d
-+ trim0_d trim1_d trim2_d trim3_d trim4_d trim5_d ready_d cmp_d vdda vddd 0 tarcab_analog
-XCload vout 0 cap_cmim w=57.7u l=57.7u
+.include $ROOT/benches/include/dut.sp
 XCdone cal_done 0 cparasitic c=5f
 
 .option method=gear reltol=1e-4

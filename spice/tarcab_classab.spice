@@ -1,7 +1,8 @@
 .subckt tarcab_classab gp gn vout cpi cpo cni cno vbp vbn vdda vss
 
 * OUTPUT PAIR
-* 150 uA quiescent; gm near 3.5 mS puts the second pole above 2.8 x UGB into 5 pF
+* 150 uA by the loop ratio (214 uA simulated at tt); gm near 4 mS keeps the second
+* pole well above the UGB into 5 pF
 XMop vout gp vdda vdda sg13_hv_pmos w=150u l=0.5u ng=10 as=33p ad=28.5p ps=184u pd=154u
 XMon vout gn vss vss sg13_hv_nmos w=90u l=0.6u ng=10 as=19.8p ad=17.1p ps=112u pd=93.8u  ; moderate inversion, saturated at vout 0.2 V
 

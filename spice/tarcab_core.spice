@@ -4,7 +4,7 @@
 * INPUT PAIR
 * vin on the fold_r side makes the buffer non-inverting from vin
 XMtail tail vbp vdda vdda sg13_hv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u  ; 30 uA at the bias density
-XM1l fold_l vinn tail tail sg13_hv_pmos w=60u l=1.5u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u  ; 90 um2 each for about 1 mV sigma, gm/ID near 11
+XM1l fold_l vinn tail tail sg13_hv_pmos w=60u l=1.5u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u  ; 90 um2 each against mismatch, gm/ID near 10.5
 XM1r fold_r vin tail tail sg13_hv_pmos w=60u l=1.5u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
 
 * SRE PAIR

@@ -36,7 +36,7 @@ def input_pair_gm_id():
 
 DEVICES = (
     Device("tarcab_core", "XM1l", "pmos", 15e-6, 1.5, 0.0, 1.2,
-           "gm1 = 2 pi UGB Cc sets gm/ID; 90 um2 for about 1 mV of offset sigma"),
+           "gm1 = 2 pi UGB Cc sets gm/ID; 90 um2 against mismatch"),
     Device("tarcab_core", "XMtail", "pmos", 30e-6, 2.0, 7.0, 0.6,
            "tail of 30 uA at the bias diode density, strong enough inversion to match the diode"),
     Device("tarcab_core", "XMstail", "pmos", 20e-6, 2.0, 7.0, 0.6, "SRE tail I_1 = 20 uA"),

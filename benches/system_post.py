@@ -8,9 +8,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from tarcab.system import system_figures  # noqa: E402
 from tarcab.waveform import WaveformError, read_wrdata  # noqa: E402
 
-STRESS_NODES = ("v(vout)", "v(xdut.vinn)", "v(xdut.gp)", "v(xdut.gn)", "v(xdut.cpi)", "v(xdut.cpo)",
-                "v(xdut.cni)", "v(xdut.cno)", "v(xdut.fold_l)", "v(xdut.fold_r)")
-COLUMNS = ("time", "v(vsrc)", "v(vin)", "v(vout)", "v(clk)", "v(rst_n)", "v(cal_done)", "v(vdda)") + STRESS_NODES[1:]
+INNER_NODES = ("v(xdut.vinn)", "v(xdut.gp)", "v(xdut.gn)", "v(xdut.cpi)", "v(xdut.cpo)",
+               "v(xdut.cni)", "v(xdut.cno)", "v(xdut.fold_l)", "v(xdut.fold_r)")
+STRESS_NODES = ("v(vout)",) + INNER_NODES
+COLUMNS = ("time", "v(vsrc)", "v(vin)", "v(vout)", "v(clk)", "v(rst_n)", "v(cal_done)", "v(vdda)") + INNER_NODES
 
 
 def main():

@@ -12,7 +12,6 @@ from tarcab.gmid import GmidError, load_table, lookup
 # BUDGETS
 # tt, 27 C; currents follow the block budgets of the buffer
 CC = 1.2e-12  # F, Miller capacitance in all
-LOAD = 5e-12  # F
 UGB_TARGET = 20e6  # Hz, leaves 10 MHz at ss_hot
 IREF = 10e-6  # A
 

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from tarcab.measure import measure_step
+from tarcab.measure import find_edges, measure_step
 from tarcab.waveform import WaveformError, check_trace, crossings
 
 # The offset is averaged over the quiet time between cal_done and the first step,
@@ -36,10 +36,10 @@ def trimmed_offset(time, source, vin, vout, done_at):
     """Mean vout - vin between cal_done and the first source edge after it, in volts."""
     time, vin = check_trace(time, vin)
     time, vout = check_trace(time, vout)
+    after = time > done_at
+    first_edge = find_edges(time[after], source[after])[0]
     start = done_at + OFFSET_DELAY
-    swing = float(np.max(source) - np.min(source))
-    moving = np.nonzero((time > done_at) & (np.abs(source - source[np.searchsorted(time, done_at)]) > 0.01 * swing))[0]
-    stop = (time[moving[0]] if len(moving) else time[-1]) - OFFSET_GUARD
+    stop = first_edge.start - OFFSET_GUARD
     if stop - start < OFFSET_MIN_WINDOW:
         raise WaveformError(f"only {max(stop - start, 0) * 1e9:.0f} ns between cal_done and the step to read the offset")
     window = (time >= start) & (time <= stop)

@@ -41,7 +41,7 @@ def test_cycles_fail_without_reset_release():
 
 def step_traces(offset):
     time = np.arange(0.0, 6e-6, 1e-9)
-    source = np.where(time < 3e-6, 0.2, 1.7)
+    source = np.where((time >= 3e-6) & (time < 4.5e-6), 1.7, 0.2)
     vin = source.copy()
     vout = vin + offset
     return time, source, vin, vout

@@ -1,4 +1,6 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 
 include mk/rtl.mk
 include mk/gmid.mk

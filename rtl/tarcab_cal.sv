@@ -100,11 +100,13 @@ module tarcab_cal (
       trim_next      = RESET_CODE;
       cal_done_next  = 1'b0;
     end else if (state == OFF || !ready_sync) begin
+      // the bias stays off until ready, so no output current flows on a
+      // missing supply or bench current
       state_next     = WAIT;
       count_next     = 4'd0;
       trial_next     = RESET_CODE;
-      bias_en_next   = 1'b1;
-      slicer_en_next = 1'b1;
+      bias_en_next   = ready_sync;
+      slicer_en_next = ready_sync;
       compare_next   = 1'b0;
       trim_next      = RESET_CODE;
       cal_done_next  = 1'b0;
@@ -120,6 +122,8 @@ module tarcab_cal (
 
       case (state)
         WAIT: begin
+          bias_en_next   = 1'b1;
+          slicer_en_next = 1'b1;
           if (count == 4'(WAIT_CYCLES - 1)) begin
             state_next = TRACK;
             count_next = 4'd0;
@@ -136,8 +140,14 @@ module tarcab_cal (
 
         COMPARE: begin
           if (count == 4'(COMPARE_CYCLES - 1)) begin
-            if (trial == 6'b000001) state_next = FINAL;
-            else                    state_next = TRACK;
+            // the slicer turns off here, so its bias step settles in FINAL
+            // before cal_done lets the ADC sample
+            if (trial == 6'b000001) begin
+              state_next     = FINAL;
+              slicer_en_next = 1'b0;
+            end else begin
+              state_next     = TRACK;
+            end
             count_next   = 4'd0;
             compare_next = 1'b0;
             judged_next  = trial;
@@ -149,7 +159,6 @@ module tarcab_cal (
           if (count == 4'(FINAL_CYCLES - 1)) begin
             state_next     = DONE;
             count_next     = 4'd0;
-            slicer_en_next = 1'b0;
             cal_done_next  = 1'b1;
           end
         end

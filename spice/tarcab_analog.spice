@@ -20,7 +20,7 @@ Xcore vin vinn fold_l fold_r sre_l sre_r sre_en vbp vdac
 + trim0 trim1 trim2 trim3 trim4 trim5 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 vdda vss tarcab_core
 Xfold fold_l fold_r gp gn vbn vbcn vbcp vdda vss tarcab_fold
 Xsre sre_l sre_r fold_l fold_r vbn vss tarcab_sre
-Xclassab gp gn vout cpi cpo cni cno vbp vbn vdda vss tarcab_classab
+Xclassab gp gn vout cpi cpo cni cno vbp vbn bias_en bias_enb vdda vss tarcab_classab
 
 * CALIBRATION SWITCHES AND SLICER
 Xswitch compare vin vinn vout gp gn cpi cpo cni cno vdda vss tarcab_switch

@@ -1,4 +1,4 @@
-.subckt tarcab_classab gp gn vout cpi cpo cni cno vbp vbn vdda vss
+.subckt tarcab_classab gp gn vout cpi cpo cni cno vbp vbn bias_en bias_enb vdda vss
 
 * OUTPUT PAIR
 * 150 uA by the loop ratio (214 uA simulated at tt); gm near 4 mS keeps the second
@@ -20,6 +20,12 @@ XMsp vbp_ab vbn vss vss sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd
 XMsn vbn_ab vbp vdda vdda sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u  ; 10 uA
 XMdn2 vbn_ab vbn_ab loop_n vss sg13_hv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMdn1 loop_n loop_n vss vss sg13_hv_nmos w=6u l=0.6u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+
+* POWER-DOWN
+* the floating control has no current with the bias off, so both output gates
+* would float into conduction; these hold the output pair off
+XMgpoff gp bias_en vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMgnoff gn bias_enb vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * MILLER CAPACITORS
 * 0.6 pF each, 1.2 pF in all; the plates reach gp, gn and vout through tarcab_switch

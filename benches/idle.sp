@@ -5,7 +5,7 @@
 .include $ROOT/benches/include/static_logic.sp
 Vsrc vsrc 0 0.95
 Rsrc vsrc vin 10k
-Vsre sre_en 0 pwl(0 0 1u {vdd})
+Rsre vdda sre_en 1k
 
 .include $ROOT/benches/include/dut.sp
 

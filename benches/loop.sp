@@ -8,7 +8,7 @@
 .include $ROOT/benches/include/static_logic.sp
 Vsrc vsrc 0 dc {vcm} ac 1
 Rsrc vsrc vin 10k
-Vsre sre_en 0 {vdd}
+Rsre vdda sre_en 1k
 
 .include $ROOT/benches/include/dut.sp
 

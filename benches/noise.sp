@@ -9,7 +9,7 @@
 Vsrc vsrc 0 dc {vcm} ac 1
 * the source resistor is made noiseless, so the figure is the buffer's own
 Rsrc vsrc vin 10k noisy=0
-Vsre sre_en 0 {vdd}
+Rsre vdda sre_en 1k
 
 .include $ROOT/benches/include/dut.sp
 

@@ -15,7 +15,7 @@ Ven en_src 0 pwl(0 0 2u 0 2.001u {vddd})
 Ren en_src en 1k
 Vsrc vsrc 0 pwl(0 0.2 28.5u 0.2 28.501u 1.7 29.7u 1.7 29.701u 0.2)
 Rsrc vsrc vin 10k
-Vsre sre_en 0 pwl(0 0 1u {vdd})
+Rsre vdda sre_en 1k
 
 * CALIBRATION FSM
 * the RTL runs in Icarus through d_cosim, and the kit's buffers give its outputs real edges

@@ -3,7 +3,9 @@
 .include $ROOT/benches/include/static_logic.sp
 Vsrc vsrc 0 pwl(0 0.2 3u 0.2 3.001u 1.7 4.2u 1.7 4.201u 0.2)
 Rsrc vsrc vin 10k
-Vsre sre_en 0 pwl(0 0 1u {sre*vdd})
+* sre_en is tied high in use and low for the nosre bench
+Rsre_high vdda sre_en {sre > 0.5 ? 1k : 1g}
+Rsre_low sre_en 0 {sre > 0.5 ? 1g : 1k}
 
 .include $ROOT/benches/include/dut.sp
 

@@ -2,8 +2,8 @@
 
 * FOLD SINKS
 * 35 uA each: 15 uA of the input pair plus 20 uA for the cascode branch
-XMkl fold_l vbn vss vss sg13_hv_nmos w=70u l=2u ng=7 as=14.8p ad=14.8p ps=83u pd=83u
-XMkr fold_r vbn vss vss sg13_hv_nmos w=70u l=2u ng=7 as=14.8p ad=14.8p ps=83u pd=83u
+XMkl fold_l vbn vss vss sg13_hv_nmos w=120u l=4u ng=6 as=28.8p ad=22.8p ps=163u pd=122u  ; 480 um2 against offset, W set for 35 uA from the 2 um vbn diode
+XMkr fold_r vbn vss vss sg13_hv_nmos w=120u l=4u ng=6 as=28.8p ad=22.8p ps=163u pd=122u
 
 * NMOS CASCODES
 XMcl pm vbcn fold_l vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u  ; 1 uA/um, low Vgs keeps gn headroom

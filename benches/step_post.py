@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from tarcab.measure import measure_step  # noqa: E402
 from tarcab.waveform import WaveformError, read_wrdata  # noqa: E402
 
-COLUMNS = ("time", "v(vsrc)", "v(vout)")
+COLUMNS = ("time", "v(vsrc)", "v(vout)", "v(vin)")
 
 
 def main(argv=None):
@@ -30,7 +30,7 @@ def main(argv=None):
     try:
         trace = read_wrdata(path, COLUMNS)
         figures = measure_step(trace["time"], trace["v(vsrc)"], trace["v(vout)"],
-                               slew_only=args.slew_only)
+                               slew_only=args.slew_only, vin=trace["v(vin)"])
     except WaveformError as error:
         print(f"step_post: {error}", file=sys.stderr)
         return 1

@@ -12,8 +12,10 @@ XMsen sre_enb sre_en vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u
 XMsep sre_enb sre_en vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMsw sre_src sre_enb vdda vdda sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7u pd=20.7u  ; off for the nosre bench
 XMstail sre_tail vbp sre_src sre_src sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u  ; I_1 = 20 uA
-XMsl sre_l vinn sre_tail sre_tail sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u  ; moderate inversion, fully steered by about 0.3 V
-XMsr sre_r vin sre_tail sre_tail sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+* a low W/L widens the steering range, so the rectifiers cut the SRE off while
+* vout is still about 0.2 V from vin and its mirrors' turn-off delay ends before the target
+XMsl sre_l vinn sre_tail sre_tail sg13_hv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; strong inversion
+XMsr sre_r vin sre_tail sre_tail sg13_hv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * TRIM DAC
 * unit 25 nA, one finger of the 64-finger bias diode; a set bit steers into fold_l and raises vout - vin

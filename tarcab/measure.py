@@ -117,19 +117,53 @@ def settling_time(time, output, edge, final, band=SETTLE_BAND):
     return float(leave - edge.mid)
 
 
+def overshoot(time, output, edge, final):
+    """Largest excursion in V of the output past its final value in the edge's direction, or 0."""
+    time, output = check_trace(time, output)
+    inside = (time >= edge.mid) & (time <= edge.end)
+    return max(0.0, float(np.max((output[inside] - final) * edge.direction)))
+
+
+def input_excursion(time, source, vin, edge):
+    """Largest |vin - source| in V once vin has first reached the source's new level.
+
+    The RC lag behind the source edge is left out, so what remains is the charge
+    that the input stage pushes back into the source resistance.
+    """
+    time, source = check_trace(time, source)
+    time, vin = check_trace(time, vin)
+    level = value_at(time, source, edge.end)
+    reached = np.nonzero((time >= edge.mid) & (time <= edge.end) & ((vin - level) * edge.direction >= 0))[0]
+    if len(reached) == 0:
+        raise WaveformError(f"vin never reaches {level:.4f} V after the edge at {edge.mid:.6g} s")
+    inside = (time >= time[reached[0]]) & (time <= edge.end)
+    return float(np.max(np.abs(vin[inside] - source[inside])))
+
+
 def measure_step(time, source, output, slew_only=False, band=SETTLE_BAND,
-                 quiet_time=QUIET_TIME, drift_limit=DRIFT_LIMIT):
-    """Slew rates in V/us and settling times in ns of one rising and one falling source edge."""
+                 quiet_time=QUIET_TIME, drift_limit=DRIFT_LIMIT, vin=None):
+    """Slew rates in V/us and settling times in ns of one rising and one falling source edge.
+
+    With slew_only false, the overshoot of each edge is given in mV, and with vin
+    the largest excursion of vin from its source over both edges.
+    """
     time, source = check_trace(time, source)
     time, output = check_trace(time, output)
     figures = {}
+    kicks = []
     for edge in find_edges(time, source):
         name = "rise" if edge.direction > 0 else "fall"
         final = final_value(time, output, edge, quiet_time, drift_limit)
         figures[f"sr_{name}_vus"] = slew_rate(time, output, edge, final) * 1e-6
         if not slew_only:
             figures[f"settle_{name}_ns"] = settling_time(time, output, edge, final, band) * 1e9
+            figures[f"overshoot_{name}_mv"] = overshoot(time, output, edge, final) * 1e3
+            if vin is not None:
+                kicks.append(input_excursion(time, source, vin, edge))
     order = ["sr_rise_vus", "sr_fall_vus"]
     if not slew_only:
-        order += ["settle_rise_ns", "settle_fall_ns"]
+        order += ["settle_rise_ns", "settle_fall_ns", "overshoot_rise_mv", "overshoot_fall_mv"]
+        if vin is not None:
+            figures["vin_kick_mv"] = max(kicks) * 1e3
+            order.append("vin_kick_mv")
     return {name: figures[name] for name in order}

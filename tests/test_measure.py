@@ -13,7 +13,7 @@ from tarcab.waveform import WaveformError, crossings, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 STEP_POST = ROOT / "benches" / "step_post.py"
-COLUMNS = ("time", "v(vsrc)", "v(vout)")
+COLUMNS = ("time", "v(vsrc)", "v(vout)", "v(vin)")
 
 LOW, HIGH = 0.2, 1.7
 FIRST_EDGE, SECOND_EDGE, STOP = 100e-9, 1300e-9, 2.5e-6
@@ -80,9 +80,10 @@ def step_waveform(first_direction=+1, rise=SLOW, fall=FAST, seed=1):
             output_trace(time, first_direction, rise, fall))
 
 
-def write_wrdata(path, time, source, output):
+def write_wrdata(path, time, source, output, vin=None):
+    vin = source if vin is None else vin
     lines = [" " + "".join(f"{name:<16}" for name in COLUMNS)]
-    lines += [f" {t:.8e}  {s:.8e}  {v:.8e} " for t, s, v in zip(time, source, output)]
+    lines += [f" {t:.8e}  {s:.8e}  {v:.8e}  {i:.8e} " for t, s, v, i in zip(time, source, output, vin)]
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -100,7 +101,10 @@ def test_crossing_interpolation():
 @pytest.mark.parametrize("rise, fall", [(SLOW, FAST), (FAST, SLOW)])
 def test_ramp_and_exponential(first_direction, rise, fall):
     figures = measure.measure_step(*step_waveform(first_direction, rise, fall))
-    assert list(figures) == ["sr_rise_vus", "sr_fall_vus", "settle_rise_ns", "settle_fall_ns"]
+    assert list(figures) == ["sr_rise_vus", "sr_fall_vus", "settle_rise_ns", "settle_fall_ns",
+                             "overshoot_rise_mv", "overshoot_fall_mv"]
+    assert figures["overshoot_rise_mv"] == 0
+    assert figures["overshoot_fall_mv"] == 0
     assert figures["sr_rise_vus"] == pytest.approx(rise.slew_vus(), rel=1e-4)
     assert figures["sr_fall_vus"] == pytest.approx(fall.slew_vus(), rel=1e-4)
     assert figures["settle_rise_ns"] == pytest.approx(rise.settle_ns(), abs=0.02)
@@ -121,6 +125,33 @@ def test_answers_differ_enough():
     # The two responses must stay far apart, or a swapped edge would pass.
     assert abs(SLOW.slew_vus() - FAST.slew_vus()) > 10
     assert abs(SLOW.settle_ns() - FAST.settle_ns()) > 5
+
+
+def ringing(time, edge, final, direction, peak, period):
+    """A damped ring about final that starts at edge and first swings peak past it."""
+    after = np.clip(time - edge, 0.0, None)
+    shape = np.sin(np.pi * after / period) * np.exp(-after / period)
+    return np.where(time > edge, direction * peak * shape / np.max(shape), 0.0)
+
+
+@pytest.mark.parametrize("first_direction", [+1, -1])
+def test_overshoot_and_kick(first_direction):
+    time, source, output = step_waveform(first_direction, SLOW, FAST)
+    rise_knee = (HIGH - LOW - SLOW.tail) / SLOW.rate + SLOW.delay
+    fall_knee = (HIGH - LOW - FAST.tail) / FAST.rate + FAST.delay
+    rise_edge, fall_edge = (FIRST_EDGE, SECOND_EDGE) if first_direction > 0 else (SECOND_EDGE, FIRST_EDGE)
+    output = output + ringing(time, rise_edge + rise_knee + 150e-9, HIGH, +1, 0.030, 40e-9)
+    output = output + ringing(time, fall_edge + fall_knee + 150e-9, LOW, -1, 0.080, 40e-9)
+    lag = np.zeros_like(time)
+    for edge, direction in ((rise_edge, +1), (fall_edge, -1)):
+        # a 2 ns RC lag, then a 60 mV bump past the new level
+        after = np.clip(time - edge, 0.0, None)
+        lag += np.where(time > edge, -direction * (HIGH - LOW) * np.exp(-after / 2e-9), 0.0)
+        lag += ringing(time, edge + 15e-9, 0.0, direction, 0.060 if direction > 0 else 0.045, 60e-9)
+    figures = measure.measure_step(time, source, output, vin=source + lag)
+    assert figures["overshoot_rise_mv"] == pytest.approx(30.0, abs=0.5)
+    assert figures["overshoot_fall_mv"] == pytest.approx(80.0, abs=0.5)
+    assert figures["vin_kick_mv"] == pytest.approx(60.0, abs=0.5)
 
 
 def test_slew_only():
@@ -244,7 +275,7 @@ BAD_FILES = {
     "text line": lambda path: path.write_text(small_file(path).read_text() + "Note: run done\n"),
     "bad number": lambda path: garble(small_file(path), "2.00000000e-01", "2.0000000xe-01"),
     "missing column": lambda path: path.write_text(small_file(path).read_text() + " 4.0e-09 0.2\n"),
-    "extra column": lambda path: path.write_text(small_file(path).read_text() + " 4e-09 0.2 0.2 0.2\n"),
+    "extra column": lambda path: path.write_text(small_file(path).read_text() + " 4e-09 0.2 0.2 0.2 0.2\n"),
     "nan": lambda path: garble(small_file(path), "2.00000000e-01 \n", "nan \n"),
     "time backwards": lambda path: garble(small_file(path), "3.00000000e-09", "0.50000000e-09"),
 }
@@ -285,7 +316,9 @@ def test_script(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
-    assert list(figures) == ["sr_rise_vus", "sr_fall_vus", "settle_rise_ns", "settle_fall_ns"]
+    assert list(figures) == ["sr_rise_vus", "sr_fall_vus", "settle_rise_ns", "settle_fall_ns",
+                             "overshoot_rise_mv", "overshoot_fall_mv", "vin_kick_mv"]
+    assert figures["vin_kick_mv"] == pytest.approx(0.0, abs=1e-6)
     assert figures["sr_rise_vus"] == pytest.approx(25.0, abs=0.001)
     assert figures["sr_fall_vus"] == pytest.approx(40.0, abs=0.001)
     assert figures["settle_rise_ns"] == pytest.approx(SLOW.settle_ns(), abs=0.02)

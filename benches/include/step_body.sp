@@ -15,9 +15,9 @@ Rsre_low sre_en 0 {sre > 0.5 ? 1g : 1k}
 * slew and settling come from the written waveform, in step_post.py
 .control
 set num_threads=1
-save vsrc vout
+save vsrc vout vin
 tran 0.2n 5.4u uic
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt v(vsrc) v(vout)
+wrdata step.txt v(vsrc) v(vout) v(vin)
 .endc

@@ -1,4 +1,4 @@
-* Tarcab input-referred noise
+* Tarcab input-referred and output noise
 
 * PARAMETERS
 .param vcm=0.95
@@ -19,11 +19,21 @@ Rsre vdda sre_en 1k
 * MEASURES
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
-noise v(vout) vsrc dec 20 1 100meg 1
-setplot noise2
+print v(vout) v(vin) > noise_op.txt
 
-* the figures and the check that every path device makes noise are in noise_post.py
-print all > noise.txt
+* INPUT-REFERRED, 1 HZ TO 10 MHZ
+noise v(vout) vsrc dec 20 1 10meg
+setplot noise2
+print inoise_total onoise_total > noise_input.txt
+setplot noise1
+wrdata noise_spectrum.txt inoise_spectrum onoise_spectrum
+
+* OUTPUT, 1 HZ TO 1 GHZ
+noise v(vout) vsrc dec 20 1 1g 1
+setplot noise4
+print all > noise_output.txt
 .endc
 .end

@@ -104,3 +104,35 @@ threshold, and at ss and 0 C the two diodes took 2.36 V, so the NMOS gate sat at
 0.64 V, below its threshold. One diode is used now, and a DC sweep of vdda puts
 the trip point at 1.0 V (ss_hot) to 1.4 V (ss_cold), with ready low at every
 corner when iref is absent.
+
+Step rang past its target
+-------------------------
+
+After the SRE made the slew about 40 V/us, the rising step overshot by 81 mV
+and the falling one by 137 mV at tt, and both took about 92 ns to settle.
+One step run at tt with the inner nodes saved (with the output pair held off
+by the bias, as landed) gave three causes:
+
+- The input pair's wells sit on its tail, which follows vout at the slew rate.
+  The gate of the off device is in accumulation, so about 0.23 pF of gate
+  capacitance couples the moving tail into vin behind the 10 kOhm source. vin
+  rose 84 mV above its source on the rising edge, and vout followed it. With
+  a 1 Ohm source the rising overshoot fell to 19 mV and the settling to 69 ns.
+- The SRE pair (20/1 um) stayed fully steered until vout was within about
+  0.1 V of vin. Its mirrors need a few nanoseconds to turn off, and at
+  50 V/us the output ran 100 mV past the target in that time.
+- On the falling edge the tail's charge leaves through the input device into
+  fold_r, which rises to 1.3 V and cuts off its cascode. The loop only regains
+  control once fold_r is back near 0.3 V.
+
+Tying the pair's wells to vdda halved the kick, but the body effect raised
+the tail to 2.74 V at vin = 1.7 V on 3.3 V, which leaves no headroom at
+3.0 V. A larger rectifier current (a wider dead zone) cut the overshoot but
+also the slew rate. We narrowed the SRE pair to 4/2 um instead. Its wider
+steering range lets the rectifiers cut the SRE off while vout is still about
+0.2 V from vin, so the mirrors' turn-off delay ends before the target and the
+main pair finishes the edge. The slew rates did not change (43.9 and 52.0 V/us
+at tt), and the settling time fell at every corner, to 80.3 to 86.5 ns rising
+and 80.7 to 89.8 ns falling (step bench, schematic, with the fold sinks at
+120/4 um). The kick (68 to 92 mV) and the falling overshoot (68 to 146 mV,
+largest at ff_cold) remain, and the step bench prints both.

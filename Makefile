@@ -4,10 +4,11 @@ export PDK_ROOT
 
 include mk/rtl.mk
 include mk/gmid.mk
+include mk/layout.mk
 
 .PHONY: all sizing test smoke signoff clean
 
-all: rtl rtl-lint gmid sizing
+all: rtl rtl-lint gmid sizing layout
 
 sizing: gmid
 	$(PYTHON) -m tarcab.sizing --gmid $(GMID_DIR)

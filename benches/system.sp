@@ -2,18 +2,23 @@
 
 * PARAMETERS
 .param tclk=250n
+* power-up order, overridden by make power-up
+.param vdda_at=1n vddd_at=1n iref_at=1n rst_at=2u en_at=2u step_at=28.5u
 
 * FORCE
-.include $ROOT/benches/include/powerup.sp
+Vdda vdda 0 pwl(0 0 {vdda_at} 0 {vdda_at+1u} {vdd})
+Vddd vddd 0 pwl(0 0 {vddd_at} 0 {vddd_at+1u} {vddd})
+Iref 0 iref pwl(0 0 {iref_at} 0 {iref_at+1u} 10u)
+Rref iref 0 10meg
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 Vclk clk_src 0 pulse(0 {vddd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
 Rclk clk_src clk 100
 XCclk clk 0 cparasitic c=5f
-Vrst rst_src 0 pwl(0 0 2u 0 2.001u {vddd})
+Vrst rst_src 0 pwl(0 0 {rst_at} 0 {rst_at+1n} {vddd})
 Rrst rst_src rst_n 1k
-Ven en_src 0 pwl(0 0 2u 0 2.001u {vddd})
+Ven en_src 0 pwl(0 0 {en_at} 0 {en_at+1n} {vddd})
 Ren en_src en 1k
-Vsrc vsrc 0 pwl(0 0.2 28.5u 0.2 28.501u 1.7 29.7u 1.7 29.701u 0.2)
+Vsrc vsrc 0 pwl(0 0.2 {step_at} 0.2 {step_at+1n} 1.7 {step_at+1.2u} 1.7 {step_at+1.201u} 0.2)
 Rsrc vsrc vin 10k
 Rsre vdda sre_en 1k
 
@@ -44,15 +49,30 @@ Xbuf_done cal_done cal_done_a vddd 0 sg13g2_buf_1
 XCdone cal_done 0 cparasitic c=5f
 
 .option method=gear reltol=1e-4
+.tran 1n {step_at+2.4u} uic
 
 * MEASURES
 * calibration cycles, trimmed offset, settling and node extremes come from the written waveform, in system_post.py
 .control
 set num_threads=1
-save vsrc vin vout clk rst_n cal_done vdda xdut.vinn xdut.gp xdut.gn xdut.cpi xdut.cpo xdut.cni xdut.cno xdut.fold_l xdut.fold_r
-tran 1n 30.9u uic
+save vsrc vin vout clk rst_n cal_done vdda xdut.bias_en xdut.vinn xdut.gp xdut.gn xdut.cpi xdut.cpo
++ xdut.cni xdut.cno xdut.fold_l xdut.fold_r xdut.xslicer.s2 xdut.xslicer.d1 xdut.xslicer.d2
++ xdut.xslicer.tail xdut.xsh_bias.a xdut.xsh_bias.b xdut.xsh_slicer.a xdut.xsh_slicer.b
++ xdut.xsh_compare.a xdut.xsh_compare.b xdut.xsh_trim0.a xdut.xsh_trim0.b xdut.xsh_trim1.a
++ xdut.xsh_trim1.b xdut.xsh_trim2.a xdut.xsh_trim2.b xdut.xsh_trim3.a xdut.xsh_trim3.b
++ xdut.xsh_trim4.a xdut.xsh_trim4.b xdut.xsh_trim5.a xdut.xsh_trim5.b xdut.xswitch.fb
++ xdut.xswitch.fb_b xdut.xswitch.sh xdut.xswitch.sh_b xdut.xswitch.mi xdut.xswitch.mi_b
+run
 set wr_singlescale
 set wr_vecnames
-wrdata system.txt v(vsrc) v(vin) v(vout) v(clk) v(rst_n) v(cal_done) v(vdda) v(xdut.vinn) v(xdut.gp) v(xdut.gn) v(xdut.cpi) v(xdut.cpo) v(xdut.cni) v(xdut.cno) v(xdut.fold_l) v(xdut.fold_r)
+wrdata system.txt v(vsrc) v(vin) v(vout) v(clk) v(rst_n) v(cal_done) v(vdda) v(xdut.bias_en)
++ v(xdut.vinn) v(xdut.gp) v(xdut.gn) v(xdut.cpi) v(xdut.cpo) v(xdut.cni) v(xdut.cno) v(xdut.fold_l)
++ v(xdut.fold_r) v(xdut.xslicer.s2) v(xdut.xslicer.d1) v(xdut.xslicer.d2) v(xdut.xslicer.tail)
++ v(xdut.xsh_bias.a) v(xdut.xsh_bias.b) v(xdut.xsh_slicer.a) v(xdut.xsh_slicer.b)
++ v(xdut.xsh_compare.a) v(xdut.xsh_compare.b) v(xdut.xsh_trim0.a) v(xdut.xsh_trim0.b)
++ v(xdut.xsh_trim1.a) v(xdut.xsh_trim1.b) v(xdut.xsh_trim2.a) v(xdut.xsh_trim2.b)
++ v(xdut.xsh_trim3.a) v(xdut.xsh_trim3.b) v(xdut.xsh_trim4.a) v(xdut.xsh_trim4.b)
++ v(xdut.xsh_trim5.a) v(xdut.xsh_trim5.b) v(xdut.xswitch.fb) v(xdut.xswitch.fb_b) v(xdut.xswitch.sh)
++ v(xdut.xswitch.sh_b) v(xdut.xswitch.mi) v(xdut.xswitch.mi_b)
 .endc
 .end

@@ -136,3 +136,42 @@ at tt), and the settling time fell at every corner, to 80.3 to 86.5 ns rising
 and 80.7 to 89.8 ns falling (step bench, schematic, with the fold sinks at
 120/4 um). The kick (68 to 92 mV) and the falling overshoot (68 to 146 mV,
 largest at ff_cold) remain, and the step bench prints both.
+
+Output pair on while disabled
+-----------------------------
+
+With the bias off the floating class-AB control carries no current, so gp and
+gn floated to 1.87 V and 1.22 V and the output pair drew 3.2 mA from vdda
+(system bench at tt, before the fix). Two switches now hold gp at vdda and gn
+at vss while bias_en is low, and the FSM keeps bias_en low while ready is low.
+The first disabled-current run still gave 21 uA. The translinear diodes held
+the floating pair's gates two thresholds from the rails, and current flowed
+from gp to gn through both new switches. Two more switches park vbp_ab at
+vdda and vbn_ab at vss. The disabled bench now reads 2.3 to 5.8 uA over the
+corners, left to the ready detector's three long-channel branches.
+
+COMPARE exit drove vin 1.7 V above its source
+---------------------------------------------
+
+vout sits at a rail at the end of COMPARE. When the feedback switch closed in
+under a nanosecond, vinn stepped by up to 3 V, the input pair's tail followed
+through the gate capacitance of the vinn device, and the vin device coupled
+it into vin, which has only 10 kOhm to its source. vin rose 1.71 V above the
+source at tt (system bench). The feedback switch now closes over about 50 ns
+through weak pull-ups on fb and a weak pull-down on fb_b. The NMOS half first
+closes as a source follower, so vinn ramps and the tail current takes up the
+coupled charge. Opening at COMPARE entry stays fast. The largest |vin - vsrc|
+during calibration fell to 190 mV at tt, and the system bench prints it.
+
+Level shifter nodes below ground
+--------------------------------
+
+Watching the shifters' latch nodes (T9) showed them 0.43 V below ground at
+every switching event. While one pull-down hands over to the other, the
+released node is held only by a weak pull-up, and the other node's 3.3 V swing
+couples into it, mostly through the gate of the b pull-up. Splitting that
+pull-up moved the dip from a to b. A 5/5 um MIM capacitor on each latch node
+keeps the dip at 0.2 V or less in a one-shifter bench at tt, ss and ff with
+vdda and vddd at their extremes, for about 3 ns more delay. The slower fb and
+fb_b lines of the switch got the same capacitors, because the Miller plates'
+reconnection kicked fb to -0.24 V and fb's fast fall kicked fb_b to -0.45 V.

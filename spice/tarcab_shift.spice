@@ -18,6 +18,12 @@ XMupb b a vdda vdda sg13_hv_pmos w=0.3u l=6u as=0.102p ad=0.102p ps=1.28u pd=1.2
 * alone was enough at tt, ss_hot and ff_cold.
 XMkeep b a vss vss sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u         ; conducts only while a is high, so it never holds current at rest
 
+* LATCH CAPACITORS
+* while one pull-down hands over to the other, a and b are held only by the weak
+* pull-ups, and the other node's swing coupled them 0.43 V below ground
+XCa a vss cap_cmim w=5u l=5u  ; about 40 fF, keeps the dip near 0.2 V at ff and adds about 3 ns
+XCb b vss cap_cmim w=5u l=5u
+
 * OUTPUT INVERTERS
 XMoutn out a vss vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; 100 fF load
 XMoutp out a vdda vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u       ; twice the NMOS for equal edges

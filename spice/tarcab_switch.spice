@@ -23,13 +23,21 @@ XMs3n sh sh_b vss vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.6
 XMs3p sh sh_b vdda vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * FEEDBACK = NOR(c, cd2)
-* opens first on entry and closes last on exit
-XMf1p fb_x c vdda vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMf2p fb cd2 fb_x vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* opens first and fast on entry, closes last and slowly on exit. vout is at a
+* rail after COMPARE, and a fast close stepped vinn by up to 3 V, which the
+* input pair's tail coupled into vin (1.7 V above its source behind 10 kOhm).
+* Weak pull-ups ramp fb over about 50 ns, so the switch closes as a follower
+* and the tail current absorbs the coupled charge.
+XMf1p fb_x c vdda vdda sg13_hv_pmos w=1.2u l=10u as=0.408p ad=0.408p ps=3.08u pd=3.08u      ; with the next, about 4 uA into 80 fF
+XMf2p fb cd2 fb_x vdda sg13_hv_pmos w=1.2u l=10u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMf1n fb c vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMf2n fb cd2 vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMf3n fb_b fb vss vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMf3n fb_b fb vss vss sg13_hv_nmos w=0.6u l=10u as=0.204p ad=0.204p ps=1.88u pd=1.88u       ; slow fall of fb_b, the PMOS half closes last
 XMf3p fb_b fb vdda vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* the weak drivers leave fb and fb_b soft, and the Miller plates' reconnection
+* and fb's own fast fall kicked them 0.2 to 0.45 V below ground
+XCfb fb vss cap_cmim w=5u l=5u
+XCfb_b fb_b vss cap_cmim w=5u l=5u
 
 * MILLER = NOR(cd1, cd2)
 XMm1p mi_x cd1 vdda vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u

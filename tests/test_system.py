@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tarcab.system import calibration_cycles, system_figures, trimmed_offset
+from tarcab.system import bias_rise, calibration_cycles, gate_stress, largest_gap, system_figures, trimmed_offset
 from tarcab.waveform import WaveformError
 
 PERIOD = 250e-9
@@ -82,20 +82,29 @@ def system_trace():
     vout[falling] = 0.2 + (top - 0.2) * np.exp(-(time[falling] - 9.5e-6) / tau_fall)
     trace = {"time": time, "v(clk)": clock, "v(rst_n)": reset_n, "v(cal_done)": cal_done,
              "v(vsrc)": source, "v(vin)": vin, "v(vout)": vout, "v(x)": vout + 0.3,
-             "v(vdda)": np.full_like(time, 1.9)}
+             "v(vdda)": np.full_like(time, 1.9),
+             "v(xdut.bias_en)": np.where(time >= 0.5e-6, 1.9, 0.0)}
     return trace
+
+
+DEVICES = {"output": ("x", "vdda", "vout")}
 
 
 def test_system_figures_take_the_slower_edge():
     trace = system_trace()
-    figures = system_figures(trace, VDDD, ("v(vout)", "v(x)"))
+    figures = system_figures(trace, VDDD, ("v(vout)", "v(x)"), DEVICES)
     assert figures["cal_cycles"] == 16
+    assert figures["done_error_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["vin_backdrive_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["bias_on_us"] == pytest.approx(0.5, abs=1e-3)
     assert figures["settle_fall_ns"] > figures["settle_rise_ns"]
     assert figures["settle_ns"] == figures["settle_fall_ns"]
     assert figures["settle_fall_ns"] == pytest.approx(35 * np.log(1.5 / 1e-3), rel=0.02)
     assert figures["node_max_v"] == pytest.approx(2.0, abs=1e-3)
     assert figures["rail_excess_v"] == pytest.approx(0.1, abs=1e-3)
-    assert figures["gate_max_v"] == pytest.approx(2.0, abs=1e-3)
+    # x = vout + 0.3 against vdda = 1.9 V and against vout
+    assert figures["gate_max_v"] == pytest.approx(1.9 - 0.5, abs=1e-3)
+    assert figures["gate_max_device"] == "output"
 
 
 def test_rail_excess_sees_a_node_below_ground():
@@ -103,6 +112,43 @@ def test_rail_excess_sees_a_node_below_ground():
     time = trace["time"]
     trace["v(x)"] = np.where(time > 3e-6, -0.25, 0.5)
     trace["v(vdda)"] = np.full_like(time, 3.0)
-    figures = system_figures(trace, VDDD, ("v(vout)", "v(x)"))
+    figures = system_figures(trace, VDDD, ("v(vout)", "v(x)"), DEVICES)
     assert figures["rail_excess_v"] == pytest.approx(0.25, abs=1e-6)
     assert figures["gate_max_v"] == pytest.approx(3.25, abs=1e-6)
+
+
+def test_rail_excess_window_starts_at_bias_en():
+    trace = system_trace()
+    time = trace["time"]
+    trace["v(x)"] = np.where(time < 0.4e-6, -0.6, 0.5)
+    figures = system_figures(trace, VDDD, ("v(vout)", "v(x)"), DEVICES)
+    assert figures["rail_excess_v"] < 0.0
+
+
+def test_bias_rise_skips_a_glitch_during_the_ramp():
+    time = np.arange(0.0, 4e-6, 1e-9)
+    supply = np.minimum(time / 1e-6, 1.0) * 3.3
+    glitch = (time > 0.3e-6) & (time < 0.35e-6)
+    bias_en = np.where((time > 1.5e-6) | glitch, supply, 0.0)
+    assert bias_rise(time, bias_en, supply, 3e-6) == pytest.approx(1.5e-6, abs=2e-9)
+    with pytest.raises(WaveformError, match="not high at cal_done"):
+        bias_rise(time, np.zeros_like(time), supply, 3e-6)
+
+
+def test_largest_gap_keeps_to_its_window():
+    time = np.arange(0.0, 1e-6, 1e-9)
+    first = np.where((time > 0.2e-6) & (time < 0.3e-6), 1.4, 0.2)
+    second = np.full_like(time, 0.2)
+    assert largest_gap(time, first, second, 0.0, 1e-6) == pytest.approx(1.2)
+    assert largest_gap(time, first, second, 0.4e-6, 1e-6) == pytest.approx(0.0)
+    with pytest.raises(WaveformError):
+        largest_gap(time, first, second, 2e-6, 3e-6)
+
+
+def test_gate_stress_names_the_worst_device():
+    time = np.arange(0.0, 1e-6, 1e-9)
+    trace = {"time": time, "v(g1)": np.full_like(time, 3.0), "v(g2)": np.full_like(time, 3.4),
+             "v(a)": np.full_like(time, 0.5), "v(b)": np.full_like(time, 3.3)}
+    worst, device = gate_stress(trace, {"one": ("g1", "a", "b"), "two": ("g2", "vss", "b")}, 0.0)
+    assert device == "two"
+    assert worst == pytest.approx(3.4)

@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from tarcab.noise import (NoiseError, PATH_DEVICES, check_budget, check_path, density_at,  # noqa: E402
-                          device_budget, read_spectrum, read_values, total)
+                          device_budget, input_devices, read_spectrum, read_values, total)
 
 SPOT_FREQUENCIES = (("1khz", 1e3), ("1mhz", 1e6))
 LARGEST_OFFSET = 0.02  # V, vout - vin at the operating point
@@ -35,7 +35,7 @@ def main():
         output_noise = total(wide, "onoise_total", "noise_output.txt")
         budget = device_budget(wide)
         check_budget(budget, output_noise)
-        check_path(budget, PATH_DEVICES)
+        check_path(budget, PATH_DEVICES + tuple(input_devices(folder / "cells.spice")))
     except NoiseError as error:
         print(f"noise_post: {error}", file=sys.stderr)
         return 1

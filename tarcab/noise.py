@@ -6,10 +6,10 @@ from collections import defaultdict
 from pathlib import Path
 
 # SIGNAL PATH
-# input pair, fold sinks, fold mirror, output pair and feedback gate
+# fold sinks, fold mirror, output pair and feedback gate. The input pair is read
+# from the netlist (input_devices), because the extracted core numbers its
+# devices finger by finger.
 PATH_DEVICES = (
-    "n.xdut.xcore.xm1l.nsg13_hv_pmos",
-    "n.xdut.xcore.xm1r.nsg13_hv_pmos",
     "n.xdut.xfold.xmkl.nsg13_hv_nmos",
     "n.xdut.xfold.xmkr.nsg13_hv_nmos",
     "n.xdut.xfold.xmtl.nsg13_hv_pmos",
@@ -146,3 +146,25 @@ def check_path(budget, devices):
             raise NoiseError(f"no noise contribution listed for {device}")
         if budget[device] <= 0:
             raise NoiseError(f"{device} gives {budget[device]} V of noise, not positive")
+
+
+def input_devices(netlist, cell="tarcab_core", instance="n.xdut.xcore"):
+    """Noise names of the MOS devices in cell whose gate is vin or vinn, schematic or extracted."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise NoiseError(f"{path}: no such file")
+    inside, names = False, []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt" and len(fields) > 1:
+            inside = fields[1] == cell
+        elif fields[0].lower() == ".ends":
+            inside = False
+        elif inside and fields[0][0] in "xX" and len(fields) > 5 and fields[2] in ("vin", "vinn"):
+            model = fields[5]
+            names.append(f"{instance}.{fields[0].lower()}.n{model}")
+    if not names:
+        raise NoiseError(f"{path}: no device of {cell} has its gate on vin or vinn")
+    return names

@@ -175,3 +175,17 @@ def test_ngspice_device_totals_need_the_rebuilt_budget(tmp_path):
     assert listed == first_source
     assert listed > 1.01 * budget[device]
     assert math.hypot(listed, budget["rload"]) > 1.01 * onoise
+
+
+def test_input_devices_schematic_and_extracted(tmp_path):
+    from tarcab.noise import input_devices
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt tarcab_fold a b\nXMkl a vin b b sg13_hv_nmos w=1u l=1u\n.ends\n"
+                       ".subckt tarcab_core vin vinn\n"
+                       "XM1l fold_l vinn tail tail sg13_hv_pmos w=60u l=1.5u ng=6\n"
+                       "X6 tail vin fold_r tail sg13_hv_pmos w=10u l=1.5u\n"
+                       "X0 vdda vdda vdda vdda sg13_hv_pmos w=0.5u l=8u\n.ends\n")
+    assert input_devices(netlist) == ["n.xdut.xcore.xm1l.nsg13_hv_pmos", "n.xdut.xcore.x6.nsg13_hv_pmos"]
+    netlist.write_text(".subckt tarcab_core vin vinn\nX0 vdda vdda vdda vdda sg13_hv_pmos\n.ends\n")
+    with pytest.raises(NoiseError, match="gate on vin"):
+        input_devices(netlist)

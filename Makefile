@@ -5,6 +5,7 @@ export PDK_ROOT
 include mk/rtl.mk
 include mk/gmid.mk
 include mk/layout.mk
+include mk/corners.mk
 
 .PHONY: all sizing test smoke signoff clean
 

@@ -11,19 +11,25 @@ POWER_UP_AT_vddd_first := --at vdda_at=3u
 POWER_UP_AT_iref_late := --at iref_at=4u
 POWER_UP_AT_en_from_start := --at en_at=1n
 
-.PHONY: crossings power-up $(addprefix power-up-,$(POWER_UP_CASES))
+.PHONY: crossings power-up power-up-commit $(addprefix power-up-,$(POWER_UP_CASES))
 
 crossings: rtl layout
+	mkdir -p build/crossings
+	echo "$$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with uncommitted changes')" > build/crossings.commit
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --samples 0 -j 4 --out build/crossings
 	$(PYTHON) -m tarcab.report build/crossings/spec/values.csv --corners $(CROSSING_CORNERS) \
-	  --command "make crossings" --head doc/crossings.head --out doc/crossings.rst
+	  --command "make crossings" --commit build/crossings.commit --head doc/crossings.head --out doc/crossings.rst
 
 # make -j 4 power-up runs the cases side by side
-power-up: $(addprefix power-up-,$(POWER_UP_CASES))
+power-up: power-up-commit $(addprefix power-up-,$(POWER_UP_CASES))
 	$(PYTHON) -m tarcab.report $(foreach case,$(POWER_UP_CASES),build/power_up/$(case)/spec/values.csv) \
 	  --titles $(POWER_UP_TITLES) --corners tt \
-	  --command "make -j 4 power-up" --head doc/power_up.head --out doc/power_up.rst
+	  --command "make power-up" --commit build/power_up.commit --head doc/power_up.head --out doc/power_up.rst
+
+power-up-commit:
+	mkdir -p build
+	echo "$$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with uncommitted changes')" > build/power_up.commit
 
 # the steps move to 33 us so that a calibration that waited still ends before them
 $(addprefix power-up-,$(POWER_UP_CASES)): power-up-%: rtl layout

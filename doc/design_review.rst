@@ -127,3 +127,105 @@ severity, the fix (or the reason for none) and the bench that covers it.
        open and opens before they close, so the plates come back within the
        rails.
      - row rail_excess at every corner
+
+Review of the first landing
+---------------------------
+
+The first landing was reviewed on a clean-clone CI run. Each case T1 to T12
+below names the row or the recorded run that now shows it. Figures of these
+rows are in the README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The step overshot 60 to 100 mV rising and 100 to 170 mV falling, and
+       the rising edge kicked vin about 80 mV above its source.
+     - moderate
+     - One step run with the inner nodes saved found three causes (the kick
+       through the pair's gate-to-well capacitance, the SRE pair steering
+       fully until the target, and the fold node's recovery after the tail
+       discharge). The SRE pair is now 4/2 um, so it turns off about 0.2 V
+       before the target. See the design notes.
+     - step rows overshoot_rise, overshoot_fall and vin_kick; settle_rise and
+       settle_fall
+   * - T2
+     - ngspice's input-referred total over 1 Hz to 100 MHz said little, and
+       the per-device totals did not add up.
+     - moderate
+     - Input noise to 10 MHz, output noise to 1 GHz and two spot densities.
+       The per-device budget is built from the sources, because ngspice 45
+       mixes an input-referred term into each Verilog-A device's own total.
+     - noise rows input_noise, output_noise, input_density_1khz and
+       input_density_1mhz; tests/cases/noise_per_device.sp
+   * - T3
+     - The FSM smoke deck named the kit by an absolute path.
+     - minor
+     - The deck takes the path from PDK_ROOT.
+     - make smoke in CI
+   * - T4
+     - The specification asks for own scripts for LU.b and the wide-metal
+       spacing.
+     - minor
+     - None is written, because signoff's DRC runs the kit's maximal deck,
+       which holds both rules (README, Sign-off).
+     - drc of signoff/tarcab_core.toml
+   * - T5
+     - With the bias off, both output devices conducted 3.2 mA.
+     - serious
+     - Switches hold gp at vdda, gn at vss and the floating pair's gates at
+       the rails while bias_en is low, and the FSM keeps bias_en low while
+       ready is low.
+     - disabled rows disabled_current and disabled_current_without_vddd at
+       every corner; doc/power_up.rst
+   * - T6
+     - The slicer turned off on the edge that raised cal_done, and vout - vin
+       reached 3.9 mV after it.
+     - serious
+     - The slicer turns off at the end of the last COMPARE.
+     - system row error_after_done at every corner
+   * - T7
+     - Each COMPARE exit drove vin up to 2 V above its source.
+     - serious
+     - The feedback switch closes over about 50 ns, so vinn ramps and the
+       tail current takes up the coupled charge.
+     - system row vin_backdrive at every corner
+   * - T8
+     - The pre-trim offset sigma was about 2.6 mV against 1.5 mV planned,
+       2.1 mV of it from the fold sinks.
+     - moderate
+     - The fold sinks are 120/4 um, about four times the gate area.
+     - drift bench (drift.offset_pretrim_mv, three sigma over 30 samples)
+   * - T9
+     - rail_excess read the first nanoseconds of the ramp, left the slicer
+       and shifter nodes unwatched, and gate_voltage was only vdda.
+     - moderate
+     - The window starts at the enabling rise of bias_en. The slicer,
+       shifter and switch gate nodes are watched, which found the shifter
+       latch nodes 0.43 V below ground (now capacitors on them), and
+       gate_voltage is the largest gate-to-source or gate-to-drain voltage of
+       the output pair and every signal switch.
+     - system rows rail_excess and gate_voltage at every corner
+   * - T10
+     - At ff, 105 C and 3.6 V the DC gain at vcm 0.2 V fell to 87.9 dB.
+     - minor
+     - Run with the other crossings.
+     - doc/crossings.rst
+   * - T11
+     - sre_en was driven by an ideal source and listed nowhere.
+     - minor
+     - Listed in the README's signals (tied high in use) and driven through
+       1 kOhm in every bench.
+     - every bench
+   * - T12
+     - Operating points with mismatch at ff_cold ended in NaN at iref.
+     - moderate
+     - The mismatch benches use the nodesets with itl1 = 1000, check the
+       logic-driven nodes and fail a sample that does not converge.
+     - drift bench at every corner

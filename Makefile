@@ -6,6 +6,7 @@ include mk/rtl.mk
 include mk/gmid.mk
 include mk/layout.mk
 include mk/corners.mk
+include mk/mismatch.mk
 
 .PHONY: all sizing test smoke signoff clean
 

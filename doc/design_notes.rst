@@ -175,3 +175,29 @@ keeps the dip at 0.2 V or less in a one-shifter bench at tt, ss and ff with
 vdda and vddd at their extremes, for about 3 ns more delay. The slower fb and
 fb_b lines of the switch got the same capacitors, because the Miller plates'
 reconnection kicked fb to -0.24 V and fb's fast fall kicked fb_b to -0.45 V.
+
+Mismatch operating points at ff_cold
+------------------------------------
+
+With mismatch, some samples at ff_cold failed their operating point in the
+loop and sre_rest benches. Newton, gmin stepping and source stepping all
+failed, and the transient fallback stopped with 'timestep too small' and
+every node at NaN (loop: sample 6 at all three vcm, sre_rest: sample 6 at
+0.95 and 1.7 V, 10 samples each). The parked slicer's inner nodes carry only
+leakage, and Newton wandered on them. A hint on any one of them was enough
+for the failing sample. The shared nodesets now hold s2 at 0 and s3 at vddd,
+and raise itl1 to 1000. After that, 120 of 120 sre_rest runs (four corners)
+and 30 of 30 loop runs at ff_cold converged, four of them through gmin
+stepping.
+
+Trim search from the shared nodesets
+------------------------------------
+
+The shared nodesets put every trim shifter at the reset code. A cold
+operating point with any other code then started against its own driver, and
+ran through every fallback for 30 s before it failed. The drift bench solves
+one cold point at the reset code and starts every later point from a whole
+solved point, with the shifters of the changed bits copied from a shifter
+already in the new state. Each later point then converges in a few Newton
+steps (0.05 s against about 4 s through gmin stepping), and a sample of the
+search, the three levels and the three temperatures takes about 5 s.

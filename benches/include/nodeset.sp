@@ -9,6 +9,9 @@
 .nodeset v(xdut.xfold.pm)={vdd-0.9} v(xdut.sre_l)=0.1 v(xdut.sre_r)=0.1
 .nodeset v(xdut.xsh_bias.a)=0 v(xdut.xsh_bias.b)={vdd} v(xdut.bias_en)={vdd} v(xdut.bias_enb)=0
 .nodeset v(xdut.xsh_slicer.a)={vdd} v(xdut.xsh_slicer.b)=0 v(xdut.slicer_en)=0 v(xdut.slicer_enb)={vdd}
+* the parked slicer's inner nodes carry only leakage, and left unhinted they
+* sent mismatch samples at ff_cold into the transient fallback
+.nodeset v(xdut.xslicer.s2)=0 v(xdut.xslicer.s3)={vddd}
 .nodeset v(xdut.xsh_compare.a)={vdd} v(xdut.xsh_compare.b)=0 v(xdut.compare)=0 v(xdut.compareb)={vdd}
 .nodeset v(xdut.xsh_trim0.a)={vdd} v(xdut.xsh_trim0.b)=0 v(xdut.trim0)=0 v(xdut.trimb0)={vdd}
 .nodeset v(xdut.xsh_trim1.a)={vdd} v(xdut.xsh_trim1.b)=0 v(xdut.trim1)=0 v(xdut.trimb1)={vdd}
@@ -16,3 +19,5 @@
 .nodeset v(xdut.xsh_trim3.a)={vdd} v(xdut.xsh_trim3.b)=0 v(xdut.trim3)=0 v(xdut.trimb3)={vdd}
 .nodeset v(xdut.xsh_trim4.a)={vdd} v(xdut.xsh_trim4.b)=0 v(xdut.trim4)=0 v(xdut.trimb4)={vdd}
 .nodeset v(xdut.xsh_trim5.a)=0 v(xdut.xsh_trim5.b)={vdd} v(xdut.trim5)={vdd} v(xdut.trimb5)=0
+* Newton from these hints needs more than the default 100 iterations with mismatch
+.option itl1=1000

@@ -1,0 +1,31 @@
+* Tarcab SRE rectifier current with the input at rest
+
+* PARAMETERS
+.param vcm=0.95
+
+* FORCE
+.include $ROOT/benches/include/supplies.sp
+.include $ROOT/benches/include/static_logic.sp
+Vsrc vsrc 0 {vcm}
+Rsrc vsrc vin 10k
+Rsre vdda sre_en 1k
+
+.include $ROOT/benches/include/dut.sp
+
+.include $ROOT/benches/include/nodeset.sp
+.option method=gear reltol=1e-4
+
+* MEASURES
+* channel current of each rectifier diode and of each M mirror that it drives into a fold node
+.control
+set num_threads=1
+op
+let diode_l = abs(@n.xdut.xsre.xmdl.nsg13_hv_nmos[ids])
+let diode_r = abs(@n.xdut.xsre.xmdr.nsg13_hv_nmos[ids])
+let mirror_l = abs(@n.xdut.xsre.xmml.nsg13_hv_nmos[ids])
+let mirror_r = abs(@n.xdut.xsre.xmmr.nsg13_hv_nmos[ids])
+let diode_na = 1e9 * (diode_l + diode_r + abs(diode_l - diode_r)) / 2
+let mirror_na = 1e9 * (mirror_l + mirror_r + abs(mirror_l - mirror_r)) / 2
+print diode_na mirror_na
+.endc
+.end

@@ -16,5 +16,5 @@ system-seeds: rtl layout
 	  -j $(SEEDS_JOBS) --out $(SEEDS_DIR) > $(SEEDS_DIR).log 2>&1 || status=$$?; \
 	commit="$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches rtl signoff mk tarcab || echo ' with local changes')"; \
 	$(PYTHON) -m tarcab.drift $(SEEDS_DIR)/spec/system --expected $(SEEDS_COUNT) \
-	  --commit "$$commit" --log $(SEEDS_DIR).log > $(SEEDS_RECORD) || status=1; \
+	  --commit "$$commit" --config signoff/tarcab.toml > $(SEEDS_RECORD) || status=1; \
 	exit $$status

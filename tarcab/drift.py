@@ -1,5 +1,6 @@
 import math
 import re
+import textwrap
 
 RESET_CODE = 0b100000
 BITS = 6
@@ -281,7 +282,14 @@ def sample_folders(folder, corner="tt"):
     return [folders[number] for number in sorted(folders)]
 
 
-def seed_record(runs, expected, commit, summary_line):
+def seed_line(label, result):
+    cycles = "" if result["cycles"] is None else str(result["cycles"])
+    offset = "" if result["offset_mv"] is None else f"{result['offset_mv']:+.4f}"
+    status = "within limits" if result["failure"] is None else result["failure"]
+    return f"{label:<7}  {cycles:>6}  {offset:>11}  {status}"
+
+
+def seed_record(runs, expected, commit, drawn):
     """The reStructuredText record of a system run over mismatch seeds."""
     samples = sample_folders(runs)
     if not samples:
@@ -290,53 +298,68 @@ def seed_record(runs, expected, commit, summary_line):
     missing = expected - len(results)
     passed = [result for result in results if result["failure"] is None]
     offsets = [result["offset_mv"] for result in results if result["offset_mv"] is not None]
+    netlists = (f"{', '.join(drawn)} extracted from {'its' if len(drawn) == 1 else 'their'} drawn layout, "
+                "every other cell as its schematic" if drawn else "every cell as its schematic")
 
-    lines = [
-        "System bench over mismatch seeds",
-        "================================",
-        "",
+    text = [
         "The system bench runs the whole buffer on transistors with the calibration FSM in d_cosim: "
         "power-up, calibration with the input at 0.2 V, then both 1.5 V steps. "
         "A run takes a few minutes, so mismatch seeds are run outside CI by ``make system-seeds``, "
         "which writes this page. "
         "For each seed we give the clock cycles from the reset release to cal_done and vout - vin "
         "on transistors after cal_done (system.offset_after_mv).",
+    ]
+    lines = ["System bench over mismatch seeds", "================================", ""]
+    lines += [textwrap.fill(paragraph, 78) for paragraph in text]
+    lines += [
         "",
         "Run",
         "---",
         "",
         f"- Commit {commit}, typical corner (tt, 3.3 V, 27 C).",
-        f"- Netlists as signoff reported them: {summary_line}",
+        textwrap.fill(f"- Netlists: {netlists}.", 78, subsequent_indent="  "),
         f"- {len(results)} of {expected} seeds gave a run folder.",
         "",
         "Results",
         "-------",
         "",
-        "======  ======  ===========  ====================================",
-        "Seed    Cycles  Offset (mV)  Result",
-        "======  ======  ===========  ====================================",
+        "The nominal row is the same bench without mismatch.",
+        "",
+        "=======  ======  ===========  ====================================",
+        "Seed     Cycles  Offset (mV)  Result",
+        "=======  ======  ===========  ====================================",
     ]
+    nominal = runs / "tt"
+    if nominal.is_dir():
+        lines.append(seed_line("nominal", seed_result(nominal)))
     for result in results:
-        seed = "?" if result["seed"] is None else str(result["seed"])
-        cycles = "" if result["cycles"] is None else str(result["cycles"])
-        offset = "" if result["offset_mv"] is None else f"{result['offset_mv']:+.4f}"
-        status = "within limits" if result["failure"] is None else result["failure"]
-        lines.append(f"{seed:<6}  {cycles:>6}  {offset:>11}  {status}")
-    lines += ["======  ======  ===========  ====================================", ""]
+        lines.append(seed_line("?" if result["seed"] is None else str(result["seed"]), result))
+    lines += ["=======  ======  ===========  ====================================", ""]
 
+    summary = []
     if offsets:
         worst = max(offsets, key=abs)
         mean = sum(offsets) / len(offsets)
         sigma = (sum((value - mean) ** 2 for value in offsets) / (len(offsets) - 1)) ** 0.5 if len(offsets) > 1 else 0.0
-        lines.append(f"Over the {len(offsets)} seeds that printed an offset, the worst is {worst:+.4f} mV, "
-                     f"the mean {mean:+.4f} mV and the standard deviation {sigma:.4f} mV.")
+        summary.append(f"Over the {len(offsets)} seeds that printed an offset, the worst is {worst:+.4f} mV, "
+                       f"the mean {mean:+.4f} mV and the standard deviation {sigma:.4f} mV.")
     failed = len(results) - len(passed) + max(missing, 0)
     if failed:
-        lines.append(f"{failed} of {expected} seeds failed or missed a limit "
-                     f"(|offset| at most {OFFSET_LIMIT:g} mV, at most {CYCLE_LIMIT} cycles), as listed above.")
+        summary.append(f"{failed} of {expected} seeds failed or missed a limit "
+                       f"(|offset| at most {OFFSET_LIMIT:g} mV, at most {CYCLE_LIMIT} cycles), as listed above.")
     else:
-        lines.append(f"Every seed kept |offset| within {OFFSET_LIMIT:g} mV and calibrated within {CYCLE_LIMIT} cycles.")
+        summary.append(f"Every seed kept |offset| within {OFFSET_LIMIT:g} mV and calibrated within {CYCLE_LIMIT} cycles.")
+    lines.append(textwrap.fill(" ".join(summary), 78))
     return "\n".join(lines) + "\n"
+
+
+def drawn_cells(config):
+    """Cells that a configuration simulates from their layout."""
+    import tomllib
+
+    with open(config, "rb") as handle:
+        settings = tomllib.load(handle)
+    return [cell["name"] for cell in settings.get("cell", []) if "layout" in cell]
 
 
 def main(arguments=None):
@@ -347,13 +370,9 @@ def main(arguments=None):
     parser.add_argument("runs", type=Path, help="the system bench's folder of runs")
     parser.add_argument("--expected", type=int, required=True)
     parser.add_argument("--commit", required=True)
-    parser.add_argument("--log", type=Path, required=True, help="signoff's output")
+    parser.add_argument("--config", type=Path, required=True, help="the configuration that holds the layout keys")
     options = parser.parse_args(arguments)
-    summary = [line for line in options.log.read_text().splitlines() if line.startswith("Not a sign-off.")]
-    if not summary:
-        raise SystemExit(f"{options.log}: no closing line from signoff")
-    summary_line = summary[-1].replace("Not a sign-off. ", "").split("; runs in")[0]
-    print(seed_record(options.runs, options.expected, options.commit, summary_line), end="")
+    print(seed_record(options.runs, options.expected, options.commit, drawn_cells(options.config)), end="")
 
 
 if __name__ == "__main__":

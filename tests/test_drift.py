@@ -261,13 +261,14 @@ def test_seed_record_lists_every_seed_and_counts_missing(tmp_path):
     system_run(tmp_path / "tt_sample_2", 2, "cal_cycles = 101\noffset_after_mv = 0.3\n")
     system_run(tmp_path / "tt_sample_10", 10, "cal_cycles = 101\noffset_after_mv = -0.5\n")
     system_run(tmp_path / "tt_sample_1", 1, None, "Error: no convergence\n")
-    record = seed_record(tmp_path, 4, "abc1234", "schematic")
-    rules = [number for number, line in enumerate(record.splitlines()) if line.startswith("======  ")]
+    record = seed_record(tmp_path, 4, "abc1234", ["tarcab_core"])
+    rules = [number for number, line in enumerate(record.splitlines()) if line.startswith("=======  ")]
     rows = record.splitlines()[rules[1] + 1:rules[2]]
     assert [row.split()[0] for row in rows] == ["1", "2", "10"]
     assert "-0.5000 mV" in record and "2 of 4 seeds failed" in record
+    assert "tarcab_core extracted" in record
 
 
 def test_seed_record_fails_without_runs(tmp_path):
     with pytest.raises(DriftError):
-        seed_record(tmp_path, 10, "abc1234", "schematic")
+        seed_record(tmp_path, 10, "abc1234", [])

@@ -201,3 +201,48 @@ solved point, with the shifters of the changed bits copied from a shifter
 already in the new state. Each later point then converges in a few Newton
 steps (0.05 s against about 4 s through gmin stepping), and a sample of the
 search, the three levels and the three temperatures takes about 5 s.
+
+Per-device noise did not add up
+-------------------------------
+
+The per-device totals of the PSP devices in ngspice's noise output had a root
+sum of squares of 486 uV against an onoise_total of 202 uV at tt. A one-device
+test deck (tests/cases/noise_per_device.sp) showed the cause. ngspice 45 keeps
+each Verilog-A device's integrated noise in a row one column short, so the
+device's own total also holds the input-referred noise of its first source
+(idid for PSP). The per-source vectors and both overall totals are right, and
+flicker is listed twice because PSP names its channel and edge flicker
+sources alike (the edge one is zero). The noise bench builds its budget from
+the sources and fails when the budget misses onoise_total by more than
+0.1 percent.
+
+Fold sinks held at their gm/ID by the bias
+------------------------------------------
+
+The sinks' gate sits on vbn from a 20/2 um diode at 0.5 uA/um, which fixes
+their gm/ID near 10.4 whatever their W and L. The 120/4 um sinks quadruple the
+gate area and halve the estimated sink offset, but do not lower gm/ID. They
+cost 0.7 to 1.1 deg of phase margin, up to 3.8 dB of gain at vcm 0.2 V and 8
+to 21 mV more falling overshoot, from the larger fold-node capacitance. Sinks
+at a gm/ID of 7 from their own diode lowered the output noise by only 4
+percent and left 48 mV of headroom, and a larger fold mirror cost 4 to 8.5 deg
+of margin, so neither was kept. The output noise stays near seven times kT/C
+on 5 pF (about 200 uV rms at tt).
+
+Layout slips found by DRC and LVS
+---------------------------------
+
+- XMsw and XMsep sat 0.6 um apart, which left their pSD 0.24 um apart against
+  0.31 um (pSD.b). They are now 0.8 um apart.
+- The source via of XMsep was placed from the device's own height and landed
+  on no strap, so LVS found an open net and DRC a via end-cap error. It now
+  sits on the row's vdda strap.
+- A Metal2 link that ended flush with its via broke the 0.05 um end-cap rule
+  (M2.c1). It now runs 0.07 um past the via.
+- The SRE pair was narrowed to 4/2 um while the core was being drawn, and LVS
+  reported the old 20/1 um devices. The pair was redrawn with 2 um fingers in
+  a well shrunk to the devices, which also cuts the well capacitance on
+  sre_tail.
+- klayout -zz exits 0 when a script raises SystemExit, so a failed PCell
+  script left an old device file in place. The script now raises an error,
+  and the make rule deletes the device file first and checks the new one.

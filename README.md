@@ -43,8 +43,10 @@ the slicer's output.
 | Calibration FSM and its d_cosim wrapper | rtl/ |
 | Benches (plain ngspice decks) and their post scripts | benches/ |
 | Measurement code, gm/ID tables and sizing | tarcab/ |
-| Sign-off configuration and open items | signoff/tarcab.toml, signoff/pending |
-| Design review and design notes | doc/ |
+| Drawn core: layout script, PCell script and render | layout/ |
+| Sign-off configurations and open items | signoff/tarcab.toml, signoff/tarcab_core.toml, signoff/pending |
+| Crossings, power-up orders and mismatch seeds, run outside CI | mk/corners.mk, mk/mismatch.mk, doc/crossings.rst, doc/power_up.rst, doc/system_seeds.rst |
+| Design review, design notes and layout notes | doc/ |
 
 ## Signals
 
@@ -112,6 +114,13 @@ Set up and run the main job (build, tests and sign-off), as CI does:
 Run the tests alone:
 
     make test
+
+Runs outside CI, each of which writes its record in doc/:
+
+    make crossings        # benches at the crossings of process, supply and temperature
+    make -j 4 power-up    # system bench with the supplies, iref and en in other orders
+    make system-seeds     # system bench over 10 mismatch seeds at tt
+    make layout-png       # doc/layout_core.png from the drawn core
 
 The project needs the `signoff` command, which is installed on the machine and
 judges every configuration in signoff/. Its last line decides: only

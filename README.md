@@ -70,37 +70,69 @@ cal_done, and the next enable calibrates again.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from one
-`signoff run signoff/tarcab.toml` of the benches in benches/, one run per bench,
-corner and vcm, without mismatch.
-Corners are tt (3.3 V, 27 C), ss_hot (ss, 3.0 V, 105 C), ss_cold (ss, 3.0 V,
-0 C) and ff_cold (ff, 3.6 V, 0 C).
+Every figure below is from one clean-clone CI run of commit 6a2f7ff
+(`bash .ci/run`, 589 s on this machine), one `signoff run
+signoff/tarcab.toml` with one run per bench, corner, vcm and sample. In every
+bench the core (input pair, SRE pair and trim DAC) is simulated from its
+drawn layout, extracted, and every other block from its schematic, which the
+Netlist column calls "core extracted". Corners are tt (3.3 V, 27 C), ss_hot
+(ss, 3.0 V, 105 C), ss_cold (ss, 3.0 V, 0 C) and ff_cold (ff, 3.6 V, 0 C).
+Rows with samples use 30 (drift) or 10 fixed mismatch seeds, and the Range
+column spans the corners, input levels and samples of each row.
 
-| Figure | Bench | Limit | Worst | Where | Range over corners |
-|---|---|---|---|---|---|
-| DC open-loop gain | openloop | at least 80 dB | 102.4 dB | ff_cold, vcm 0.2 V | 102.4 to 145.8 dB |
-| Unity-gain bandwidth into 5 pF | loop | at least 10 MHz | 13.5 MHz | ss_hot, vcm 0.2 V | 13.5 to 23.2 MHz |
-| Phase margin into 5 pF | loop | at least 55 deg | 63.2 deg | ff_cold, vcm 0.95 V | 63.2 to 71.0 deg |
-| Slew rate, rising | step | at least 20 V/us | 35.3 V/us | ss_cold | 35.3 to 48.0 V/us |
-| Slew rate, falling | step | at least 20 V/us | 43.6 V/us | ss_cold | 43.6 to 60.5 V/us |
-| Settling to 1 mV, rising | step | at most 250 ns | 92.3 ns | tt | 85.2 to 92.3 ns |
-| Settling to 1 mV, falling | step | at most 250 ns | 96.8 ns | ff_cold | 90.9 to 96.8 ns |
-| Calibration cycles, transistors with logic | system | at most 256 | 101 | every corner | 101 |
-| Settling of the slower step after calibration | system | at most 250 ns | 101.9 ns | tt | 92.7 to 101.9 ns |
-| Offset after trim on transistors | system | within 1 mV | 0.13 mV | tt | -0.11 to 0.13 mV |
-| Inner node beyond a rail | system | at most 0.3 V | 0.10 V | ff_cold | 0.09 to 0.10 V |
-| Largest voltage between watched nodes | system | reported | 3.61 V | ff_cold | 3.00 to 3.61 V |
-| Supply current at rest | idle | at most 500 uA | 359 uA | tt only | |
-| Slew rate without the SRE pair, rising and falling | nosre | reported | 23.1 and 25.7 V/us | tt only | |
-| Input-referred noise, 1 Hz to 100 MHz | noise | reported | 498 uV rms | tt only | |
+| Figure | Bench | Limit | Worst | Where | Range | Netlist |
+|---|---|---|---|---|---|---|
+| DC open-loop gain | openloop | at least 80 dB | 98.6 dB | ff_cold, vcm 0.2 V | 98.6 to 130.1 dB | core extracted |
+| Unity-gain bandwidth into 5 pF | loop | at least 10 MHz | 14.2 MHz | ss_hot, vcm 0.2 V | 14.2 to 24.3 MHz | core extracted |
+| Phase margin into 5 pF | loop | at least 55 deg | 60.8 deg | ff_cold, vcm 0.95 V | 60.8 to 69.2 deg | core extracted |
+| Phase margin, 10 mismatch samples | loop | at least 55 deg | 60.2 deg | ff_cold, vcm 0.2 V | 60.2 to 69.9 deg | core extracted |
+| Slew rate, rising | step | at least 20 V/us | 37.5 V/us | ss_cold | 37.5 to 51.1 V/us | core extracted |
+| Slew rate, falling | step | at least 20 V/us | 45.9 V/us | ss_cold | 45.9 to 62.2 V/us | core extracted |
+| Settling to 1 mV, rising | step | at most 250 ns | 91.8 ns | ss_hot | 79.4 to 91.8 ns | core extracted |
+| Settling to 1 mV, falling | step | at most 250 ns | 95.0 ns | ff_cold | 90.9 to 95.0 ns | core extracted |
+| Overshoot, rising step | step | reported | 60.9 mV | ff_cold | 15.2 to 60.9 mV | core extracted |
+| Overshoot, falling step | step | reported | 162.2 mV | ff_cold | 112.4 to 162.2 mV | core extracted |
+| Kick into vin during a step | step | reported | 104.9 mV | ff_cold | 72.5 to 104.9 mV | core extracted |
+| Calibration cycles, transistors with logic | system | at most 256 | 101 | every corner | 101 | core extracted |
+| Settling of the slower step after calibration | system | at most 250 ns | 96.0 ns | ff_cold | 91.5 to 96.0 ns | core extracted |
+| Offset after trim on transistors | system | within 1 mV | 0.122 mV | ff_cold | -0.056 to 0.122 mV | core extracted |
+| Largest vout - vin from cal_done to the step | system | within 1 mV | 0.122 mV | ff_cold | 0.028 to 0.122 mV | core extracted |
+| Largest vin - vsrc during calibration | system | reported | 174 mV | ff_cold | 113 to 174 mV | core extracted |
+| Inner node beyond a rail | system | at most 0.3 V | 0.257 V | ff_cold | 0.180 to 0.257 V | core extracted |
+| Largest gate-source or gate-drain voltage | system | reported | 3.74 V | ff_cold | 3.12 to 3.74 V | core extracted |
+| Supply current at rest | idle | at most 500 uA | 358 uA | tt only | | core extracted |
+| Supply current at rest, 10 mismatch samples | idle | at most 500 uA | 373 uA | tt only | 340 to 373 uA | core extracted |
+| Spread of the supply current at rest (sigma over mean) | idle | reported | 0.032 | | 0.024 to 0.032 | core extracted |
+| Supply current disabled, en low | disabled | at most 8 uA | 5.8 uA | ff_cold | 2.3 to 5.8 uA | core extracted |
+| Supply current disabled, vddd absent | disabled | at most 8 uA | 5.8 uA | ff_cold | 2.3 to 5.8 uA | core extracted |
+| SRE mirror current at rest, 10 samples | sre_rest | at most 2 nA | 0.056 nA | ss_hot, vcm 0.2 V | | core extracted |
+| Offset before trim, three sigma of 30 samples | drift | reported | -5.50 mV | ff_cold | -5.50 to 4.90 mV | core extracted |
+| Trim code found at 27 C, 30 samples | drift | 1 to 62 | 16 | tt | 16 to 43 | core extracted |
+| Residual at 27 C with that code | drift | within 1 mV | -0.333 mV | tt | -0.333 to 0.005 mV | core extracted |
+| Offset drift at 0 C after a 27 C trim | drift | reported | -0.143 mV | tt | -0.143 to 0.140 mV | core extracted |
+| Offset drift at 105 C after a 27 C trim | drift | reported | -0.515 mV | tt | -0.515 to 0.501 mV | core extracted |
+| Slew rate without the SRE pair, rising and falling | nosre | reported | 24.3 and 27.3 V/us | tt only | | core extracted |
+| Input-referred noise, 1 Hz to 10 MHz | noise | reported | 113.9 uV rms | ss_hot | 79.0 to 113.9 uV rms | core extracted |
+| Output noise, 1 Hz to 1 GHz | noise | reported | 215.5 uV rms | ss_hot | 181.4 to 215.5 uV rms | core extracted |
+| Input-referred density at 1 kHz and 1 MHz | noise | reported | 238.7 and 34.8 nV/rtHz | ss_hot | 169.1 to 238.7, 24.2 to 34.8 | core extracted |
+| Area of the drawn core | tarcab_core | reported | 5431 um2 | | | layout |
 
-The stretch row of 40 V/us is met on the falling edge and missed on the rising
-edge at ss_hot and ss_cold (35.3 V/us). The step overshoots by 56 to 103 mV
-when rising and 99 to 167 mV when falling before it settles, read from the
-same step runs. The input-referred noise is dominated by the band above the
-UGB, where the closed-loop gain falls. The offset after trim comes from one
-calibration per corner without mismatch, so it shows the search and not yet
-the spread.
+The drift rows that the specification locks run at tt, and the project's own
+drift rows at tt, ss_hot and ff_cold (the drift bench sets its own
+temperatures, so ss_cold would repeat ss_hot). The stretch row of 40 V/us is
+met on the falling edge and missed on the rising edge at ss_hot and ss_cold
+(37.5 V/us at worst). The falling step undershoots by up to 162 mV at
+ff_cold, to about 40 mV above ground, before it settles. During calibration
+vin is pushed up to 174 mV off its source through the 10 kOhm resistance
+around the COMPARE phases, so the source must tolerate that much back-drive. The drawn core signs off on its own
+(`signoff run signoff/tarcab_core.toml`: DRC, LVS, extraction and its DAC step
+of 50.1 nA at tt, ss_hot and ff_cold, SIGNOFF PASS in the same CI run).
+
+Runs outside CI, each recorded in doc/ with its commit: the crossings of
+process, supply and temperature (doc/crossings.rst, every row met, least gain
+86.6 dB at ff, 105 C, 3.6 V), the power-up orders (doc/power_up.rst, the
+calibration waits for ready in every order) and the system bench over ten
+mismatch seeds (doc/system_seeds.rst, offset after trim -0.036 to +0.242 mV).
 
 Rows that are not built or not met yet are listed in signoff/pending, which CI
 prints.

@@ -137,6 +137,7 @@ signoff/tarcab.toml gives tarcab_core its layout, so every bench of the buffer
 simulates the extracted core. No net with an estimated wire load in
 spice/tarcab_analog.spice lies wholly inside the core. fold_l, fold_r, sre_l,
 sre_r and vinn are ports, and their wiring to tarcab_fold, tarcab_sre and
-tarcab_switch is still undrawn. We keep their estimates (20 fF, 15 fF, 10 fF
-and 20 fF) for that top-level wiring, next to the extracted parts above. The
+tarcab_switch is still undrawn. We keep their estimates (15 fF on each fold
+node, 10 fF on each SRE node and 20 fF on vinn) for that top-level wiring,
+next to the extracted parts above. The
 two are counted together, which overstates these nets by the table above.

@@ -164,6 +164,16 @@ def riser(canvas, x, y_from, y_to, via_y):
     canvas.via1(x, via_y)
 
 
+def gate_risers(canvas, device, gates, riser_gate, y, top):
+    """Strap the A gates above and the B gates below a pair, and bring both to Metal2 at one column."""
+    _, _, pad = device.gate_strap([i for i, g in enumerate(gates) if g == "A"], "top")
+    x = device.gate_centre(riser_gate)
+    riser(canvas, x, pad[0], top + 1.6, top + 1.4)
+    _, _, pad = device.gate_strap([i for i, g in enumerate(gates) if g == "B"], "bottom")
+    riser(canvas, x, y - 1.6, pad[1], y - 1.4)
+    return x
+
+
 # DAC PATTERN
 # Bit of each two-finger slot, one active row a line. Slots (a, p) and (7 - a, 3 - p)
 # carry the same bit, so bits 2 to 5 are centred on the array. The single unit of
@@ -361,11 +371,7 @@ def draw_top(canvas, cells, y):
     canvas.label(METAL2, "fold_r", pair.column(7), y + 8.4)
     pair.end_dummy(0, 0)
     pair.end_dummy(13, 14)
-    _, _, pad = pair.gate_strap([i for i, g in enumerate(PAIR_GATES) if g == "A"], "top")
-    pair_riser = pair.gate_centre(6)
-    riser(canvas, pair_riser, pad[0], top + 1.6, top + 1.4)
-    _, _, pad = pair.gate_strap([i for i, g in enumerate(PAIR_GATES) if g == "B"], "bottom")
-    riser(canvas, pair_riser, y - 1.6, pad[1], y - 1.4)
+    pair_riser = gate_risers(canvas, pair, PAIR_GATES, 6, y, top)
     canvas.rect(NWELL, pair_x - 1.6, y - WELL_MARGIN, pair.right + 1.6, top + WELL_MARGIN)
 
     # SRE pair in a well tied to sre_tail; its 2 um fingers take three narrow straps
@@ -383,11 +389,7 @@ def draw_top(canvas, cells, y):
         canvas.label(METAL2, net, sre.column(3), sre_levels[net])
     sre.end_dummy(0, 0)
     sre.end_dummy(5, 6)
-    _, _, pad = sre.gate_strap([i for i, g in enumerate(SRE_GATES) if g == "A"], "top")
-    sre_riser = sre.gate_centre(2)
-    riser(canvas, sre_riser, pad[0], top + 1.6, top + 1.4)
-    _, _, pad = sre.gate_strap([i for i, g in enumerate(SRE_GATES) if g == "B"], "bottom")
-    riser(canvas, sre_riser, y - 1.6, pad[1], y - 1.4)
+    sre_riser = gate_risers(canvas, sre, SRE_GATES, 2, y, top)
     canvas.rect(NWELL, sre_x - 1.6, sre_y - WELL_MARGIN, sre.right + WELL_MARGIN, sre.top + WELL_MARGIN)
 
     canvas.rect(METAL2, pair_riser - 0.3, top + 1.2, sre_riser + 0.3, top + 1.6)

@@ -2,6 +2,9 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
+# the commit that a run outside CI was made at, for its record in doc/
+RUN_COMMIT = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches rtl signoff mk tarcab layout || echo ' with local changes')
+
 include mk/rtl.mk
 include mk/gmid.mk
 include mk/layout.mk

@@ -12,8 +12,6 @@ from tarcab.drift import (BITS, HOLD_TEMPERATURES, LEVELS, RESET_CODE, SEARCH_LE
                           nodesets, operating_point, search_code, shifter_images, trim_step,
                           worst_change, worst_offset)
 
-OSDI_MODELS = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
-
 
 class Bench:
     def __init__(self, folder, header, netlist, vdd, vddd, pdk_root):
@@ -26,10 +24,9 @@ class Bench:
         self.dut = (ROOT / "benches/include/dut.sp").read_text().replace("$ROOT", str(ROOT))
         self.supplies = (ROOT / "benches/include/supplies.sp").read_text()
         self.start_hints = (ROOT / "benches/include/nodeset.sp").read_text()
-        osdi = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-        lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
-        lines += [f"osdi {osdi / name}.osdi" for name in OSDI_MODELS]
-        (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+        # the kit's own start-up file loads its OSDI models through PDK_ROOT and PDK
+        kit_init = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+        (folder / ".spiceinit").write_text("set ng_nomodcheck\n" + kit_init.read_text())
 
     def deck(self, code, hints, points):
         logic = ["Rbias_en vddd bias_en_d 1k", "Rslicer_en slicer_en_d 0 1k", "Rcompare compare_d 0 1k"]

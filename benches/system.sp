@@ -2,14 +2,11 @@
 
 * PARAMETERS
 .param tclk=250n
-* power-up order, overridden by make power-up
-.param vdda_at=1n vddd_at=1n iref_at=1n rst_at=2u en_at=2u step_at=28.5u
+* reset, enable and step times, overridden by make power-up with the supply delays
+.param rst_at=2u en_at=2u step_at=28.5u
 
 * FORCE
-Vdda vdda 0 pwl(0 0 {vdda_at} 0 {vdda_at+1u} {vdd})
-Vddd vddd 0 pwl(0 0 {vddd_at} 0 {vddd_at+1u} {vddd})
-Iref 0 iref pwl(0 0 {iref_at} 0 {iref_at+1u} 10u)
-Rref iref 0 10meg
+.include $ROOT/benches/include/powerup.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 Vclk clk_src 0 pulse(0 {vddd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
 Rclk clk_src clk 100

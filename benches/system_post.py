@@ -53,8 +53,8 @@ def main():
         print(f"system_post: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        if name == "gate_max_device":
-            print(f"system_post: gate_max_v is across {value}", file=sys.stderr)
+        if isinstance(value, str):
+            print(f"system_post: {name} is {value}", file=sys.stderr)
         else:
             print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0

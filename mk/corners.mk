@@ -15,7 +15,7 @@ POWER_UP_AT_en_from_start := --at en_at=1n
 
 crossings: rtl layout
 	mkdir -p build/crossings
-	echo "$$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with uncommitted changes')" > build/crossings.commit
+	echo "$(RUN_COMMIT)" > build/crossings.commit
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --samples 0 -j 4 --out build/crossings
 	$(PYTHON) -m tarcab.report build/crossings/spec/values.csv --corners $(CROSSING_CORNERS) \
@@ -29,7 +29,7 @@ power-up: power-up-commit $(addprefix power-up-,$(POWER_UP_CASES))
 
 power-up-commit:
 	mkdir -p build
-	echo "$$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with uncommitted changes')" > build/power_up.commit
+	echo "$(RUN_COMMIT)" > build/power_up.commit
 
 # the steps move to 33 us so that a calibration that waited still ends before them
 $(addprefix power-up-,$(POWER_UP_CASES)): power-up-%: rtl layout

@@ -14,7 +14,7 @@ system-seeds: rtl layout
 	status=0; \
 	signoff sim mk/system_seeds.toml system --corner tt --samples $(SEEDS_COUNT) \
 	  -j $(SEEDS_JOBS) --out $(SEEDS_DIR) > $(SEEDS_DIR).log 2>&1 || status=$$?; \
-	commit="$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches rtl signoff mk tarcab || echo ' with local changes')"; \
+	commit="$(RUN_COMMIT)"; \
 	$(PYTHON) -m tarcab.drift $(SEEDS_DIR)/spec/system --expected $(SEEDS_COUNT) \
 	  --commit "$$commit" --config signoff/tarcab.toml > $(SEEDS_RECORD) || status=1; \
 	exit $$status

@@ -13,7 +13,10 @@ OFFSET_MIN_WINDOW = 200e-9  # s
 
 
 def calibration_cycles(time, clock, reset_n, cal_done, logic_high):
-    """Clock rising edges from the reset release up to and including the edge that raised cal_done."""
+    """Clock rising edges from the reset release up to and including the edge that raised cal_done.
+
+    Returns the count, the time of cal_done and the time of the release.
+    """
     time, clock = check_trace(time, clock)
     threshold = 0.5 * logic_high
     releases = crossings(time, reset_n, threshold, +1)
@@ -29,7 +32,7 @@ def calibration_cycles(time, clock, reset_n, cal_done, logic_high):
     count = int(np.count_nonzero((edges > release) & (edges <= done_at)))
     if count == 0:
         raise WaveformError("no clock edge between the reset release and cal_done")
-    return count, float(done_at)
+    return count, float(done_at), float(release)
 
 
 def trimmed_offset(time, source, vin, vout, done_at):
@@ -99,9 +102,9 @@ def gate_stress(trace, devices, start):
 
 def system_figures(trace, logic_high, stress_nodes, devices):
     time = trace["time"]
-    cycles, done_at = calibration_cycles(time, trace["v(clk)"], trace["v(rst_n)"], trace["v(cal_done)"], logic_high)
+    cycles, done_at, release = calibration_cycles(time, trace["v(clk)"], trace["v(rst_n)"], trace["v(cal_done)"],
+                                                  logic_high)
     offset = trimmed_offset(time, trace["v(vsrc)"], trace["v(vin)"], trace["v(vout)"], done_at)
-    release = crossings(time, trace["v(rst_n)"], 0.5 * logic_high, +1)[0]
 
     after = time > done_at
     first_edge = find_edges(time[after], trace["v(vsrc)"][after])[0]

@@ -22,7 +22,8 @@ def logic_traces(release, done_edges, stop=40e-6, step=5e-9):
 @pytest.mark.parametrize("edges", [96, 101, 17])
 def test_cycles_counts_the_edge_that_raised_cal_done(edges):
     time, clock, reset_n, cal_done = logic_traces(2.01e-6, edges)
-    count, done_at = calibration_cycles(time, clock, reset_n, cal_done, VDDD)
+    count, done_at, release = calibration_cycles(time, clock, reset_n, cal_done, VDDD)
+    assert release == pytest.approx(2.01e-6, abs=5e-9)
     assert count == edges
     assert done_at > 2.01e-6 + (edges - 1) * PERIOD
 

@@ -6,6 +6,7 @@ export PDK_ROOT
 RUN_COMMIT = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches rtl signoff mk tarcab layout || echo ' with local changes')
 
 include mk/rtl.mk
+include mk/model.mk
 include mk/gmid.mk
 include mk/layout.mk
 include mk/corners.mk
@@ -13,7 +14,7 @@ include mk/mismatch.mk
 
 .PHONY: all sizing test smoke signoff clean
 
-all: rtl rtl-lint gmid sizing layout
+all: rtl rtl-lint model gmid sizing layout
 
 sizing: gmid
 	$(PYTHON) -m tarcab.sizing --gmid $(GMID_DIR)

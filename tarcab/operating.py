@@ -1,0 +1,130 @@
+import os
+import subprocess
+from pathlib import Path
+
+from tarcab.drift import BITS, DriftError, check_log, check_logic, check_temperatures, operating_point
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+class Bench:
+    """Decks of the whole buffer with its logic held by resistors, run one ngspice process each."""
+
+    def __init__(self, folder, header, netlist, vdd, vddd, pdk_root):
+        self.folder = Path(folder)
+        self.header = header
+        self.netlist = netlist
+        self.vdd = vdd
+        self.vddd = vddd
+        self.pdk_root = pdk_root
+        self.dut = (ROOT / "benches/include/dut.sp").read_text().replace("$ROOT", str(ROOT))
+        self.supplies = (ROOT / "benches/include/supplies.sp").read_text()
+        self.start_hints = (ROOT / "benches/include/nodeset.sp").read_text()
+        # the kit's own start-up file loads its OSDI models through PDK_ROOT and PDK
+        kit_init = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+        (self.folder / ".spiceinit").write_text("set ng_nomodcheck\n" + kit_init.read_text())
+
+    @classmethod
+    def from_environment(cls):
+        """The bench of a signoff command run, from the settings it is given."""
+        return cls(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+                   os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]),
+                   float(os.environ["SIGNOFF_VDDD"]), os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+    def logic(self, code, slicer=False, compare_at=None):
+        lines = ["Rbias_en vddd bias_en_d 1k",
+                 "Rslicer_en vddd slicer_en_d 1k" if slicer else "Rslicer_en slicer_en_d 0 1k"]
+        if compare_at is None:
+            lines.append("Rcompare compare_d 0 1k")
+        else:
+            # the FSM's output buffer gives COMPARE an edge of about 1 ns
+            lines += [f"Vcompare compare_src 0 pwl(0 0 {compare_at:g} 0 {compare_at + 1e-9:g} {self.vddd:g})",
+                      "Rcompare compare_src compare_d 1k"]
+        for bit in range(BITS):
+            lines.append(f"Rtrim{bit} vddd trim{bit}_d 1k" if code >> bit & 1 else f"Rtrim{bit} trim{bit}_d 0 1k")
+        lines += ["XCready ready_d 0 cparasitic c=5f", "XCcmp cmp_d 0 cparasitic c=5f"]
+        return lines
+
+    def deck(self, title, logic, level, hints, control):
+        return "\n".join([
+            f"* {title}",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            "",
+            "* FORCE",
+            self.supplies,
+            *logic,
+            f"Vsrc vsrc 0 dc {level:g}",
+            "Rsrc vsrc vin 10k",
+            "Rsre vdda sre_en 1k",
+            "",
+            self.dut,
+            "",
+            "* OPERATING-POINT HINTS",
+            *hints,
+            ".option method=gear reltol=1e-4 itl1=1000",
+            "",
+            ".control",
+            "set num_threads=1",
+            *control,
+            ".endc",
+            ".end",
+            "",
+        ])
+
+    def cold_hints(self, level):
+        return [f".param vcm={level:g}", self.start_hints]
+
+    def run(self, name, text):
+        """Run one deck in the bench folder, and return its log once ngspice and the log are clean."""
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(text)
+        environment = dict(os.environ, PDK_ROOT=self.pdk_root, PDK="ihp-sg13g2")
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=environment,
+                                capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        if result.returncode != 0:
+            raise DriftError(f"{name}: ngspice exited with {result.returncode}")
+        try:
+            check_log(log)
+        except DriftError as error:
+            raise DriftError(f"{name}: {error}") from None
+        return log
+
+    def solve(self, name, code, hints, points, slicer=False):
+        """Operating points of one code, each checked, in the order given.
+
+        points holds (level, temperature) pairs; a temperature of None leaves
+        the corner's own.
+        """
+        for stale in self.folder.glob("point_*.raw"):
+            stale.unlink()
+        control = ["set filetype=ascii"]
+        for number, (level, temperature) in enumerate(points):
+            if temperature is not None:
+                control.append(f"option temp={temperature:g}")
+            control += [f"alter vsrc dc={level:g}", "op", f"write point_{number}.raw"]
+        text = self.deck("Tarcab operating points", self.logic(code, slicer), points[0][0], hints, control)
+        log = self.run(name, text)
+        try:
+            temperatures = [temperature for _, temperature in points]
+            if all(temperature is not None for temperature in temperatures):
+                check_temperatures(log, temperatures)
+            solutions = []
+            for number, (level, temperature) in enumerate(points):
+                raw = self.folder / f"point_{number}.raw"
+                if not raw.is_file():
+                    raise DriftError(f"no operating point written at {level} V")
+                solution = operating_point(raw.read_text())
+                check_logic(solution, code, self.vdd, self.vddd, slicer)
+                if abs(solution["vsrc"] - level) > 1e-9:
+                    raise DriftError(f"source at {solution['vsrc']} V, expected {level} V")
+                solutions.append(solution)
+        except DriftError as error:
+            raise DriftError(f"{name}: {error}") from None
+        return solutions
+
+
+def offset(solution):
+    return solution["vout"] - solution["vin"]

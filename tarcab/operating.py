@@ -31,15 +31,16 @@ class Bench:
                    os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]),
                    float(os.environ["SIGNOFF_VDDD"]), os.environ.get("PDK_ROOT", "/opt/pdk"))
 
-    def logic(self, code, slicer=False, compare_at=None):
-        lines = ["Rbias_en vddd bias_en_d 1k",
-                 "Rslicer_en vddd slicer_en_d 1k" if slicer else "Rslicer_en slicer_en_d 0 1k"]
-        if compare_at is None:
-            lines.append("Rcompare compare_d 0 1k")
-        else:
-            # the FSM's output buffer gives COMPARE an edge of about 1 ns
-            lines += [f"Vcompare compare_src 0 pwl(0 0 {compare_at:g} 0 {compare_at + 1e-9:g} {self.vddd:g})",
-                      "Rcompare compare_src compare_d 1k"]
+    def logic(self, code, slicer=False, slicer_at=None, compare_at=None):
+        """Control levels through 1 kOhm; slicer_at and compare_at raise those inputs during a transient."""
+        lines = ["Rbias_en vddd bias_en_d 1k"]
+        for name, high, rise in (("slicer_en", slicer, slicer_at), ("compare", False, compare_at)):
+            if rise is not None:
+                # the FSM's output buffers give an edge of about 1 ns
+                lines += [f"V{name} {name}_src 0 pwl(0 0 {rise:g} 0 {rise + 1e-9:g} {self.vddd:g})",
+                          f"R{name} {name}_src {name}_d 1k"]
+            else:
+                lines.append(f"R{name} vddd {name}_d 1k" if high else f"R{name} {name}_d 0 1k")
         for bit in range(BITS):
             lines.append(f"Rtrim{bit} vddd trim{bit}_d 1k" if code >> bit & 1 else f"Rtrim{bit} trim{bit}_d 0 1k")
         lines += ["XCready ready_d 0 cparasitic c=5f", "XCcmp cmp_d 0 cparasitic c=5f"]

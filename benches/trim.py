@@ -1,0 +1,189 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tarcab.drift import BITS, LEVELS, RESET_CODE, DriftError, nodesets  # noqa: E402
+from tarcab.operating import Bench, offset  # noqa: E402
+from tarcab.trim import (COMPARE_AT, DECISION_DELAY, SEARCH_LEVELS, SLICER_AT, bracket_threshold,  # noqa: E402
+                         code_from_levels, expected_code, first_positive_code, level_name,
+                         measure_static, model_parameters, predicted_offset, read_decision,
+                         read_final, worst_after)
+from tarcab.waveform import WaveformError, read_wrdata, value_at  # noqa: E402
+
+MODEL = ROOT / "build/model/tarcab_buffer.osdi"
+FSM = ROOT / "build/rtl/tarcab_cal.vvp"
+CALIBRATION_TIME = 28e-6  # s, reset release at 1 us, then 96 cycles and the synchronisers
+TRACE = ["time", "v(vout)", "v(vin)", "v(cmp_d)"]
+
+
+# DECISION ON TRANSISTORS
+
+def decider(bench, static, level, outcomes):
+    """A function that runs one COMPARE transient at a code and returns its decision."""
+    hints_from = static.solutions[(RESET_CODE, level)]
+
+    def decide(code):
+        name = f"decide_{level_name(level)}_{code:02d}"
+        control = [
+            f"tran 10n {COMPARE_AT + DECISION_DELAY + 20e-9:g}",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"wrdata {name}.txt v(vout) v(vin) v(cmp_d)",
+        ]
+        text = bench.deck("Tarcab COMPARE decision from a settled TRACK point",
+                          bench.logic(code, slicer_at=SLICER_AT, compare_at=COMPARE_AT), level,
+                          nodesets(hints_from, code, static.images), control)
+        bench.run(name, text)
+        try:
+            trace = read_wrdata(bench.folder / f"{name}.txt", TRACE)
+            track = value_at(trace["time"], trace["v(vout)"] - trace["v(vin)"], 0)
+            high = read_decision(trace, bench.vddd, COMPARE_AT + DECISION_DELAY)
+        except (WaveformError, DriftError) as error:
+            raise DriftError(f"{name}: {error}") from None
+        outcomes[code] = (track, high)
+        return high
+
+    return decide
+
+
+def threshold(bench, static, level):
+    """vout - vin in TRACK between the highest code that decides low and the lowest that decides high."""
+    outcomes = {}
+    start = first_positive_code(lambda code: predicted_offset(static.offsets, static.weights, code, level))
+    low, high = bracket_threshold(decider(bench, static, level, outcomes), start)
+    return 0.5 * (outcomes[low][0] + outcomes[high][0]), outcomes
+
+
+# CALIBRATION WITH THE MODEL
+
+def model_deck(parameters, level, vdd, vddd):
+    outputs = ["bias_en", "slicer_en", "compare"] + [f"trim{bit}" for bit in reversed(range(BITS))] + ["cal_done"]
+    model_card = " ".join(f"{name}={value:.9g}" for name, value in sorted(parameters.items()))
+    lines = [
+        "* Tarcab model with its calibration FSM",
+        "",
+        "* FORCE",
+        f"Vdda vdda 0 {vdd:g}",
+        f"Vddd vddd 0 {vddd:g}",
+        f"Vclk clk_src 0 pulse(0 {vddd:g} 125n 1n 1n 124n 250n)",
+        "Rclk clk_src clk 100",
+        f"Vrst rst_src 0 pwl(0 0 1u 0 1.001u {vddd:g})",
+        "Rrst rst_src rst_n 1k",
+        f"Ven en_src 0 pwl(0 0 1u 0 1.001u {vddd:g})",
+        "Ren en_src en 1k",
+        "Rready vddd ready 1k",
+        f"Vsrc vsrc 0 dc {level:g}",
+        "Rsrc vsrc vin 10k",
+        "Rsre vdda sre_en 1k",
+        "",
+        "* CALIBRATION FSM",
+        "ain [clk rst_n en ready cmp] [clk_q rst_n_q en_q ready_q cmp_q] cal_adc",
+        "acal [clk_q rst_n_q en_q ready_q cmp_q] [" + " ".join(f"{name}_q" for name in outputs) + "] cal_fsm",
+        "aout [" + " ".join(f"{name}_q" for name in outputs) + "] [" + " ".join(f"{name}_a" for name in outputs)
+        + "] cal_dac",
+        f".model cal_adc adc_bridge(in_low={0.5 * vddd:g} in_high={0.5 * vddd:g})",
+        f".model cal_fsm d_cosim(simulation=\"ivlng\" sim_args=[\"{FSM}\"])",
+        f".model cal_dac dac_bridge(out_low=0 out_high={vddd:g})",
+        *[f"R{name} {name}_a {name} 1k" for name in outputs],
+        "",
+        "* BUFFER MODEL",
+        "Nbuffer vin vout cmp bias_en slicer_en compare sre_en trim5 trim4 trim3 trim2 trim1 trim0 vdda vddd 0 buffer",
+        f".model buffer tarcab_buffer {model_card}",
+        "Cload vout 0 5p",
+        "",
+        "* a clamped integrator node jitters at the microvolt level, which held the",
+        "* step at picoseconds through whole COMPARE phases under the default vntol",
+        ".option vntol=1e-5",
+        "",
+        ".control",
+        "set num_threads=1",
+        f"pre_osdi {MODEL}",
+        f"tran 10n {CALIBRATION_TIME:g}",
+        "let last = length(time) - 1",
+        *[f"let final_{name} = v({name})[last]" for name in ["cal_done"] + [f"trim{bit}" for bit in reversed(range(BITS))]],
+        "print " + " ".join(f"final_{name}" for name in ["cal_done"] + [f"trim{bit}" for bit in reversed(range(BITS))]),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def calibrate(bench, parameters, level):
+    """The code that the FSM finds around the model with the input at level."""
+    name = f"model_{level_name(level)}"
+    log = bench.run(name, model_deck(parameters, level, bench.vdd, bench.vddd))
+    final = read_final(log)
+    missing = [key for key in ["cal_done"] + [f"trim{bit}" for bit in range(BITS)] if key not in final]
+    if missing:
+        raise DriftError(f"{name}: no final level of {', '.join(missing)}")
+    if final["cal_done"] < 0.9 * bench.vddd:
+        raise DriftError(f"{name}: cal_done at {final['cal_done']:.3f} V at the end of the run")
+    return code_from_levels([final[f"trim{bit}"] for bit in reversed(range(BITS))], bench.vddd)
+
+
+def main():
+    for built in (MODEL, FSM):
+        if not built.is_file():
+            print(f"trim: {built} is missing (make model rtl)", file=sys.stderr)
+            return 2
+    try:
+        bench = Bench.from_environment()
+    except (KeyError, ValueError) as error:
+        print(f"trim: signoff settings missing or unreadable: {error}", file=sys.stderr)
+        return 2
+
+    try:
+        static = measure_static(bench)
+
+        thresholds = {}
+        outcomes = {}
+        for level in SEARCH_LEVELS:
+            thresholds[level], outcomes[level] = threshold(bench, static, level)
+
+        parameters = model_parameters(static, thresholds)
+        codes = {}
+        after = {}
+        for level in SEARCH_LEVELS:
+            codes[level] = calibrate(bench, parameters, level)
+            expected = expected_code(lambda code: predicted_offset(static.offsets, static.weights, code, level),
+                                     thresholds[level])
+            if codes[level] != expected:
+                raise DriftError(f"the model calibrated to {codes[level]:06b} at {level:g} V, "
+                                 f"where its rule gives {expected:06b}")
+            solved = bench.solve(f"after_{level_name(level)}", codes[level],
+                                 nodesets(static.solutions[(RESET_CODE, level)], codes[level], static.images),
+                                 [(point, None) for point in LEVELS])
+            after[level] = {point: offset(solution) for point, solution in zip(LEVELS, solved)}
+    except DriftError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+
+    with open(bench.folder / "trim.txt", "w") as record:
+        for level in LEVELS:
+            record.write(f"pretrim {level:g} V {static.offsets[level] * 1e3:+.4f} mV weights "
+                         + " ".join(f"{weight * 1e3:.4f}" for weight in static.weights[level]) + " mV\n")
+        for level in SEARCH_LEVELS:
+            for code, (track, high) in sorted(outcomes[level].items()):
+                record.write(f"decision {level:g} V code {code:06b} track {track * 1e3:+.4f} mV "
+                             f"{'high' if high else 'low'}\n")
+            record.write(f"calibrated {level:g} V code {codes[level]:06b} "
+                         + " ".join(f"{point:g} V {value * 1e3:+.4f} mV" for point, value in after[level].items())
+                         + "\n")
+
+    print(f"offset_after_mv = {worst_after(after) * 1e3:.4f}")
+    for level in SEARCH_LEVELS:
+        name = level_name(level)
+        print(f"offset_after_{name}_mv = {worst_after({level: after[level]}) * 1e3:.4f}")
+        print(f"code_{name} = {codes[level]}")
+        print(f"decision_{name}_mv = {thresholds[level] * 1e3:.4f}")
+    print(f"offset_pretrim_mv = {max(static.offsets.values(), key=abs) * 1e3:.4f}")
+    print(f"trim_step_mv = {min(static.weights[level][0] for level in LEVELS) * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,201 @@
+import math
+import re
+from dataclasses import dataclass, field
+
+from tarcab.drift import BITS, LEVELS, RESET_CODE, DriftError, nodesets, shifter_images
+from tarcab.operating import offset
+from tarcab.waveform import value_at
+
+SEARCH_LEVELS = (0.2, 1.7)  # V, the two ends where a calibration may run
+DECISION_TRIALS = 8  # transients allowed to bracket one decision threshold
+
+# The FSM's synchroniser holds the slicer output as sampled five clock periods
+# after COMPARE rises, so that is when a transient's decision is read.
+DECISION_DELAY = 1.25e-6  # s
+
+# The slicer is enabled in WAIT, long before the first COMPARE. A transient
+# starts from the operating point with it parked, because Newton stalls on a
+# comparator held at balance, and enables it well before COMPARE.
+SLICER_AT = 5e-9  # s
+COMPARE_AT = 200e-9  # s
+
+# A decision must be a clean logic level on cmp_d
+LOGIC_HIGH = 0.9
+LOGIC_LOW = 0.1
+
+
+def level_name(level):
+    """0.2 V is named 020, 1.7 V 170, as in the model's parameter names."""
+    return f"{round(level * 100):03d}"
+
+
+def toggled(bit):
+    """The reset code with one bit flipped."""
+    return RESET_CODE ^ 1 << bit
+
+
+# STATIC FIGURES
+
+@dataclass
+class Static:
+    offsets: dict  # level -> vout - vin at the reset code, V
+    weights: dict  # level -> [rise of vout - vin as bit K goes from 0 to 1, for K = 0..5], V
+    solutions: dict = field(default_factory=dict)  # (code, level) -> operating point
+    images: dict = field(default_factory=dict)
+
+
+def weights_from(offsets_by_code):
+    """Trim weights at one level from offsets at the reset code and at each single-bit flip of it."""
+    if RESET_CODE not in offsets_by_code:
+        raise DriftError("no offset at the reset code")
+    weights = []
+    for bit in range(BITS):
+        code = toggled(bit)
+        if code not in offsets_by_code:
+            raise DriftError(f"no offset at code {code:06b}")
+        change = offsets_by_code[code] - offsets_by_code[RESET_CODE]
+        weights.append(change if code >> bit & 1 else -change)
+    return weights
+
+
+def predicted_offset(offsets, weights, code, level):
+    """vout - vin at a code, from the reset-code offset and the weights."""
+    if not 0 <= code < 1 << BITS:
+        raise DriftError(f"code {code} is outside the DAC")
+    total = offsets[level]
+    for bit in range(BITS):
+        total += weights[level][bit] * ((code >> bit & 1) - (RESET_CODE >> bit & 1))
+    return total
+
+
+def measure_static(bench, temperature=None):
+    """Offsets at the reset code and trim weights at 0.2, 0.95 and 1.7 V, from operating points."""
+    [start] = bench.solve("start", RESET_CODE, bench.cold_hints(LEVELS[0]), [(LEVELS[0], temperature)])
+    images = shifter_images(start, RESET_CODE)
+    points = [(level, temperature) for level in LEVELS]
+    solutions = {}
+    by_level = {level: {} for level in LEVELS}
+    for code in [RESET_CODE] + [toggled(bit) for bit in range(BITS)]:
+        solved = bench.solve(f"code_{code:02d}", code, nodesets(start, code, images), points)
+        for level, solution in zip(LEVELS, solved):
+            solutions[(code, level)] = solution
+            by_level[level][code] = offset(solution)
+    offsets = {level: by_level[level][RESET_CODE] for level in LEVELS}
+    weights = {level: weights_from(by_level[level]) for level in LEVELS}
+    return Static(offsets, weights, solutions, images)
+
+
+# DECISION THRESHOLD
+
+def bracket_threshold(decide, start_code, trials=DECISION_TRIALS):
+    """Adjacent codes whose COMPARE decisions are low and high.
+
+    decide(code) returns True for a high decision (vout - vin taken as
+    positive). A raised code raises vout - vin, so the decision is low below
+    the threshold and high above it.
+    """
+    if not 0 <= start_code < 1 << BITS:
+        raise DriftError(f"start code {start_code} is outside the DAC")
+    seen = {}
+    code = start_code
+    for _ in range(trials):
+        seen[code] = decide(code)
+        if seen[code] and code - 1 in seen and not seen[code - 1]:
+            return code - 1, code
+        if not seen[code] and code + 1 in seen and seen[code + 1]:
+            return code, code + 1
+        step = -1 if seen[code] else 1
+        if not 0 <= code + step < 1 << BITS:
+            raise DriftError(f"the decision is {'high' if seen[code] else 'low'} at code {code:06b}, "
+                             "the end of the DAC, so its threshold lies beyond the trim range")
+        code += step
+    raise DriftError(f"no change of decision within {trials} codes of {start_code:06b}")
+
+
+def first_positive_code(offset_at):
+    """The lowest code whose vout - vin is positive, or the top code if none is."""
+    for code in range(1 << BITS):
+        if offset_at(code) > 0:
+            return code
+    return (1 << BITS) - 1
+
+
+def read_decision(trace, vddd, when):
+    """Slicer level at the sampling time as True (high) or False, failing on an undecided level."""
+    level = value_at(trace["time"], trace["v(cmp_d)"], when)
+    if level >= LOGIC_HIGH * vddd:
+        return True
+    if level <= LOGIC_LOW * vddd:
+        return False
+    raise DriftError(f"cmp_d at {level:.3f} V at {when * 1e9:.0f} ns is neither low nor high")
+
+
+# SEARCH WITH THE MODEL
+
+def model_parameters(static, thresholds):
+    """Parameters of the buffer model for this sample.
+
+    thresholds holds, for each search level, the vout - vin in TRACK above
+    which COMPARE decides high. The model adds its negative to the input in
+    COMPARE.
+    """
+    parameters = {}
+    for level in LEVELS:
+        name = level_name(level)
+        parameters[f"vos_{name}"] = static.offsets[level]
+        for bit in range(BITS):
+            parameters[f"w{bit}_{name}"] = static.weights[level][bit]
+    for level in SEARCH_LEVELS:
+        parameters[f"decision_{level_name(level)}"] = -thresholds[level]
+    return parameters
+
+
+def expected_code(offset_at, threshold):
+    """The code that the FSM's rule finds when COMPARE decides high above threshold."""
+    decided = 0
+    for bit in reversed(range(BITS)):
+        code = decided | 1 << bit
+        if offset_at(code) <= threshold:
+            decided = code
+    return decided
+
+
+def code_from_levels(levels, vddd):
+    """The trim code from the six trim outputs, most significant first, failing on an undecided bit."""
+    if len(levels) != BITS:
+        raise DriftError(f"{len(levels)} trim levels, expected {BITS}")
+    code = 0
+    for value in levels:
+        if not math.isfinite(value):
+            raise DriftError(f"a trim output is {value}")
+        if value >= LOGIC_HIGH * vddd:
+            bit = 1
+        elif value <= LOGIC_LOW * vddd:
+            bit = 0
+        else:
+            raise DriftError(f"a trim output sits at {value:.3f} V, between the logic levels")
+        code = code << 1 | bit
+    return code
+
+
+def read_final(log):
+    """Final levels that the model deck prints as 'final NAME = VALUE'."""
+    found = {}
+    for line in log.splitlines():
+        match = re.fullmatch(r"\s*final_(\w+)\s*=\s*(\S+)\s*", line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise DriftError(f"unreadable final level '{line.strip()}'") from None
+    return found
+
+
+def worst_after(offsets_by_search):
+    """The offset of largest magnitude over every search level and every input level, with its sign."""
+    values = [value for offsets in offsets_by_search.values() for value in offsets.values()]
+    if not values:
+        raise DriftError("no trimmed offset to judge")
+    if not all(math.isfinite(value) for value in values):
+        raise DriftError(f"a trimmed offset is not finite: {values}")
+    return max(values, key=abs)

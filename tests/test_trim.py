@@ -1,0 +1,121 @@
+import numpy as np
+import pytest
+
+from tarcab.drift import RESET_CODE, DriftError
+from tarcab.trim import (bracket_threshold, code_from_levels, expected_code, first_positive_code,
+                         level_name, model_parameters, predicted_offset, read_decision, read_final,
+                         toggled, weights_from, worst_after, Static)
+
+# a DAC of 0.3 mV per code with a -2 mV offset at the reset code
+STEP = 0.3e-3
+PRETRIM = -2e-3
+
+
+def linear_offset(code):
+    return PRETRIM + STEP * (code - RESET_CODE)
+
+
+def test_weights_from_single_bit_flips():
+    offsets = {code: linear_offset(code) for code in [RESET_CODE] + [toggled(bit) for bit in range(6)]}
+    weights = weights_from(offsets)
+    assert weights == pytest.approx([STEP * 2 ** bit for bit in range(6)])
+
+
+def test_weights_from_needs_every_flip():
+    offsets = {RESET_CODE: PRETRIM, toggled(0): PRETRIM + STEP}
+    with pytest.raises(DriftError):
+        weights_from(offsets)
+
+
+def test_predicted_offset_steps_from_the_reset_code():
+    offsets = {0.2: PRETRIM}
+    weights = {0.2: [STEP * 2 ** bit for bit in range(6)]}
+    for code in (0, 17, RESET_CODE, 63):
+        assert predicted_offset(offsets, weights, code, 0.2) == pytest.approx(linear_offset(code))
+    with pytest.raises(DriftError):
+        predicted_offset(offsets, weights, 64, 0.2)
+
+
+def decisions_above(threshold):
+    calls = []
+
+    def decide(code):
+        calls.append(code)
+        return linear_offset(code) > threshold
+
+    return decide, calls
+
+
+@pytest.mark.parametrize("threshold", [0.25e-3, -0.7e-3, 1.1e-3])
+def test_bracket_threshold_finds_the_change_from_either_side(threshold):
+    start = first_positive_code(linear_offset)
+    decide, calls = decisions_above(threshold)
+    low, high = bracket_threshold(decide, start)
+    assert high == low + 1
+    assert linear_offset(low) <= threshold < linear_offset(high)
+
+
+def test_bracket_threshold_fails_beyond_the_dac():
+    decide, _ = decisions_above(-1.0)
+    with pytest.raises(DriftError):
+        bracket_threshold(decide, 3)
+
+
+def test_bracket_threshold_counts_its_trials():
+    decide, calls = decisions_above(2e-3)
+    with pytest.raises(DriftError):
+        bracket_threshold(decide, 0, trials=4)
+    assert len(calls) == 4
+
+
+def test_expected_code_follows_the_threshold():
+    # -2 mV at code 32, 0.3 mV a code: zero lies between codes 38 and 39
+    assert expected_code(linear_offset, 0.0) == 38
+    assert expected_code(linear_offset, 0.35e-3) == 39
+    assert expected_code(lambda code: 1.0, 0.0) == 0
+    assert expected_code(lambda code: -1.0, 0.0) == 63
+
+
+def test_model_parameters_negate_the_threshold():
+    static = Static({level: PRETRIM for level in (0.2, 0.95, 1.7)},
+                    {level: [STEP * 2 ** bit for bit in range(6)] for level in (0.2, 0.95, 1.7)})
+    parameters = model_parameters(static, {0.2: 0.2e-3, 1.7: 0.4e-3})
+    assert parameters["decision_020"] == pytest.approx(-0.2e-3)
+    assert parameters["decision_170"] == pytest.approx(-0.4e-3)
+    assert parameters["w5_095"] == pytest.approx(32 * STEP)
+    assert parameters["vos_170"] == pytest.approx(PRETRIM)
+    assert level_name(0.95) == "095"
+
+
+def test_code_from_levels_reads_most_significant_first():
+    assert code_from_levels([1.2, 0, 1.2, 0, 0, 1.2], 1.2) == 0b101001
+    with pytest.raises(DriftError):
+        code_from_levels([1.2, 0, 0.6, 0, 0, 1.2], 1.2)
+    with pytest.raises(DriftError):
+        code_from_levels([1.2, 0, 0], 1.2)
+
+
+def test_read_final_and_garbled_lines():
+    found = read_final("final_cal_done = 1.2\nfinal_trim5 = 0.000000e+00\nother = 3\n")
+    assert found == {"cal_done": 1.2, "trim5": 0.0}
+    with pytest.raises(DriftError):
+        read_final("final_trim0 = garbage\n")
+
+
+def test_worst_after_keeps_the_sign_in_both_orders():
+    assert worst_after({0.2: {0.2: 0.1e-3, 1.7: -0.4e-3}, 1.7: {0.2: 0.3e-3}}) == pytest.approx(-0.4e-3)
+    assert worst_after({1.7: {0.2: 0.3e-3}, 0.2: {1.7: 0.5e-3, 0.2: -0.4e-3}}) == pytest.approx(0.5e-3)
+    with pytest.raises(DriftError):
+        worst_after({})
+    with pytest.raises(DriftError):
+        worst_after({0.2: {0.2: float("nan")}})
+
+
+def test_read_decision_needs_a_clean_level():
+    time = np.linspace(0, 2e-6, 201)
+    rising = {"time": time, "v(cmp_d)": np.where(time > 1e-6, 1.2, 0.0)}
+    assert read_decision(rising, 1.2, 1.5e-6) is True
+    assert read_decision(rising, 1.2, 0.5e-6) is False
+    middle = {"time": time, "v(cmp_d)": np.full_like(time, 0.6)}
+    with pytest.raises(DriftError):
+        read_decision(middle, 1.2, 1.5e-6)

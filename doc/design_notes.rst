@@ -246,3 +246,42 @@ Layout slips found by DRC and LVS
 - klayout -zz exits 0 when a script raises SystemExit, so a failed PCell
   script left an old device file in place. The script now raises an error,
   and the make rule deletes the device file first and checks the new one.
+
+COMPARE decides high only above a positive offset
+-------------------------------------------------
+
+The trim bench's first COMPARE transients showed that vout is driven to the
+rail below vin within 20 ns of every COMPARE entry, whatever the code. At
+ss_hot, sample 1, vin at 0.2 V, the feedback gate opens at 205 ns and vinn
+jumps 47 mV above vin from its charge. vinn then floats until the input short
+closes 11 ns later, and by then the Miller gates have opened, so the two
+stages amplify the 47 mV as an input of the wrong sign and vout falls to
+31 mV. The offset must then pull vout back past vin before the decision is
+sampled 1.25 us into COMPARE, which takes a positive vout - vin in TRACK.
+With vin at 1.7 V the kick leaves vout about 0.4 V below vin.
+
+The trim bench measures this threshold on every sample from short transients
+at the two codes around it, and the model takes it as its decision offset.
+Over two samples at each corner it lay between 0.0 and 0.38 mV, and the
+calibration then leaves a positive residual of up to about one code step
+more. The offset after trim stays within 0.23 mV, so the interlock's order is
+kept as it is. A dummy that takes back the feedback gate's charge on vinn
+would remove most of the threshold.
+
+Transient from a balanced slicer
+--------------------------------
+
+A COMPARE transient that started from an operating point with the slicer
+enabled failed with 'timestep too small', because Newton stalls on a
+comparator held at its balance. The transient now starts with the slicer
+parked, enables it 5 ns in and enters COMPARE at 200 ns, as the FSM enables
+the slicer in WAIT long before the first COMPARE.
+
+Model calibration at picosecond steps
+-------------------------------------
+
+The first model runs with the FSM took 14 to 33 s for a 28 us calibration,
+with 217,000 time points, most of them inside a few COMPARE phases where
+nothing moved. The model's clamped integrator node jitters at the microvolt
+level, which the default vntol of 1 uV resolves. With vntol = 10 uV the run
+takes 5,300 points and 0.6 s and ends on the same code.

@@ -30,5 +30,8 @@ meas ac phase_at_ugb find loop_phase when loop_db=0 fall=1
 let ugb_mhz = ugb_hz / 1e6
 let pm_deg = 180 + phase_at_ugb
 print ugb_mhz pm_deg
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt loop_db loop_phase
 .endc
 .end

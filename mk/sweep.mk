@@ -34,3 +34,27 @@ m-sweep-runs: layout
 	    --out $(SWEEP_DIR)/runs/$$point > $(SWEEP_DIR)/runs/$$point.log 2>&1; \
 	  echo $$? > $(SWEEP_DIR)/runs/$$point.status; \
 	done
+
+# DATASHEET FIGURES
+# The step and loop runs cover the signoff corners, and the plots pick the
+# worst of them. The layout picture is rendered again so that it matches the
+# commit its caption names.
+
+FIGURES_DIR := build/figures
+FIGURE_CORNERS := tt,ss_hot,ss_cold,ff_cold
+FIGURE_VCM := 0.95
+
+.PHONY: figures
+
+figures: layout-png
+	rm -rf $(FIGURES_DIR)
+	mkdir -p $(FIGURES_DIR) doc/figures
+	echo "$(RUN_COMMIT)" > $(FIGURES_DIR)/commit
+	signoff sim signoff/tarcab.toml step --corner $(FIGURE_CORNERS) --samples 0 -j 2 \
+	  --out $(FIGURES_DIR)/step > $(FIGURES_DIR)/step.log 2>&1
+	signoff sim signoff/tarcab.toml loop --corner $(FIGURE_CORNERS) --at vcm=$(FIGURE_VCM) --samples 0 -j 2 \
+	  --out $(FIGURES_DIR)/loop > $(FIGURES_DIR)/loop.log 2>&1
+	$(PYTHON) -m tarcab.plots step $(FIGURES_DIR)/step --commit $(FIGURES_DIR)/commit --out doc/figures/step.png
+	$(PYTHON) -m tarcab.plots loop $(FIGURES_DIR)/loop --vcm $(FIGURE_VCM) --commit $(FIGURES_DIR)/commit \
+	  --out doc/figures/loop.png
+	$(PYTHON) -m tarcab.plots layout layout_core.png --commit $(FIGURES_DIR)/commit --out doc/figures/layout_core.rst

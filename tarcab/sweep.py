@@ -19,7 +19,8 @@ DESIGN_TAIL_UA = 20.0  # I_1 of the drawn SRE tail
 END_DIFFUSION_UM = 0.34
 SHARED_DIFFUSION_UM = 0.38
 
-STEP_FIGURES = ("sr_rise_vus", "sr_fall_vus", "settle_rise_ns", "settle_fall_ns")
+STEP_FIGURES = ("sr_rise_vus", "sr_fall_vus", "settle_rise_ns", "settle_fall_ns", "overshoot_rise_mv",
+                "overshoot_fall_mv")
 IDLE_FIGURE = "idd_ua"
 CORNERS = ("tt", "ss_cold")
 
@@ -232,10 +233,9 @@ def bench_figures(run, bench, corner, log_name, wanted):
             [f"{bench} at {corner}: {reason or 'no ' + ', '.join(missing)}"])
 
 
-def missed_rows(log_text, corner):
-    """signoff's own 'row ..., missed' lines of one corner."""
-    return [line.strip() for line in log_text.splitlines()
-            if line.startswith("row ") and ", missed" in line and line.rstrip().endswith(f"at {corner}")]
+def missed_rows(log_text):
+    """signoff's own 'row ..., missed' lines of one run, each giving the worst of its corners."""
+    return [line.strip() for line in log_text.splitlines() if line.startswith("row ") and ", missed" in line]
 
 
 def read_point(runs, name, corner, design):
@@ -253,7 +253,7 @@ def read_point(runs, name, corner, design):
     step, step_failures = bench_figures(run, "step", corner, "post.log", STEP_FIGURES)
     idle, idle_failures = bench_figures(run, "idle", corner, "run.log", (IDLE_FIGURE,))
     log = Path(runs) / f"{name}.log"
-    misses = missed_rows(log.read_text(), corner) if log.is_file() else []
+    misses = missed_rows(log.read_text()) if log.is_file() else []
     return Point(name, design if factor is None else factor, tail_ua, corner, {**step, **idle}, netlist,
                  failures + step_failures + idle_failures, misses)
 
@@ -265,10 +265,10 @@ def cell(value, digits=1):
 
 
 def table(points, key_title, key):
-    header = [key_title, "Corner", "Rise (V/us)", "Fall (V/us)", "Rise (ns)", "Fall (ns)", "Idd (uA)", "Core"]
-    rows = [[key(point), point.corner, cell(point.figures.get("sr_rise_vus")),
-             cell(point.figures.get("sr_fall_vus")), cell(point.figures.get("settle_rise_ns")),
-             cell(point.figures.get("settle_fall_ns")), cell(point.figures.get(IDLE_FIGURE)), point.netlist]
+    header = [key_title, "Corner", "SR rise", "SR fall", "Settle rise", "Settle fall", "Over rise", "Over fall",
+              "Idd", "Core"]
+    names = STEP_FIGURES + (IDLE_FIGURE,)
+    rows = [[key(point), point.corner] + [cell(point.figures.get(name)) for name in names] + [point.netlist]
             for point in points]
     widths = [max(len(text) for text in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * width for width in widths)
@@ -290,24 +290,28 @@ def record(factor_points, tail_points, design, commit, head, figure):
     lines = [head.rstrip(), "", textwrap.fill(stamp, 78), ""]
 
     lines += ["SRE factor", "----------", ""]
-    text = (f"I_1 = {DESIGN_TAIL_UA:g} uA. Slew rates are taken from 20 to 80 percent of the step "
-            "and settling times to 1 mV from the source midpoint. Idd is the analog supply current at "
-            "rest after power-up. The row marked drawn is the cell of spice/ as it stands, whose mirror "
-            "is one multi-finger device, and the other rows repeat the rectifier diode's device M times.")
+    text = (f"I_1 = {DESIGN_TAIL_UA:g} uA. Slew rates (V/us) are taken from 20 to 80 percent of the step, "
+            "settling times (ns) to 1 mV from the source midpoint, and overshoots (mV) past the final value "
+            "in the direction of the step. Idd (uA) is the analog supply current at rest after power-up. "
+            "The row marked drawn is the cell of spice/ as it stands, whose mirror is one multi-finger "
+            "device, and the other rows repeat the rectifier diode's device M times.")
     lines += [textwrap.fill(text, 78), ""]
     lines += table(factor_points, "M", lambda point: factor_label(point, design)) + [""]
     lines += [f".. image:: {figure}", ""]
 
     lines += ["SRE tail current", "----------------", ""]
-    text = (f"M = {design}. I_1 is set by the SRE tail's width against its drawn {DESIGN_TAIL_UA:g} uA, "
+    text = (f"M = {design}, units as above. I_1 is set by the SRE tail's width against its drawn {DESIGN_TAIL_UA:g} uA, "
             "and both dead-zone sinks are scaled with it, so that the dead zone stays at 0.1 I_1. "
             "These points change the drawn core, so every run simulates the core's schematic.")
     lines += [textwrap.fill(text, 78), ""]
     lines += table(tail_points, "I_1 (uA)", lambda point: f"{point.tail_ua:g}") + [""]
 
     failed = [point for point in factor_points + tail_points if point.failures]
-    missed = [point for point in factor_points + tail_points if point.misses]
+    missed = {point.name: point for point in factor_points + tail_points if point.misses}.values()
     lines += ["Failures and missed rows", "------------------------", ""]
+    if missed:
+        lines += [textwrap.fill("Each missed row is quoted from signoff's output for that point, "
+                                "with the worst of its corners.", 78), ""]
     if not failed and not missed:
         lines += ["Every run gave its figures, and signoff reported no missed row.", ""]
     for point in failed:

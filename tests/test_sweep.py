@@ -1,0 +1,173 @@
+from pathlib import Path
+
+import pytest
+
+from tarcab import sweep
+
+ROOT = Path(__file__).resolve().parents[1]
+CORE = (ROOT / "spice" / "tarcab_core.spice").read_text()
+SRE = (ROOT / "spice" / "tarcab_sre.spice").read_text()
+
+
+def instances(text, prefix):
+    return [sweep.Device.parse(line) for line in text.splitlines()
+            if line.split()[:1] and line.split()[0].startswith(prefix)]
+
+
+# DEVICE LINES
+
+@pytest.mark.parametrize("cell, name", [(CORE, "XMstail"), (CORE, "XMtail"), (CORE, "XM1l"),
+                                        (SRE, "XMzl"), (SRE, "XMdl")])
+def test_junctions_match_drawn_lines(cell, name):
+    device = sweep.find_device(cell, name)
+    fingers = int(device.params.get("ng", "1"))
+    drawn = {key: device.params[key] for key in ("as", "ad", "ps", "pd")}
+    assert sweep.finger_junctions(device.micrometres("w"), fingers) == drawn
+
+
+def test_scaling_by_one_keeps_the_line():
+    device = sweep.find_device(SRE, "XMzl")
+    assert sweep.scaled(device, 1.0).line() == device.line()
+
+
+def test_device_line_round_trip():
+    line = "XMtail tail vbp vdda vdda sg13_hv_pmos w=60u l=2u ng=6 as=14.4p  ; 30 uA"
+    assert sweep.Device.parse(line).line() == "XMtail tail vbp vdda vdda sg13_hv_pmos w=60u l=2u ng=6 as=14.4p  ; 30 uA"
+
+
+@pytest.mark.parametrize("line", ["* a comment", "XM1 a b c sg13_hv_pmos", "XM1 a b c d sg13_hv_pmos w60u"])
+def test_garbled_device_line_fails(line):
+    with pytest.raises(sweep.SweepError):
+        sweep.Device.parse(line)
+
+
+# MIRROR FACTOR
+
+def test_design_factor_of_the_drawn_cell():
+    assert sweep.design_factor(SRE) == 5
+
+
+def test_design_factor_needs_a_whole_ratio():
+    text = SRE.replace("XMml fold_r sre_l vss vss sg13_hv_nmos w=12u", "XMml fold_r sre_l vss vss sg13_hv_nmos w=11u")
+    with pytest.raises(sweep.SweepError):
+        sweep.design_factor(text)
+
+
+@pytest.mark.parametrize("factor", [0, 2, 3, 8])
+def test_factor_repeats_the_diode(factor):
+    text = sweep.with_factor(SRE, factor)
+    diode = sweep.find_device(SRE, "XMdl")
+    for mirror, nodes in (("XMml", ["fold_r", "sre_l", "vss", "vss"]), ("XMmr", ["fold_l", "sre_r", "vss", "vss"])):
+        copies = instances(text, mirror)
+        assert len(copies) == factor
+        assert len({copy.name for copy in copies}) == factor
+        for copy in copies:
+            assert copy.nodes == nodes
+            assert copy.params == diode.params
+    assert f"* M = {factor} MIRRORS" in text
+    assert instances(text, "XMz") == instances(SRE, "XMz")
+
+
+def test_negative_factor_fails():
+    with pytest.raises(sweep.SweepError):
+        sweep.with_factor(SRE, -1)
+
+
+# TAIL CURRENT
+
+@pytest.mark.parametrize("tail_ua, tail_width, sink_width", [(10, "20u", "12u"), (30, "60u", "36u")])
+def test_tail_scales_tail_and_sinks(tail_ua, tail_width, sink_width):
+    core, sre = sweep.with_tail(CORE, SRE, tail_ua)
+    assert sweep.find_device(core, "XMstail").params["w"] == tail_width
+    for sink in sweep.SINKS:
+        assert sweep.find_device(sre, sink).params["w"] == sink_width
+    assert sweep.find_device(core, "XMtail").line() == sweep.find_device(CORE, "XMtail").line()
+    assert instances(sre, "XMm") == instances(SRE, "XMm")
+
+
+def test_tail_that_splits_a_finger_fails():
+    with pytest.raises(sweep.SweepError):
+        sweep.with_tail(CORE, SRE, 25)
+
+
+@pytest.mark.parametrize("name, point", [("design", (None, 20.0)), ("m3", (3, 20.0)), ("i10", (None, 10.0))])
+def test_point_names(name, point):
+    assert sweep.parse_point(name) == point
+
+
+@pytest.mark.parametrize("name", ["x3", "m", "m3a", "i-10"])
+def test_bad_point_name_fails(name):
+    with pytest.raises(sweep.SweepError):
+        sweep.parse_point(name)
+
+
+def test_design_variant_is_the_drawn_cell(tmp_path):
+    folder = sweep.write_variant("design", ROOT / "spice", tmp_path)
+    assert (folder / "tarcab_core.spice").read_text() == CORE
+    assert (folder / "tarcab_sre.spice").read_text() == SRE
+
+
+# RUN RESULTS
+
+STEP_LOG = ("sr_rise_vus = {rise}\nsr_fall_vus = {fall}\nsettle_rise_ns = 80.5\nsettle_fall_ns = 91.0\n"
+            "overshoot_rise_mv = 39.4\novershoot_fall_mv = 140.9\n")
+
+
+def fake_run(runs, name, status="0", corners=("tt", "ss_cold"), extracted=True, idle=True):
+    run = runs / name
+    netlists = run / "netlists"
+    netlists.mkdir(parents=True)
+    if extracted:
+        (netlists / "tarcab_core.spice").write_text("* tarcab_core, extracted by Magic\n")
+    else:
+        (netlists / "tarcab_core.schematic.spice").write_text(".subckt tarcab_core\n")
+    for number, corner in enumerate(corners):
+        step = run / "spec" / "step" / corner
+        step.mkdir(parents=True)
+        (step / "post.log").write_text(STEP_LOG.format(rise=40 + number, fall=50 + number))
+        if idle:
+            folder = run / "spec" / "idle" / corner
+            folder.mkdir(parents=True)
+            (folder / "run.log").write_text(f"idd_ua = {350 + number}\n")
+    (runs / f"{name}.status").write_text(status + "\n")
+    (runs / f"{name}.log").write_text(
+        "row slew_rise_stretch, missed on the schematic: 33.6 V/us (at least 40) at tt\n"
+        "row slew_rise, met on the schematic: 33.6 V/us (at least 20) at tt\n")
+
+
+def test_read_point(tmp_path):
+    fake_run(tmp_path, "m3")
+    tt = sweep.read_point(tmp_path, "m3", "tt", 5)
+    cold = sweep.read_point(tmp_path, "m3", "ss_cold", 5)
+    assert (tt.factor, tt.tail_ua, tt.netlist) == (3, 20.0, "extracted")
+    assert tt.figures == {"sr_rise_vus": 40, "sr_fall_vus": 50, "settle_rise_ns": 80.5,
+                          "settle_fall_ns": 91.0, "overshoot_rise_mv": 39.4, "overshoot_fall_mv": 140.9,
+                          "idd_ua": 350}
+    assert cold.figures["sr_rise_vus"] == 41 and cold.figures["idd_ua"] == 351
+    assert tt.failures == [] and cold.failures == []
+    assert tt.misses == cold.misses == ["row slew_rise_stretch, missed on the schematic: 33.6 V/us (at least 40) at tt"]
+
+
+def test_schematic_core_is_read(tmp_path):
+    fake_run(tmp_path, "i10", corners=("tt",), extracted=False)
+    point = sweep.read_point(tmp_path, "i10", "tt", 5)
+    assert (point.factor, point.tail_ua, point.netlist) == (5, 10.0, "schematic")
+
+
+def test_failed_run_is_recorded(tmp_path):
+    fake_run(tmp_path, "m8", status="1", idle=False)
+    point = sweep.read_point(tmp_path, "m8", "tt", 5)
+    assert "idd_ua" not in point.figures
+    assert point.failures[0] == "signoff sim exit status 1"
+    assert any("idle at tt" in failure for failure in point.failures)
+    text, failed = sweep.record([point], [], 5, "abc1234", "Head\n====\n", "figures/slew_vs_m.png")
+    assert failed
+    assert "m8 at tt, failed: signoff sim exit status 1." in text
+    assert "commit abc1234" in text
+
+
+def test_missing_run_is_recorded(tmp_path):
+    point = sweep.read_point(tmp_path, "m2", "tt", 5)
+    assert point.figures == {}
+    assert point.failures[0] == "signoff sim exit status missing"
+    assert point.netlist == "unknown"

@@ -36,25 +36,65 @@ m-sweep-runs: layout
 	done
 
 # DATASHEET FIGURES
-# The step and loop runs cover the signoff corners, and the plots pick the
-# worst of them. The layout picture is rendered again so that it matches the
-# commit its caption names.
+# Each run covers the signoff corners, and the plots pick the worst of them.
+# The layout picture is rendered again, so that it matches the commit that its
+# caption names. The trim run takes about half an hour on two cores. The
+# figures target runs every figure in turn, so that no more than two cores
+# are busy.
 
 FIGURES_DIR := build/figures
 FIGURE_CORNERS := tt,ss_hot,ss_cold,ff_cold
 FIGURE_VCM := 0.95
+FIGURE_SAMPLES := 30
 
-.PHONY: figures
+# the run of one bench for a figure: $(1) bench, $(2) further options
+define figure_run
+mkdir -p $(FIGURES_DIR) doc/figures
+echo "$(RUN_COMMIT)" > $(FIGURES_DIR)/$(1).commit
+signoff sim signoff/tarcab.toml $(1) --corner $(FIGURE_CORNERS) $(2) -j 2 \
+  --out $(FIGURES_DIR)/$(1) > $(FIGURES_DIR)/$(1).log 2>&1
+endef
 
-figures: layout-png
-	rm -rf $(FIGURES_DIR)
-	mkdir -p $(FIGURES_DIR) doc/figures
-	echo "$(RUN_COMMIT)" > $(FIGURES_DIR)/commit
-	signoff sim signoff/tarcab.toml step --corner $(FIGURE_CORNERS) --samples 0 -j 2 \
-	  --out $(FIGURES_DIR)/step > $(FIGURES_DIR)/step.log 2>&1
-	signoff sim signoff/tarcab.toml loop --corner $(FIGURE_CORNERS) --at vcm=$(FIGURE_VCM) --samples 0 -j 2 \
-	  --out $(FIGURES_DIR)/loop > $(FIGURES_DIR)/loop.log 2>&1
-	$(PYTHON) -m tarcab.plots step $(FIGURES_DIR)/step --commit $(FIGURES_DIR)/commit --out doc/figures/step.png
-	$(PYTHON) -m tarcab.plots loop $(FIGURES_DIR)/loop --vcm $(FIGURE_VCM) --commit $(FIGURES_DIR)/commit \
-	  --out doc/figures/loop.png
-	$(PYTHON) -m tarcab.plots layout layout_core.png --commit $(FIGURES_DIR)/commit --out doc/figures/layout_core.rst
+define FIGURE_STEP
+$(call figure_run,step,--samples 0)
+$(PYTHON) -m tarcab.plots step $(FIGURES_DIR)/step --commit $(FIGURES_DIR)/step.commit --out doc/figures/step.png
+endef
+
+define FIGURE_LOOP
+$(call figure_run,loop,--at vcm=$(FIGURE_VCM) --samples 0)
+$(PYTHON) -m tarcab.plots loop $(FIGURES_DIR)/loop --vcm $(FIGURE_VCM) --commit $(FIGURES_DIR)/loop.commit \
+  --out doc/figures/loop.png
+endef
+
+define FIGURE_OFFSET
+$(call figure_run,trim,--samples $(FIGURE_SAMPLES))
+$(PYTHON) -m tarcab.plots offset $(FIGURES_DIR)/trim --samples $(FIGURE_SAMPLES) \
+  --commit $(FIGURES_DIR)/trim.commit --out doc/figures/offset.png
+endef
+
+define FIGURE_LAYOUT
+mkdir -p $(FIGURES_DIR) doc/figures
+echo "$(RUN_COMMIT)" > $(FIGURES_DIR)/layout.commit
+$(PYTHON) -m tarcab.plots layout layout_core.png --commit $(FIGURES_DIR)/layout.commit \
+  --out doc/figures/layout_core.rst
+endef
+
+.PHONY: figures figure-step figure-loop figure-offset figure-layout
+
+figures: layout-png model rtl
+	$(FIGURE_STEP)
+	$(FIGURE_LOOP)
+	$(FIGURE_OFFSET)
+	$(FIGURE_LAYOUT)
+
+figure-step: layout
+	$(FIGURE_STEP)
+
+figure-loop: layout
+	$(FIGURE_LOOP)
+
+figure-offset: layout model rtl
+	$(FIGURE_OFFSET)
+
+figure-layout: layout-png
+	$(FIGURE_LAYOUT)

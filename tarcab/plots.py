@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from tarcab.drift import read_figures  # noqa: E402
+from tarcab.drift import read_figures, sample_folders  # noqa: E402
 from tarcab.measure import final_value, find_edges, settling_time  # noqa: E402
 from tarcab.sweep import CORE_CELL, DESIGN_TAIL_UA, SweepError, core_netlist  # noqa: E402
 from tarcab.waveform import WaveformError, read_wrdata  # noqa: E402
@@ -21,6 +21,8 @@ DPI = 100
 BAND_MV = 1.0
 EDGE_WINDOW_NS = (-20.0, 250.0)
 ERROR_RANGE_MV = 10.0
+OFFSET_FIGURES = ("offset_pretrim_mv", "offset_after_mv")
+TRIMMED_LIMIT_MV = 1.0
 
 
 class PlotError(Exception):
@@ -35,12 +37,13 @@ def corner_folders(runs, bench):
     if not root.is_dir():
         raise PlotError(f"{root}: no such folder")
     found = {}
-    for folder in sorted(root.iterdir()):
-        corner = folder.name.split("_vcm")[0]
-        if folder.is_dir() and corner in SIGNOFF_CORNERS:
-            if corner in found:
-                raise PlotError(f"{root}: more than one run at {corner}")
-            found[corner] = folder
+    for corner in SIGNOFF_CORNERS:
+        folders = [folder for folder in root.iterdir()
+                   if folder.is_dir() and folder.name.split("_vcm")[0] == corner]
+        if len(folders) > 1:
+            raise PlotError(f"{root}: more than one run at {corner}")
+        if folders:
+            found[corner] = folders[0]
     if not found:
         raise PlotError(f"{root}: no run at a signoff corner")
     return found
@@ -245,6 +248,53 @@ def slew_figure(points, design, commit, png):
     write_png_caption(png, caption)
 
 
+# OFFSET BEFORE AND AFTER TRIM
+
+def trim_samples(runs):
+    """Pre-trim and trimmed offsets of every sample, keyed by corner, from the trim bench's logs."""
+    root = Path(runs) / "spec" / "trim"
+    samples = {}
+    for corner in SIGNOFF_CORNERS:
+        folders = sample_folders(root, corner)
+        if folders:
+            samples[corner] = [tuple(figures_of(folder, "command.log", OFFSET_FIGURES).values())
+                               for folder in folders]
+    if not samples:
+        raise PlotError(f"{root}: no sample at a signoff corner")
+    return samples
+
+
+def offset_figure(runs, commit, png, expected):
+    """Trimmed against pre-trim offset of each mismatch sample, one colour per corner."""
+    samples = trim_samples(runs)
+    short = [f"{corner} {len(values)}" for corner, values in samples.items() if len(values) != expected]
+    if short:
+        raise PlotError(f"{runs}: expected {expected} samples at each corner, found {', '.join(short)}")
+
+    figure, axis = plt.subplots(figsize=(6.0, 3.4))
+    for corner, color in zip(samples, ("tab:blue", "tab:orange", "tab:green", "tab:red")):
+        before, after = zip(*samples[corner])
+        axis.plot(before, after, "o", markersize=3.5, color=color, label=corner)
+    axis.axhspan(-TRIMMED_LIMIT_MV, TRIMMED_LIMIT_MV, color="tab:green", alpha=0.12, linewidth=0)
+    axis.axhline(0, color="0.4", linewidth=0.6)
+    axis.set_xlabel("offset before trim (mV)")
+    axis.set_ylabel("offset after trim (mV)")
+    axis.set_ylim(-1.5 * TRIMMED_LIMIT_MV, 1.5 * TRIMMED_LIMIT_MV)
+    axis.grid(True, linewidth=0.3)
+    axis.tick_params(labelsize=8)
+    axis.legend(fontsize=8, ncol=len(samples))
+    figure.tight_layout()
+    save(figure, png)
+
+    caption = (f"Offset after trim against offset before trim for {expected} fixed-seed mismatch samples at "
+               f"{corner_list(samples)}, each the worst of vin = 0.2, 0.95 and 1.7 V, with the "
+               f"{TRIMMED_LIMIT_MV:g} mV band shaded. The model with the FSM calibrates from offsets and trim "
+               "steps taken as operating points on transistors, and the offset after trim is the operating "
+               "point at the code that it found. "
+               f"Trim bench, commit {commit}, {netlist_words(runs)}.")
+    write_png_caption(png, caption)
+
+
 # LAYOUT
 
 def layout_caption(image, commit, rst):
@@ -265,9 +315,12 @@ def main(argv=None):
     loop = commands.add_parser("loop", help="loop gain at tt and at the corner with the least margin")
     loop.add_argument("runs", help="signoff sim output folder of the loop bench")
     loop.add_argument("--vcm", type=float, required=True)
+    trim = commands.add_parser("offset", help="offset before and after trim over the mismatch samples")
+    trim.add_argument("runs", help="signoff sim output folder of the trim bench")
+    trim.add_argument("--samples", type=int, required=True, help="samples expected at each corner")
     layout = commands.add_parser("layout", help="caption of the rendered core")
     layout.add_argument("image", help="the rendered PNG, relative to doc/")
-    for command in (step, loop, layout):
+    for command in (step, loop, trim, layout):
         command.add_argument("--commit", required=True, help="file holding the commit of the runs")
         command.add_argument("--out", required=True, help="PNG to write, with its caption beside it, "
                                                           "or for layout the caption")
@@ -279,6 +332,9 @@ def main(argv=None):
             if not (Path(args.out).parent.parent / args.image).is_file():
                 raise PlotError(f"{args.image}: no such image beside the document")
             layout_caption(args.image, commit, args.out)
+            return 0
+        if args.command == "offset":
+            offset_figure(args.runs, commit, args.out, args.samples)
             return 0
         if args.command == "step":
             corner = step_figure(args.runs, commit, args.out)

@@ -142,3 +142,45 @@ def test_layout_caption_needs_the_image(tmp_path):
     (tmp_path / "layout_core.png").write_bytes(b"\x89PNG")
     assert plots.main(["layout", "layout_core.png", "--commit", str(commit), "--out", str(out)]) == 0
     assert ".. figure:: layout_core.png" in out.read_text()
+
+
+# OFFSET BEFORE AND AFTER TRIM
+
+def trim_runs(root, corners, samples):
+    netlists = root / "netlists"
+    netlists.mkdir(parents=True)
+    (netlists / "tarcab_core.spice").write_text("* tarcab_core, extracted by Magic\n")
+    for corner in corners:
+        for number in range(1, samples + 1):
+            folder = root / "spec" / "trim" / f"{corner}_sample_{number}"
+            folder.mkdir(parents=True)
+            (folder / "command.log").write_text(f"offset_after_mv = {0.01 * number:.4f}\n"
+                                                f"offset_pretrim_mv = {number - 3:.4f}\n")
+    return root
+
+
+def test_trim_samples_keep_both_offsets(tmp_path):
+    samples = plots.trim_samples(trim_runs(tmp_path, ("tt", "ff_cold"), 3))
+    assert list(samples) == ["tt", "ff_cold"]
+    assert samples["tt"] == [(-2.0, 0.01), (-1.0, 0.02), (0.0, 0.03)]
+
+
+def test_offset_figure(tmp_path):
+    runs = trim_runs(tmp_path / "runs", ("tt", "ss_hot"), 4)
+    png = tmp_path / "offset.png"
+    plots.offset_figure(runs, "abc1234", png, 4)
+    assert 0 < png.stat().st_size < SIZE_LIMIT
+    assert "4 fixed-seed mismatch samples at tt and ss_hot" in caption_of(png)
+
+
+def test_offset_figure_needs_every_sample(tmp_path):
+    runs = trim_runs(tmp_path / "runs", ("tt",), 4)
+    with pytest.raises(plots.PlotError, match="expected 5"):
+        plots.offset_figure(runs, "abc1234", tmp_path / "offset.png", 5)
+
+
+def test_failed_sample_fails(tmp_path):
+    runs = trim_runs(tmp_path / "runs", ("tt",), 2)
+    (runs / "spec" / "trim" / "tt_sample_2" / "command.log").write_text("trim: the model did not converge\n")
+    with pytest.raises(plots.PlotError, match="offset_pretrim_mv"):
+        plots.trim_samples(runs)

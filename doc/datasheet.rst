@@ -1,0 +1,520 @@
+Tarcab datasheet
+================
+
+Tarcab is a class-AB unity-gain buffer on IHP SG13G2 that drives the 5 pF
+sampling capacitor of a telemetry ADC from a 10 kOhm source. A 1.5 V step
+settles to within 1 mV in 250 ns. At every enable the buffer trims its own
+offset with a 6-bit current DAC, and it raises cal_done only once the trim is
+done, so the ADC samples a trimmed buffer. Every analog device is an sg13_hv
+MOS on the 3.0 to 3.6 V supply vdda, and the calibration FSM is built from
+the kit's 1.2 V standard cells on vddd.
+
+Description
+-----------
+
+The amplifier has two stages. A PMOS input pair with a 30 uA tail feeds a
+folded cascode, and the class-AB output pair is driven through two
+translinear loops that set its quiescent current. Miller capacitors of
+1.2 pF in total (kit MIM) compensate the loop.
+
+A second PMOS pair with a tail current I_1 = 20 uA shares the input pair's
+gates. It is off for small signals, because dead-zone rectifiers on its
+drains sink I_1/2 plus 0.1 I_1 each. During a large step one side of the pair
+takes the whole tail, and the current above the dead zone is mirrored M = 5
+times into the fold node that charges the Miller capacitor. This is the
+slew-rate enhancement of "A Class AB Operational Transconductance Amplifier
+(OTA) with a Slew-Rate Enhancement (SRE) Auxiliary Circuit" (Li, Luo and
+Wei, Section III.A), which lifts the slew rate from I_tail/Cc towards
+(I_tail + M/2 I_1)/Cc. Every node that turns an SRE mirror off is pulled
+off actively, so no mirror leaves a slow tail after the step. The record
+*SRE factor sweep* gives the slew rate, settling time and supply current
+against M and I_1 around the drawn values. Of the points run, M = 5 settles
+the slower edge soonest, and a larger I_1 costs supply current without
+shortening the settling.
+
+The trim DAC steers 63 units of 25 nA between the two fold nodes, so a code
+gives a differential current of (2 code - 63) units. During calibration,
+kit transmission gates open the feedback, float the Miller capacitors and
+short the inputs, and the two stages then act as a comparator whose output
+a slicer reads against vin.
+
+The input pair, the SRE pair and the trim DAC are drawn as one
+common-centroid cell, tarcab_core, which is simulated extracted from its
+layout in every bench. The other blocks are simulated from their
+schematics with estimated wire loads.
+
+Block diagram
+-------------
+
+::
+
+                 en  rst_n  clk                                 cal_done
+                  |    |     |                                     ^
+           +------v----v-----v-------------------------------------+----+
+           | tarcab_cal (SAR FSM, vddd)                                 |
+           +---+------------+-----------------+----------------^-------+
+               | compare    | trim[5:0]       | bias_en  ready |  cmp  |
+           +---v------------v-----------------v---+  +---------+--+----+
+           | tarcab_shift x 9 (vddd to vdda)       |  | tarcab_slicer   |
+           +---+------------+-----------------+---+  +------^----------+
+               |            |                 |             |
+  iref --> tarcab_bias --> tarcab_core --> tarcab_fold --> tarcab_classab --+--> vout
+                           (input pair,      ^   (folded       (translinear  |   (5 pF)
+                            SRE pair,        |    cascode)      loops, Cc)   |
+                            trim DAC)    tarcab_sre                          |
+  vin (10 kOhm) -------------+------ tarcab_switch (feedback, short, Cc) ----+
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+   * - tarcab_bias
+     - cascode bias from iref, power-down switches on bias_en, and the ready flag (iref present and vdda above its working minimum) shifted into vddd
+   * - tarcab_core
+     - PMOS input pair and tail, SRE pair with its tail and enable, trim DAC unit sources and steering switches
+   * - tarcab_fold
+     - folded cascode with NMOS fold sinks, NMOS and PMOS cascodes and PMOS top sources
+   * - tarcab_sre
+     - dead-zone rectifiers on the SRE drains and the M mirrors into the fold nodes
+   * - tarcab_classab
+     - output pair, two translinear loops, Miller capacitors, and power-down devices that hold the output gates off while the bias is off
+   * - tarcab_switch
+     - transmission gates for the feedback, the input short and both plates of each Miller capacitor, with their break-before-make interlock
+   * - tarcab_slicer
+     - comparator of vout against vin for calibration, with its shifter into vddd
+   * - tarcab_shift
+     - level shifter from vddd to vdda, one for each control bit, with a defined state on vdda alone
+   * - tarcab_cal
+     - successive-approximation FSM in SystemVerilog
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - vin
+     - input
+     - vdda
+     - signal from a 10 kOhm source, 0.2 to 1.7 V
+   * - vout
+     - output
+     - vdda
+     - buffered signal into 5 pF
+   * - iref
+     - input
+     - vdda
+     - bench reference current, 10 uA into the pin
+   * - clk
+     - input
+     - vddd
+     - 4 MHz calibration clock
+   * - en
+     - input
+     - vddd
+     - high enables the buffer and starts a calibration
+   * - rst_n
+     - input
+     - vddd
+     - low resets the FSM, asserted asynchronously and released synchronously
+   * - cal_done
+     - output
+     - vddd
+     - high once the trim is done
+   * - sre_en
+     - input
+     - vdda
+     - high enables the SRE pair, tied to vdda in use
+   * - vdda
+     - supply
+     -
+     - analog supply
+   * - vddd
+     - supply
+     -
+     - logic supply and the low side of the level shifters
+   * - vss
+     - supply
+     -
+     - common ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Analog supply vdda
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - Logic supply vddd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - 0
+     - 27
+     - 105
+     - C
+   * - Signal range at vin
+     - 0.2
+     -
+     - 1.7
+     - V
+   * - Source resistance
+     -
+     - 10
+     -
+     - kOhm
+   * - Load capacitance
+     -
+     - 5
+     -
+     - pF
+   * - Reference current into iref
+     -
+     - 10
+     -
+     - uA
+   * - Calibration clock
+     -
+     - 4
+     -
+     - MHz
+
+en must stay low until vdda is at least 3.0 V and iref has settled. The
+ready flag only guards against the loss of either, so a calibration started
+on a slowly rising supply would trim a starved input stage.
+
+The results are simulated at four corners. Process, supply and temperature
+vary together, and the resistors and capacitors follow the process.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdda (V)
+     - vddd (V)
+     - Temperature (C)
+     - Passives
+   * - tt
+     - typical
+     - 3.3
+     - 1.2
+     - 27
+     - typical
+   * - ss_hot
+     - slow
+     - 3.0
+     - 1.08
+     - 105
+     - worst case
+   * - ss_cold
+     - slow
+     - 3.0
+     - 1.08
+     - 0
+     - worst case
+   * - ff_cold
+     - fast
+     - 3.6
+     - 1.32
+     - 0
+     - best case
+
+Calibration
+-----------
+
+The FSM holds the analog side in one of two modes. In TRACK the buffer is the
+normal unity-gain loop. In COMPARE the feedback gate is open, both plates of
+each Miller capacitor are open and the inputs are shorted, so the two stages
+integrate the residual offset and vout runs toward a rail. The slicer reads
+its sign against vin. The order of the gates is set in the vdda domain by
+the interlock in tarcab_switch. Entering COMPARE, the feedback gate opens,
+then the Miller gates, then the input short closes. Leaving COMPARE, the
+short opens before the feedback gate and the Miller gates close.
+
+The search starts from code 100000 and tests one bit per step, from bit 5
+down to bit 0. A raised code raises vout - vin. A high slicer output means
+that vout - vin is positive, so the bit under test is cleared, and the
+decision is applied one clock edge after COMPARE ends. The search therefore
+ends on the highest code whose residual is not positive.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Cycles
+     - Mode
+     - Outputs
+   * - WAIT, once en, rst_n and ready are high
+     - 16
+     - TRACK
+     - bias_en and slicer_en high, bias settling
+   * - each bit from 5 to 0, trial bit set
+     - 6
+     - TRACK
+     -
+   * - each bit from 5 to 0, decision
+     - 6
+     - COMPARE
+     - slicer_en low at the end of the last COMPARE
+   * - FINAL
+     - 8
+     - TRACK
+     - code held, then cal_done rises
+
+The sequence takes 96 cycles, or 24 us at 4 MHz. Counted from the release of
+rst_n with en and ready already high, cal_done rises on the 101st clock edge,
+because the reset synchroniser and the input synchronisers take two edges
+each and one more edge leaves the OFF state. The limit is 256 cycles.
+
+The slicer is switched off at the end of the last COMPARE, so its bias step
+has settled before cal_done rises, and the ADC may sample from that edge on.
+A drop of en, rst_n or ready ends a calibration and clears cal_done, and the
+next enable calibrates again. bias_en stays low while ready is low, and with
+the bias off the output gates are held off, so a disabled buffer draws no
+output current.
+
+The trim weight in volts follows 1/gm1 of the input pair, so a trim made at
+27 C moves with temperature. The drift after a 27 C trim is given in the
+results below.
+
+Results
+-------
+
+Each row is judged by the sign-off run of the buffer's configuration. Worst
+values are over the four corners and, where a row has them, over the input
+levels 0.2, 0.95 and 1.7 V. The mismatch column gives the statistic over the
+fixed-seed samples. In the source column, "core extracted" means that
+tarcab_core is simulated from its extracted layout and every other block
+from its schematic.
+
+Binding rows
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Typical
+     - Worst (corner)
+     - Mismatch
+     - Source
+   * - DC open-loop gain
+     - at least 80 dB
+     -
+     -
+     -
+     - core extracted
+   * - Unity-gain bandwidth into 5 pF
+     - at least 10 MHz
+     -
+     -
+     -
+     - core extracted
+   * - Phase margin into 5 pF
+     - at least 55 deg
+     -
+     -
+     -
+     - core extracted
+   * - Slew rate, rising, 20 to 80 percent of 0.2 to 1.7 V
+     - at least 20 V/us
+     -
+     -
+     -
+     - core extracted
+   * - Slew rate, falling, 80 to 20 percent of 1.7 to 0.2 V
+     - at least 20 V/us
+     -
+     -
+     -
+     - core extracted
+   * - Settling of the rising step to 1 mV
+     - at most 250 ns
+     -
+     -
+     -
+     - core extracted
+   * - Settling of the falling step to 1 mV
+     - at most 250 ns
+     -
+     -
+     -
+     - core extracted
+   * - Offset after trim, 30 samples
+     - within 1 mV
+     -
+     -
+     -
+     - model, with pre-trim offsets and trim steps from the extracted core
+   * - Calibration cycles, transistors with logic
+     - at most 256
+     -
+     -
+     -
+     - core extracted, FSM in RTL
+   * - Settling of the slower step after calibration, transistors with logic
+     - at most 250 ns
+     -
+     -
+     -
+     - core extracted, FSM in RTL
+   * - Supply current at rest, 3.3 V, 27 C
+     - at most 500 uA
+     -
+     - tt only
+     -
+     - core extracted
+   * - Model settling time against the transistors, slower edge
+     - within 15 %
+     -
+     -
+     -
+     - model against core extracted
+   * - Failures of the logic bench around the model
+     - 0
+     -
+     -
+     -
+     - RTL
+   * - Unknown outputs after reset
+     - 0
+     -
+     -
+     -
+     - RTL
+   * - Setup slack, slow and fast, 5 percent derate
+     - at least 0 ns
+     -
+     -
+     -
+     - routed logic
+   * - Hold slack, slow and fast, 5 percent derate
+     - at least 0 ns
+     -
+     -
+     -
+     - routed logic
+   * - Detailed-route violations
+     - 0
+     -
+     -
+     -
+     - routed logic
+
+Stretch rows
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Goal
+     - Typical
+     - Worst (corner)
+     - Mismatch
+     - Source
+   * - Offset after trim, 30 samples
+     - within 0.5 mV
+     -
+     -
+     -
+     - model, with pre-trim offsets and trim steps from the extracted core
+   * - Slew rate, rising
+     - at least 40 V/us
+     -
+     -
+     -
+     - core extracted
+   * - Slew rate, falling
+     - at least 40 V/us
+     -
+     -
+     -
+     - core extracted
+
+Reported figures
+~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Worst (corner)
+     - Mismatch
+     - Source
+   * - Offset before trim
+     -
+     -
+     -
+     - core extracted
+   * - Offset drift at 0 C after a 27 C trim
+     -
+     -
+     -
+     - core extracted
+   * - Offset drift at 105 C after a 27 C trim
+     -
+     -
+     -
+     - core extracted
+   * - Input-referred noise, 1 Hz to 10 MHz, from .noise
+     -
+     -
+     -
+     - core extracted
+   * - Output noise, 1 Hz to 1 GHz, from .noise
+     -
+     -
+     -
+     - core extracted
+   * - Slew rate without the SRE pair, rising and falling
+     -
+     - tt only
+     -
+     - core extracted
+   * - Largest gate-source or gate-drain voltage of the output pair and the switches
+     -
+     -
+     -
+     - core extracted
+   * - Area of the drawn core
+     -
+     -
+     -
+     - layout
+
+Figures
+-------
+
+Each figure names the run that made it. ``make figures`` makes the step,
+loop and trim runs, the plots and their captions, and ``make m-sweep`` the
+slew rate against M.
+
+.. include:: figures/step.rst
+
+.. include:: figures/loop.rst
+
+.. include:: figures/offset.rst
+
+.. include:: figures/slew_vs_m.rst
+
+.. include:: figures/layout_core.rst

@@ -5,9 +5,10 @@ Tarcab is a class-AB unity-gain buffer on IHP SG13G2 that drives the 5 pF
 sampling capacitor of a telemetry ADC from a 10 kOhm source. A 1.5 V step
 settles to within 1 mV in 250 ns. At every enable the buffer trims its own
 offset with a 6-bit current DAC, and it raises cal_done only once the trim is
-done, so the ADC samples a trimmed buffer. Every analog device is an sg13_hv
-MOS on the 3.0 to 3.6 V supply vdda, and the calibration FSM is built from
-the kit's 1.2 V standard cells on vddd.
+done, so the ADC samples a trimmed buffer. Every device on the 3.0 to 3.6 V
+supply vdda is an sg13_hv MOS. The calibration FSM is built from the kit's
+1.2 V standard cells on vddd, where the level shifters and the slicer and
+ready outputs also have their low-voltage inverters.
 
 Description
 -----------

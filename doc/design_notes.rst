@@ -285,3 +285,14 @@ with 217,000 time points, most of them inside a few COMPARE phases where
 nothing moved. The model's clamped integrator node jitters at the microvolt
 level, which the default vntol of 1 uV resolves. With vntol = 10 uV the run
 takes 5,300 points and 0.6 s and ends on the same code.
+
+Rising slew short of 40 V/us at ss_cold
+---------------------------------------
+
+With M = 5 the rising edge slews at 37.5 V/us at ss_cold, under the 40 V/us
+stretch goal. The SRE factor sweep shows that M = 8 reaches 49.4 V/us there,
+but the falling step then undershoots by 182 to 193 mV and the slower edge
+settles 3 to 6 ns later than with M = 5, which settles soonest of the points
+run. A larger I_1 lifts the slew rate as well, at about 0.9 uA of supply
+current for each uA, and leaves the settling unchanged. M stays at 5 and I_1
+at 20 uA, because settling is the binding figure.

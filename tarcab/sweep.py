@@ -277,11 +277,8 @@ def table(points, key_title, key):
     return lines + [rule]
 
 
-def factor_label(point, design):
-    label = str(point.factor)
-    if point.name == "design":
-        return f"{label} (drawn)"
-    return label
+def factor_label(point):
+    return f"{point.factor} (drawn)" if point.name == "design" else str(point.factor)
 
 
 def record(factor_points, tail_points, design, commit, head, figure):
@@ -296,7 +293,7 @@ def record(factor_points, tail_points, design, commit, head, figure):
             "The row marked drawn is the cell of spice/ as it stands, whose mirror is one multi-finger "
             "device, and the other rows repeat the rectifier diode's device M times.")
     lines += [textwrap.fill(text, 78), ""]
-    lines += table(factor_points, "M", lambda point: factor_label(point, design)) + [""]
+    lines += table(factor_points, "M", factor_label) + [""]
     lines += [f".. image:: {figure}", ""]
 
     lines += ["SRE tail current", "----------------", ""]

@@ -1,0 +1,142 @@
+#!/usr/bin/env python3
+import math
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tarcab.drift import BITS, LEVELS, DriftError, read_figures  # noqa: E402
+from tarcab.measure import measure_step  # noqa: E402
+from tarcab.model import (EDGES, SOURCE_RESISTANCE, ModelError, across_range, command_deck,  # noqa: E402
+                          edge_figures, fit_input, fit_recovery, fit_slew, level_name, level_parameters, model_card,
+                          parameter_names, settle_error_pct)
+from tarcab.operating import Bench  # noqa: E402
+from tarcab.trim import measure_static  # noqa: E402
+from tarcab.waveform import WaveformError, read_wrdata  # noqa: E402
+
+MODEL_SOURCE = ROOT / "model/tarcab_buffer.va"
+MODEL_BINARY = ROOT / "build/model/tarcab_buffer.osdi"
+STEP_COLUMNS = ("time", "v(vsrc)", "v(vout)", "v(vin)")
+SRE_MIRRORS = {"rise": "@n.xdut.xsre.xmml.nsg13_hv_nmos[ids]", "fall": "@n.xdut.xsre.xmmr.nsg13_hv_nmos[ids]"}
+INPUT_FREQUENCY = 1e6  # Hz, where the loop still tracks, so vin sees its own capacitance only
+
+# The buffer model in place of the transistors, on the deck's own nodes and load
+MODEL_DUT = """Nbuffer vin vout cmp_d bias_en_d slicer_en_d compare_d sre_en
++ trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d vdda vddd 0 buffer
+.include {card}
+XCload vout 0 cap_cmim w=57.7u l=57.7u
+Rready ready_d 0 1meg"""
+
+
+def run_step(bench, name, deck):
+    bench.run(name, deck)
+    written = bench.folder / "step.txt"
+    if not written.is_file():
+        raise ModelError(f"{name}: no waveform written")
+    kept = bench.folder / f"{name}_wave.txt"
+    written.replace(kept)
+    return kept
+
+
+def loop_figures(bench, level):
+    """Crossover (Hz), phase margin (degrees) and input capacitance (F) of the loop at one level."""
+    control = [
+        f"let input_pf = 1e12 * imag((1 - v(vin)) / ({SOURCE_RESISTANCE:g} * v(vin))) / (2 * pi * frequency)",
+        f"meas ac cin_pf find input_pf at={INPUT_FREQUENCY:g}",
+    ]
+    deck = command_deck(ROOT / "benches/loop.sp", bench.header, bench.netlist, parameters={"vcm": level},
+                        control=control)
+    log = bench.run(f"loop_{level_name(level)}", deck)
+    figures = read_figures(log)
+    missing = [name for name in ("ugb_mhz", "pm_deg", "cin_pf") if name not in figures]
+    if missing:
+        raise ModelError(f"loop at {level} V printed no {', '.join(missing)}")
+    return figures["ugb_mhz"] * 1e6, figures["pm_deg"], figures["cin_pf"] * 1e-12
+
+
+def transistor_figures(bench):
+    """Steps with and without the SRE, the loop at each level and the offsets, all on transistors."""
+    mirrors = tuple(SRE_MIRRORS.values())
+    with_sre = run_step(bench, "step", command_deck(ROOT / "benches/step.sp", bench.header, bench.netlist,
+                                                    save=mirrors, columns=mirrors))
+    without_sre = run_step(bench, "nosre", command_deck(ROOT / "benches/nosre.sp", bench.header, bench.netlist))
+    loop = {level: loop_figures(bench, level) for level in LEVELS}
+    return read_wrdata(with_sre, STEP_COLUMNS + mirrors), read_wrdata(without_sre, STEP_COLUMNS), loop
+
+
+def fit(trace, bare_trace, loop, static):
+    """Model parameters from the transistor figures."""
+    full = edge_figures(trace, {edge: trace[column] for edge, column in SRE_MIRRORS.items()})
+    bare = edge_figures(bare_trace)
+    parameters = level_parameters({level: figures[:2] for level, figures in loop.items()})
+    ugb = [parameters[f"ugb_{level_name(level)}"] for level in LEVELS]
+    parameters.update(fit_slew(full, bare, lambda level: 2 * math.pi * across_range(*ugb, level)))
+    for edge, recovery in fit_recovery(trace, parameters).items():
+        parameters[f"recover_{edge}"] = recovery
+    parameters["cin"] = sum(figures[2] for figures in loop.values()) / len(loop)
+    parameters["cin_rise"], parameters["cin_fall"], parameters["qin_fall"] = fit_input(trace, parameters)
+    for level in LEVELS:
+        parameters[f"vos_{level_name(level)}"] = static.offsets[level]
+        for bit in range(BITS):
+            parameters[f"w{bit}_{level_name(level)}"] = static.weights[level][bit]
+    return parameters
+
+
+def model_step(bench, parameters):
+    """The model's step on the step bench's own source and load."""
+    card = bench.folder / "buffer_model.sp"
+    card.write_text(model_card("buffer", parameters, parameter_names(MODEL_SOURCE.read_text())) + "\n")
+    deck = command_deck(ROOT / "benches/step.sp", bench.header, None,
+                        replace={"benches/include/dut.sp": MODEL_DUT.format(card=card)},
+                        control=[f"pre_osdi {MODEL_BINARY}"])
+    return read_wrdata(run_step(bench, "model_step", deck), STEP_COLUMNS)
+
+
+def main():
+    try:
+        bench = Bench.from_environment()
+    except (KeyError, ValueError) as error:
+        print(f"model: signoff settings missing or unreadable: {error}", file=sys.stderr)
+        return 2
+
+    try:
+        trace, bare_trace, loop = transistor_figures(bench)
+        parameters = fit(trace, bare_trace, loop, measure_static(bench))
+        model_trace = model_step(bench, parameters)
+        transistor = measure_step(trace["time"], trace["v(vsrc)"], trace["v(vout)"])
+        model = measure_step(model_trace["time"], model_trace["v(vsrc)"], model_trace["v(vout)"])
+        error_pct, edge = settle_error_pct({edge: model[f"settle_{edge}_ns"] for edge in EDGES},
+                                           {edge: transistor[f"settle_{edge}_ns"] for edge in EDGES})
+    except (DriftError, ModelError, WaveformError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    print(f"settle_error_pct = {error_pct:.3f}")
+    print(f"slower_edge_rising = {int(edge == 'rise')}")
+    for edge in EDGES:
+        for name, unit in (("settle", "ns"), ("sr", "vus"), ("overshoot", "mv")):
+            print(f"transistor_{name}_{edge}_{unit} = {transistor[f'{name}_{edge}_{unit}']:.3f}")
+            print(f"model_{name}_{edge}_{unit} = {model[f'{name}_{edge}_{unit}']:.3f}")
+    for name, value in sorted(parameters.items()):
+        if name.startswith(("ugb_", "f2_")):
+            print(f"{name}_mhz = {value * 1e-6:.4f}")
+        elif name.startswith("sr_"):
+            print(f"{name}_vus = {value * 1e-6:.4f}")
+        elif name.startswith("recover_"):
+            print(f"{name}_ns = {value * 1e9:.2f}")
+        elif name.startswith("cin"):
+            print(f"{name}_pf = {value * 1e12:.4f}")
+        elif name.startswith("qin"):
+            print(f"{name}_fc = {value * 1e15:.2f}")
+        elif name.startswith("sre_scale"):
+            print(f"{name}_mv = {value * 1e3:.2f}")
+        elif name.startswith("sre_dead"):
+            print(f"{name} = {value:.4f}")
+        elif name.startswith(("vos_", "w")):
+            print(f"{name}_mv = {value * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

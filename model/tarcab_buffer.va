@@ -93,11 +93,12 @@ module tarcab_buffer(vin, vout, cmp, bias_en, slicer_en, compare, sre_en,
     logic_level = 0.5 * (1 + tanh((v - 0.5 * vsupply) / 0.01));
   endfunction
 
-  // soft max(d, 0) over 2 mV, the output clamp
+  // Soft max(d, 0) over 10 mV, the output clamp. With a 2 mV knee a COMPARE
+  // phase spent on a limit ran at picosecond steps.
   analog function real beyond;
     input d;
     real d;
-    beyond = max(d, 0) + 0.002 * ln(1 + exp(-abs(d) / 0.002));
+    beyond = max(d, 0) + 0.01 * ln(1 + exp(-abs(d) / 0.01));
   endfunction
 
   // quadratic through the three calibration levels

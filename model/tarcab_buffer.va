@@ -101,6 +101,18 @@ module tarcab_buffer(vin, vout, cmp, bias_en, slicer_en, compare, sre_en,
     beyond = max(d, 0) + 0.01 * ln(1 + exp(-abs(d) / 0.01));
   endfunction
 
+  // v held within 0.1 to 1.8 V by knees 20 mV wide, so that no level where the
+  // buffer settles sits on a corner of the clamp
+  analog function real in_range;
+    input v;
+    real v, low, high;
+    begin
+      low = (v - 0.1) / 0.02;
+      high = (v - 1.8) / 0.02;
+      in_range = 0.1 + 0.02 * (max(low, 0) + ln(1 + exp(-abs(low))) - max(high, 0) - ln(1 + exp(-abs(high))));
+    end
+  endfunction
+
   // quadratic through the three calibration levels
   analog function real across_range;
     input at020, at095, at170, v;
@@ -136,7 +148,7 @@ module tarcab_buffer(vin, vout, cmp, bias_en, slicer_en, compare, sre_en,
 
     // OFFSET AND TRIM
     // the code steps away from the reset code 100000
-    level = min(max(V(vin, vss), 0.2), 1.7);
+    level = in_range(V(vin, vss));
     vos = across_range(vos_020, vos_095, vos_170, level);
     trimmed = vos
       + b0 * across_range(w0_020, w0_095, w0_170, level)
@@ -154,7 +166,7 @@ module tarcab_buffer(vin, vout, cmp, bias_en, slicer_en, compare, sre_en,
 
     // FIRST STAGE
     // the input pair saturates at its tail current, and the SRE adds its own above a threshold
-    output_level = min(max(V(vout, vss), 0.2), 1.7);
+    output_level = in_range(V(vout, vss));
     gm = `M_TWO_PI * across_range(ugb_020, ugb_095, ugb_170, output_level) * cc;
     i_rise = cc * sr_rise_nosre;
     i_fall = cc * sr_fall_nosre;
@@ -177,12 +189,14 @@ module tarcab_buffer(vin, vout, cmp, bias_en, slicer_en, compare, sre_en,
     ctotal = track * cc + (1 - track) * cc_compare;
     vmin = vout_low;
     vmax = V(vdda, vss) - vout_high;
-    I(x, vss) <+ ctotal * ddt(V(x, vss)) + V(x, vss) * gm / pow(10, a0_db / 20) - on * (i_main + i_sre);
+    // The capacitance stays fixed and the currents are scaled instead, since a
+    // varying factor on ddt() costs an implicit equation that stalled the solver.
+    I(x, vss) <+ cc * ddt(V(x, vss)) + cc / ctotal * (V(x, vss) * gm / pow(10, a0_db / 20) - on * (i_main + i_sre));
     I(x, vss) <+ 1e-3 * (beyond(V(x, vss) - vmax) - beyond(vmin - V(x, vss)));
 
     // SECOND POLE AND OUTPUT
-    I(y, vss) <+ (V(y, vss) - V(x, vss)) * 1e-3
-      + 1e-3 / (`M_TWO_PI * across_range(f2_020, f2_095, f2_170, output_level)) * ddt(V(y, vss));
+    I(y, vss) <+ 1e-12 * (`M_TWO_PI * across_range(f2_020, f2_095, f2_170, output_level) * (V(y, vss) - V(x, vss))
+      + ddt(V(y, vss)));
     I(vout, vss) <+ on * (V(vout, vss) - V(y, vss)) / rout + 1e-12 * V(vout, vss);
 
     // INPUT

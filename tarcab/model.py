@@ -246,9 +246,16 @@ def sre_shape(time, difference, current, edge, plateau_window):
 
 # SLEW FIT
 
+def in_range(level):
+    """The model's level, held within 0.1 to 1.8 V by knees 20 mV wide."""
+    low, high = (np.asarray(level) - 0.1) / 0.02, (np.asarray(level) - 1.8) / 0.02
+    return 0.1 + 0.02 * (np.maximum(low, 0) + np.log1p(np.exp(-np.abs(low)))
+                         - np.maximum(high, 0) - np.log1p(np.exp(-np.abs(high))))
+
+
 def across_range(at020, at095, at170, level):
     """The model's quadratic through the three calibration levels."""
-    t = (np.clip(level, 0.2, 1.7) - 0.95) / 0.75
+    t = (in_range(level) - 0.95) / 0.75
     return at095 + 0.5 * (at170 - at020) * t + 0.5 * (at170 + at020 - 2 * at095) * t * t
 
 

@@ -250,31 +250,49 @@ def slew_figure(points, design, commit, png):
 
 # OFFSET BEFORE AND AFTER TRIM
 
-def trim_samples(runs):
-    """Pre-trim and trimmed offsets of every sample, keyed by corner, from the trim bench's logs."""
+def sample_failure(folder):
+    """The reason a trim sample gave no offsets: its command's last line, or the missing log."""
+    log = Path(folder) / "command.log"
+    if not log.is_file():
+        return "no command.log"
+    lines = [line.strip() for line in log.read_text().splitlines() if line.strip()]
+    return lines[-1] if lines else "empty command.log"
+
+
+def trim_samples(runs, expected):
+    """Pre-trim and trimmed offsets of each sample by corner, and the samples that gave none."""
     root = Path(runs) / "spec" / "trim"
-    samples = {}
+    samples, failures = {}, []
     for corner in SIGNOFF_CORNERS:
         folders = sample_folders(root, corner)
-        if folders:
-            samples[corner] = [tuple(figures_of(folder, "command.log", OFFSET_FIGURES).values())
-                               for folder in folders]
-    if not samples:
-        raise PlotError(f"{root}: no sample at a signoff corner")
-    return samples
+        if not folders:
+            continue
+        if len(folders) != expected:
+            failures.append(f"{corner}: {len(folders)} sample folders instead of {expected}")
+        samples[corner] = []
+        for folder in folders:
+            try:
+                samples[corner].append(tuple(figures_of(folder, "command.log", OFFSET_FIGURES).values()))
+            except PlotError:
+                failures.append(f"{folder.name.replace('_sample_', ' sample ')} ({sample_failure(folder)})")
+    if not any(samples.values()):
+        raise PlotError(f"{root}: no sample with offsets at a signoff corner")
+    return samples, failures
 
 
 def offset_figure(runs, commit, png, expected):
-    """Trimmed against pre-trim offset of each mismatch sample, one colour per corner."""
-    samples = trim_samples(runs)
-    short = [f"{corner} {len(values)}" for corner, values in samples.items() if len(values) != expected]
-    if short:
-        raise PlotError(f"{runs}: expected {expected} samples at each corner, found {', '.join(short)}")
+    """Trimmed against pre-trim offset of each mismatch sample, one colour per corner.
+
+    Samples that gave no offsets are named in the caption and returned, so that
+    the figure shows what ran and its make target still fails.
+    """
+    samples, failures = trim_samples(runs, expected)
 
     figure, axis = plt.subplots(figsize=(6.0, 3.4))
     for corner, color in zip(samples, ("tab:blue", "tab:orange", "tab:green", "tab:red")):
-        before, after = zip(*samples[corner])
-        axis.plot(before, after, "o", markersize=3.5, color=color, label=corner)
+        if samples[corner]:
+            before, after = zip(*samples[corner])
+            axis.plot(before, after, "o", markersize=3.5, color=color, label=corner)
     axis.axhspan(-TRIMMED_LIMIT_MV, TRIMMED_LIMIT_MV, color="tab:green", alpha=0.12, linewidth=0)
     axis.axhline(0, color="0.4", linewidth=0.6)
     axis.set_xlabel("offset before trim (mV)")
@@ -292,7 +310,12 @@ def offset_figure(runs, commit, png, expected):
                "steps taken as operating points on transistors, and the offset after trim is the operating "
                "point at the code that it found. "
                f"Trim bench, commit {commit}, {netlist_words(runs)}.")
+    if failures:
+        caption += (f" {len(failures)} {'run' if len(failures) == 1 else 'runs'} gave no offsets and "
+                    "are not shown: "
+                    + "; ".join(failures) + ".")
     write_png_caption(png, caption)
+    return failures
 
 
 # LAYOUT
@@ -334,8 +357,10 @@ def main(argv=None):
             layout_caption(args.image, commit, args.out)
             return 0
         if args.command == "offset":
-            offset_figure(args.runs, commit, args.out, args.samples)
-            return 0
+            failures = offset_figure(args.runs, commit, args.out, args.samples)
+            for failure in failures:
+                print(f"plots: no offsets from {failure}", file=sys.stderr)
+            return 1 if failures else 0
         if args.command == "step":
             corner = step_figure(args.runs, commit, args.out)
         else:

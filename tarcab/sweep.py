@@ -297,7 +297,8 @@ def record(factor_points, tail_points, design, commit, head, figure):
     lines += [f".. image:: {figure}", ""]
 
     lines += ["SRE tail current", "----------------", ""]
-    text = (f"M = {design}, units as above. I_1 is set by the SRE tail's width against its drawn {DESIGN_TAIL_UA:g} uA, "
+    text = (f"M = {design}, units as above. I_1 is set by the SRE tail's width against its drawn "
+            f"{DESIGN_TAIL_UA:g} uA, "
             "and both dead-zone sinks are scaled with it, so that the dead zone stays at 0.1 I_1. "
             "These points change the drawn core, so every run simulates the core's schematic.")
     lines += [textwrap.fill(text, 78), ""]

@@ -160,27 +160,40 @@ def trim_runs(root, corners, samples):
 
 
 def test_trim_samples_keep_both_offsets(tmp_path):
-    samples = plots.trim_samples(trim_runs(tmp_path, ("tt", "ff_cold"), 3))
+    samples, failures = plots.trim_samples(trim_runs(tmp_path, ("tt", "ff_cold"), 3), 3)
     assert list(samples) == ["tt", "ff_cold"]
     assert samples["tt"] == [(-2.0, 0.01), (-1.0, 0.02), (0.0, 0.03)]
+    assert failures == []
 
 
 def test_offset_figure(tmp_path):
     runs = trim_runs(tmp_path / "runs", ("tt", "ss_hot"), 4)
     png = tmp_path / "offset.png"
-    plots.offset_figure(runs, "abc1234", png, 4)
+    assert plots.offset_figure(runs, "abc1234", png, 4) == []
     assert 0 < png.stat().st_size < SIZE_LIMIT
     assert "4 fixed-seed mismatch samples at tt and ss_hot" in caption_of(png)
+    assert "not shown" not in caption_of(png)
 
 
-def test_offset_figure_needs_every_sample(tmp_path):
+def test_missing_samples_are_named(tmp_path):
     runs = trim_runs(tmp_path / "runs", ("tt",), 4)
-    with pytest.raises(plots.PlotError, match="expected 5"):
-        plots.offset_figure(runs, "abc1234", tmp_path / "offset.png", 5)
+    failures = plots.offset_figure(runs, "abc1234", tmp_path / "offset.png", 5)
+    assert failures == ["tt: 4 sample folders instead of 5"]
 
 
-def test_failed_sample_fails(tmp_path):
+def test_failed_sample_is_named_and_fails(tmp_path):
     runs = trim_runs(tmp_path / "runs", ("tt",), 2)
-    (runs / "spec" / "trim" / "tt_sample_2" / "command.log").write_text("trim: the model did not converge\n")
-    with pytest.raises(plots.PlotError, match="offset_pretrim_mv"):
-        plots.trim_samples(runs)
+    (runs / "spec" / "trim" / "tt_sample_2" / "command.log").write_text("trim: start: ngspice exited with 1\n")
+    commit = commit_file(tmp_path)
+    png = tmp_path / "figures" / "offset.png"
+    arguments = ["offset", str(runs), "--samples", "2", "--commit", str(commit), "--out", str(png)]
+    assert plots.main(arguments) == 1
+    assert "1 run gave no offsets and are not shown: tt sample 2 (trim: start: ngspice exited with 1)" \
+        in caption_of(png)
+
+
+def test_no_offsets_at_all_fails(tmp_path):
+    runs = trim_runs(tmp_path / "runs", ("tt",), 1)
+    (runs / "spec" / "trim" / "tt_sample_1" / "command.log").write_text("")
+    with pytest.raises(plots.PlotError):
+        plots.trim_samples(runs, 1)

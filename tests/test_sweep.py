@@ -32,7 +32,7 @@ def test_scaling_by_one_keeps_the_line():
 
 def test_device_line_round_trip():
     line = "XMtail tail vbp vdda vdda sg13_hv_pmos w=60u l=2u ng=6 as=14.4p  ; 30 uA"
-    assert sweep.Device.parse(line).line() == "XMtail tail vbp vdda vdda sg13_hv_pmos w=60u l=2u ng=6 as=14.4p  ; 30 uA"
+    assert sweep.Device.parse(line).line() == line
 
 
 @pytest.mark.parametrize("line", ["* a comment", "XM1 a b c sg13_hv_pmos", "XM1 a b c d sg13_hv_pmos w60u"])

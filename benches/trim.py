@@ -10,7 +10,7 @@ from tarcab.operating import Bench, offset  # noqa: E402
 from tarcab.trim import (COMPARE_AT, DECISION_DELAY, SEARCH_LEVELS, SLICER_AT, bracket_threshold,  # noqa: E402
                          code_from_levels, expected_code, first_positive_code, level_name,
                          measure_static, model_parameters, predicted_offset, read_decision,
-                         read_final, worst_after)
+                         read_final, solve_levels, worst_after)
 from tarcab.waveform import WaveformError, read_wrdata, value_at  # noqa: E402
 
 MODEL = ROOT / "build/model/tarcab_buffer.osdi"
@@ -23,10 +23,13 @@ TRACE = ["time", "v(vout)", "v(vin)", "v(cmp_d)"]
 
 def decider(bench, static, level, outcomes):
     """A function that runs one COMPARE transient at a code and returns its decision."""
-    hints_from = static.solutions[(RESET_CODE, level)]
+    bases = {point: static.solutions[(RESET_CODE, point)] for point in LEVELS}
 
     def decide(code):
         name = f"decide_{level_name(level)}_{code:02d}"
+        # the transient's own operating point starts from this code's solved point
+        [settled] = solve_levels(bench, f"track_{level_name(level)}_{code:02d}", code, [level], bases,
+                                 static.images)
         control = [
             f"tran 10n {COMPARE_AT + DECISION_DELAY + 20e-9:g}",
             "set wr_singlescale",
@@ -35,7 +38,7 @@ def decider(bench, static, level, outcomes):
         ]
         text = bench.deck("Tarcab COMPARE decision from a settled TRACK point",
                           bench.logic(code, slicer_at=SLICER_AT, compare_at=COMPARE_AT), level,
-                          nodesets(hints_from, code, static.images), control)
+                          nodesets(settled, code, static.images), control)
         bench.run(name, text)
         try:
             trace = read_wrdata(bench.folder / f"{name}.txt", TRACE)
@@ -154,9 +157,9 @@ def main():
             if codes[level] != expected:
                 raise DriftError(f"the model calibrated to {codes[level]:06b} at {level:g} V, "
                                  f"where its rule gives {expected:06b}")
-            solved = bench.solve(f"after_{level_name(level)}", codes[level],
-                                 nodesets(static.solutions[(RESET_CODE, level)], codes[level], static.images),
-                                 [(point, None) for point in LEVELS])
+            bases = {point: static.solutions[(RESET_CODE, point)] for point in LEVELS}
+            solved = solve_levels(bench, f"after_{level_name(level)}", codes[level], list(LEVELS), bases,
+                                  static.images)
             after[level] = {point: offset(solution) for point, solution in zip(LEVELS, solved)}
     except DriftError as error:
         print(f"trim: {error}", file=sys.stderr)

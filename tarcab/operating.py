@@ -10,8 +10,9 @@ ROOT = Path(__file__).resolve().parents[1]
 class Bench:
     """Decks of the whole buffer with its logic held by resistors, run one ngspice process each."""
 
-    def __init__(self, folder, header, netlist, vdd, vddd, pdk_root):
+    def __init__(self, folder, header, netlist, vdd, vddd, pdk_root, temperature=None):
         self.folder = Path(folder)
+        self.temperature = temperature
         self.header = header
         self.netlist = netlist
         self.vdd = vdd
@@ -29,7 +30,8 @@ class Bench:
         """The bench of a signoff command run, from the settings it is given."""
         return cls(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
                    os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]),
-                   float(os.environ["SIGNOFF_VDDD"]), os.environ.get("PDK_ROOT", "/opt/pdk"))
+                   float(os.environ["SIGNOFF_VDDD"]), os.environ.get("PDK_ROOT", "/opt/pdk"),
+                   float(os.environ["SIGNOFF_TEMP"]))
 
     def logic(self, code, slicer=False, slicer_at=None, compare_at=None):
         """Control levels through 1 kOhm; slicer_at and compare_at raise those inputs during a transient."""

@@ -8,6 +8,7 @@ from tarcab.waveform import value_at
 
 SEARCH_LEVELS = (0.2, 1.7)  # V, the two ends where a calibration may run
 DECISION_TRIALS = 8  # transients allowed to bracket one decision threshold
+HINT_TEMPERATURE = 27.0  # C, where the shared operating-point hints were made
 
 # The FSM's synchroniser holds the slicer output as sampled five clock periods
 # after COMPARE rises, so that is when a transient's decision is read.
@@ -68,15 +69,70 @@ def predicted_offset(offsets, weights, code, level):
     return total
 
 
+def cold_start(bench, temperature=None):
+    """The reset code's operating point from the shared hints, trying each level in turn.
+
+    The hints were made at 27 C. Where none converges at the corner's own
+    temperature, the point is solved at 27 C first and taken from there.
+    """
+    failures = []
+    for level in LEVELS:
+        try:
+            [solution] = bench.solve(f"start_{level_name(level)}", RESET_CODE, bench.cold_hints(level),
+                                     [(level, temperature)])
+            return level, solution
+        except DriftError as error:
+            failures.append(str(error))
+    corner = bench.temperature if temperature is None else temperature
+    if corner is not None and corner != HINT_TEMPERATURE:
+        for level in LEVELS:
+            try:
+                [warm] = bench.solve(f"start_{level_name(level)}_warm", RESET_CODE, bench.cold_hints(level),
+                                     [(level, HINT_TEMPERATURE)])
+                [solution] = bench.solve(f"start_{level_name(level)}_corner", RESET_CODE,
+                                         nodesets(warm, RESET_CODE, shifter_images(warm, RESET_CODE)),
+                                         [(level, corner)])
+                return level, solution
+            except DriftError as error:
+                failures.append(str(error))
+    raise DriftError("no cold start converged: " + "; ".join(failures))
+
+
+def solve_levels(bench, name, code, levels, bases, images, temperature=None):
+    """Operating points of one code at each level, hinted by a solved point at that level.
+
+    All levels are first solved in one run from the hints of the first. A
+    later op in that run starts from the first level's hints, which failed on
+    a few mismatch samples, so each level is then solved alone from its own.
+    """
+    try:
+        return bench.solve(name, code, nodesets(bases[levels[0]], code, images),
+                           [(level, temperature) for level in levels])
+    except DriftError:
+        if len(levels) == 1:
+            raise
+    solutions = []
+    for level in levels:
+        [solution] = bench.solve(f"{name}_{level_name(level)}", code, nodesets(bases[level], code, images),
+                                 [(level, temperature)])
+        solutions.append(solution)
+    return solutions
+
+
 def measure_static(bench, temperature=None):
     """Offsets at the reset code and trim weights at 0.2, 0.95 and 1.7 V, from operating points."""
-    [start] = bench.solve("start", RESET_CODE, bench.cold_hints(LEVELS[0]), [(LEVELS[0], temperature)])
+    first, start = cold_start(bench, temperature)
     images = shifter_images(start, RESET_CODE)
-    points = [(level, temperature) for level in LEVELS]
-    solutions = {}
-    by_level = {level: {} for level in LEVELS}
-    for code in [RESET_CODE] + [toggled(bit) for bit in range(BITS)]:
-        solved = bench.solve(f"code_{code:02d}", code, nodesets(start, code, images), points)
+    others = [level for level in LEVELS if level != first]
+    solved = solve_levels(bench, f"code_{RESET_CODE:02d}", RESET_CODE, others,
+                          {level: start for level in others}, images, temperature)
+    bases = dict(zip(others, solved))
+    bases[first] = start
+
+    solutions = {(RESET_CODE, level): solution for level, solution in bases.items()}
+    by_level = {level: {RESET_CODE: offset(bases[level])} for level in LEVELS}
+    for code in [toggled(bit) for bit in range(BITS)]:
+        solved = solve_levels(bench, f"code_{code:02d}", code, LEVELS, bases, images, temperature)
         for level, solution in zip(LEVELS, solved):
             solutions[(code, level)] = solution
             by_level[level][code] = offset(solution)

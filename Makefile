@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 # the commit that a run outside CI was made at, for its record in doc/
-RUN_COMMIT = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches rtl signoff mk tarcab layout || echo ' with local changes')
+RUN_COMMIT = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches rtl model signoff mk tarcab layout || echo ' with local changes')
 
 include mk/rtl.mk
 include mk/model.mk
@@ -11,6 +11,7 @@ include mk/gmid.mk
 include mk/layout.mk
 include mk/corners.mk
 include mk/mismatch.mk
+include mk/sweep.mk
 
 .PHONY: all sizing test smoke signoff clean
 

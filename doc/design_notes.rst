@@ -160,7 +160,7 @@ it into vin, which has only 10 kOhm to its source. vin rose 1.71 V above the
 source at tt (system bench). The feedback switch now closes over about 50 ns
 through weak pull-ups on fb and a weak pull-down on fb_b. The NMOS half first
 closes as a source follower, so vinn ramps and the tail current takes up the
-coupled charge. Opening at COMPARE entry stays fast. The largest |vin - vsrc|
+coupled charge. Opening at COMPARE entry stays fast. The largest magnitude of vin - vsrc
 during calibration fell to 190 mV at tt, and the system bench prints it.
 
 Level shifter nodes below ground

@@ -68,7 +68,9 @@ def status_table(path):
     out = [".. list-table::", "   :header-rows: 1", ""]
     out += ["   * - " + wanted[0]] + [f"     - {name}" for name in wanted[1:]]
     for line in lines[2:]:
-        cells = [cell.strip().replace("\\|", "|") for cell in line.strip().strip("|").split(" | ")]
+        # a bare |text| would read as an RST substitution, so bars stay escaped
+        cells = [cell.strip().replace("\\|", "|").replace("|", "\\|")
+                 for cell in line.strip().strip("|").split(" | ")]
         if len(cells) != len(header):
             raise ReportError(f"{path}: unparsed line {line!r}")
         row = dict(zip(header, cells))

@@ -35,7 +35,7 @@ def test_status_keeps_escaped_bars(tmp_path):
     path = tmp_path / "table.md"
     path.write_text(TABLE)
     text = status_table(path)
-    assert "   * - largest |vin - vsrc|" in text
+    assert "   * - largest \\|vin - vsrc\\|" in text
     assert "     - met extracted" in text
 
 

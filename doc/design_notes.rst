@@ -296,3 +296,77 @@ settles 3 to 6 ns later than with M = 5, which settles soonest of the points
 run. A larger I_1 lifts the slew rate as well, at about 0.9 uA of supply
 current for each uA, and leaves the settling unchanged. M stays at 5 and I_1
 at 20 uA, because settling is the binding figure.
+
+SRE current at rest in the model
+--------------------------------
+
+The first fit gave the model's SRE current a tanh step in vin - vout, centred
+where the mirror current fell to half. Its tail at zero difference left about
+10 uA on each side at rest, and the difference between the two edges held the
+model's vout 14 mV below vin at tt. The SRE share now follows the pair's
+steering, tanh(vd / sre_scale), less a dead share below which the rectifiers
+pass nothing, with the knee rounded over 1 % of the steering. The model then
+settles within 4 uV of its offset parameter.
+
+SRE shape read from the mirror current
+--------------------------------------
+
+The steering scale and dead share were first solved from the two values of
+vin - vout at which the mirror current fell through 75 and 25 % of its peak.
+The peak is a spike of 46 to 55 uA at the start of the falling step, and at
+ff_cold the falling edge's current fell over a wider range of vin - vout than
+any rectifier with a dead zone gives, so the bench stopped there. The current
+is now taken relative to its median while vout slews through the first half of
+its step, and both values are fitted by least squares from 90 % down to 5 %,
+with a dead share of at least 0.05 so that the model's SRE stays off at rest.
+
+Model settled the falling step too soon
+---------------------------------------
+
+With two poles, a tanh first stage, the SRE and a coupling from vin to vout
+fitted to the mean kick during the slew, the model settled the falling step
+14 % sooner than the transistors at ss_cold and 17 % sooner at ff_cold. On
+transistors the input pair drives fold_r up to the tail during a falling slew
+and cuts off its cascode, and the first stage's current read from the step
+lags vin - vout by 3 to 4 ns as it comes back. As fold_r and the tail come
+down, the input device's gate capacitance pulls vin a further 26 mV (tt) to
+43 mV (ff_cold) below its source. Driving the attempt-2 model with the
+transistors' own vin gave 96.4 ns against 95.0 ns at ff_cold, which placed
+most of the remaining gap in the input.
+
+The model now holds the first stage towards its slew current after a falling
+overload, with a recovery time fitted to the first stage's current on
+transistors (the rate of vout plus its lead across the second pole), and
+takes a charge from vin as it recovers, fitted with both couplings by least
+squares to the charge that vin takes from its source.
+
+=======  ==========================================  =======  =======  =======  ==========
+Attempt  Model                                       tt       ss_hot   ss_cold  ff_cold
+=======  ==========================================  =======  =======  =======  ==========
+1        two poles, tanh stage, SRE from the mirror  -3.6 %   -1.7 %   -14.1 %  no figure
+         current at 75 and 25 %, coupling to vout
+2        1 with the overload recovery and the        -0.3 %   -1.8 %   -11.8 %  -17.1 %
+         least-squares SRE shape
+3        2 with the recovery charge and the          +1.3 %   -1.4 %   +2.8 %   -4.3 %
+         least-squares couplings
+=======  ==========================================  =======  =======  =======  ==========
+
+The figures are model.settle_error_pct on the slower transistor edge. At
+ff_cold attempt 1 gave no figure because the SRE fit stopped. Attempt 1 at tt and
+attempt 2 everywhere are refits of the model on the
+transistor runs that the attempt-1 benches had written. The other figures are
+whole model benches (signoff sim, core extracted, the other cells schematic).
+
+Model step stalled with a curved second pole
+--------------------------------------------
+
+Under the planted SRE fault the fitted second pole ran from 23 to 33 MHz
+across the range, and the model's step stalled about 400 ns after the rising
+edge. In later runs of the same deck ngspice stopped near there with a step
+of 2.5e-22 s on one of OpenVAF's implicit equations. The second pole had been
+a capacitance that varied with vout, which OpenVAF solves through an implicit
+unknown. Both
+integrating nodes now have fixed capacitances and scaled currents, and the
+step runs in under a second again. The levels that select the parameters are
+also held within 0.1 to 1.8 V by smooth knees, so that no settled level sits
+on a corner of a clamp, though that alone did not clear the stall.

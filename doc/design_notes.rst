@@ -301,8 +301,8 @@ SRE current at rest in the model
 --------------------------------
 
 The first fit gave the model's SRE current a tanh step in vin - vout, centred
-where the mirror current fell to half. Its tail at zero difference left about
-10 uA on each side at rest, and the difference between the two edges held the
+where the mirror current fell to half. Its tail at zero difference left 10 to
+13 uA on each side at rest, and the difference between the two edges held the
 model's vout 14 mV below vin at tt. The SRE share now follows the pair's
 steering, tanh(vd / sre_scale), less a dead share below which the rectifiers
 pass nothing, with the knee rounded over 1 % of the steering. The model then

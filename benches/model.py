@@ -26,6 +26,7 @@ MODEL_DUT = """Nbuffer vin vout cmp_d bias_en_d slicer_en_d compare_d sre_en
 + trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d vdda vddd 0 buffer
 .include {card}
 XCload vout 0 cap_cmim w=57.7u l=57.7u
+* nothing drives ready_d without the transistors, so it gets a DC path
 Rready ready_d 0 1meg"""
 
 
@@ -56,7 +57,7 @@ def loop_figures(bench, level):
 
 
 def transistor_figures(bench):
-    """Steps with and without the SRE, the loop at each level and the offsets, all on transistors."""
+    """Steps with and without the SRE and the loop at each level, on transistors."""
     mirrors = tuple(SRE_MIRRORS.values())
     with_sre = run_step(bench, "step", command_deck(ROOT / "benches/step.sp", bench.header, bench.netlist,
                                                     save=mirrors, columns=mirrors))

@@ -100,9 +100,11 @@ module tarcab_cal (
       trim_next      = RESET_CODE;
       cal_done_next  = 1'b0;
     end else if (state == OFF || !ready_sync) begin
-      // the bias stays off until ready, so no output current flows on a
-      // missing supply or bench current
-      state_next     = WAIT;
+      // The bias stays off until ready, so no output current flows on a
+      // missing supply or bench current. The FSM waits in OFF meanwhile, so
+      // that WAIT counts its cycles from the rise of bias_en.
+      state_next     = OFF;
+      if (ready_sync) state_next = WAIT;
       count_next     = 4'd0;
       trial_next     = RESET_CODE;
       bias_en_next   = ready_sync;

@@ -8,8 +8,9 @@ XMzr sre_r vbn vss vss sg13_hv_nmos w=24u l=2u ng=2 as=8.16p ad=4.56p ps=49.4u p
 XMdl sre_l sre_l vss vss sg13_hv_nmos w=2.4u l=0.6u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XMdr sre_r sre_r vss vss sg13_hv_nmos w=2.4u l=0.6u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 
-* M = 5 MIRRORS
+* M = 7 MIRRORS
 * crossed: a rising step turns on sre_l and sinks from fold_r, which pulls the output gates down
-XMml fold_r sre_l vss vss sg13_hv_nmos w=12u l=0.6u ng=4 as=2.64p ad=2.64p ps=16.6u pd=16.6u
-XMmr fold_l sre_r vss vss sg13_hv_nmos w=12u l=0.6u ng=4 as=2.64p ad=2.64p ps=16.6u pd=16.6u
+* seven times the diode lifts the rising slew past 40 V/us at ss_cold, where five gave 37.5 V/us
+XMml fold_r sre_l vss vss sg13_hv_nmos w=16.8u l=0.6u ng=4 as=3.70p ad=3.70p ps=23.0u pd=23.0u
+XMmr fold_l sre_r vss vss sg13_hv_nmos w=16.8u l=0.6u ng=4 as=3.70p ad=3.70p ps=23.0u pd=23.0u
 .ends tarcab_sre

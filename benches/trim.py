@@ -62,15 +62,19 @@ def threshold(bench, static, level):
 
 # CALIBRATION WITH THE MODEL
 
-def model_deck(parameters, level, vdd, vddd):
-    outputs = ["bias_en", "slicer_en", "compare"] + [f"trim{bit}" for bit in reversed(range(BITS))] + ["cal_done"]
+def model_deck(bench, parameters, level):
+    logic = (ROOT / "benches/include/cal_logic.sp").read_text().replace("$ROOT", str(ROOT))
+    finals = ["cal_done"] + [f"trim{bit}" for bit in reversed(range(BITS))]
     model_card = " ".join(f"{name}={value:.9g}" for name, value in sorted(parameters.items()))
-    lines = [
+    vddd = bench.vddd
+    return "\n".join([
         "* Tarcab model with its calibration FSM",
+        f".include {bench.header}",
+        f".include {bench.pdk_root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+        logic,
         "",
         "* FORCE",
-        f"Vdda vdda 0 {vdd:g}",
-        f"Vddd vddd 0 {vddd:g}",
+        bench.supplies,
         f"Vclk clk_src 0 pulse(0 {vddd:g} 125n 1n 1n 124n 250n)",
         "Rclk clk_src clk 100",
         f"Vrst rst_src 0 pwl(0 0 1u 0 1.001u {vddd:g})",
@@ -82,43 +86,31 @@ def model_deck(parameters, level, vdd, vddd):
         "Rsrc vsrc vin 10k",
         "Rsre vdda sre_en 1k",
         "",
-        "* CALIBRATION FSM",
-        "ain [clk rst_n en ready cmp] [clk_q rst_n_q en_q ready_q cmp_q] cal_adc",
-        "acal [clk_q rst_n_q en_q ready_q cmp_q] [" + " ".join(f"{name}_q" for name in outputs) + "] cal_fsm",
-        "aout [" + " ".join(f"{name}_q" for name in outputs) + "] [" + " ".join(f"{name}_a" for name in outputs)
-        + "] cal_dac",
-        f".model cal_adc adc_bridge(in_low={0.5 * vddd:g} in_high={0.5 * vddd:g})",
-        f".model cal_fsm d_cosim(simulation=\"ivlng\" sim_args=[\"{FSM}\"])",
-        f".model cal_dac dac_bridge(out_low=0 out_high={vddd:g})",
-        *[f"R{name} {name}_a {name} 1k" for name in outputs],
-        "",
-        "* BUFFER MODEL",
-        "Nbuffer vin vout cmp bias_en slicer_en compare sre_en trim5 trim4 trim3 trim2 trim1 trim0 vdda vddd 0 buffer",
+        "* FSM AND BUFFER MODEL",
+        "Xcal clk rst_n en ready cmp bias_en slicer_en compare trim5 trim4 trim3 trim2 trim1 trim0 cal_done vddd"
+        " tarcab_cal_logic",
+        "Nbuffer vin vout cmp bias_en slicer_en compare sre_en trim5 trim4 trim3 trim2 trim1 trim0 vdda vddd 0"
+        " buffer",
         f".model buffer tarcab_buffer {model_card}",
-        "Cload vout 0 5p",
-        "",
-        "* a clamped integrator node jitters at the microvolt level, which held the",
-        "* step at picoseconds through whole COMPARE phases under the default vntol",
-        ".option vntol=1e-5",
+        "XCload vout 0 cap_cmim w=57.7u l=57.7u",
         "",
         ".control",
         "set num_threads=1",
         f"pre_osdi {MODEL}",
         f"tran 10n {CALIBRATION_TIME:g}",
         "let last = length(time) - 1",
-        *[f"let final_{name} = v({name})[last]" for name in ["cal_done"] + [f"trim{bit}" for bit in reversed(range(BITS))]],
-        "print " + " ".join(f"final_{name}" for name in ["cal_done"] + [f"trim{bit}" for bit in reversed(range(BITS))]),
+        *[f"let final_{name} = v({name})[last]" for name in finals],
+        "print " + " ".join(f"final_{name}" for name in finals),
         ".endc",
         ".end",
         "",
-    ]
-    return "\n".join(lines)
+    ])
 
 
 def calibrate(bench, parameters, level):
     """The code that the FSM finds around the model with the input at level."""
     name = f"model_{level_name(level)}"
-    log = bench.run(name, model_deck(parameters, level, bench.vdd, bench.vddd))
+    log = bench.run(name, model_deck(bench, parameters, level))
     final = read_final(log)
     missing = [key for key in ["cal_done"] + [f"trim{bit}" for bit in range(BITS)] if key not in final]
     if missing:

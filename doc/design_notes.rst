@@ -281,21 +281,27 @@ Model calibration at picosecond steps
 -------------------------------------
 
 The first model runs with the FSM took 14 to 33 s for a 28 us calibration,
-with 217,000 time points, most of them inside a few COMPARE phases where
-nothing moved. The model's clamped integrator node jitters at the microvolt
-level, which the default vntol of 1 uV resolves. With vntol = 10 uV the run
-takes 5,300 points and 0.6 s and ends on the same code.
+with 217,000 time points, most of them in COMPARE phases spent with vout on
+its limit, where nothing moved. The output clamp's knee was then 2 mV wide,
+and its curvature on the integrator node held the step at picoseconds. A
+10 mV knee brought the run to about 5,300 points and under a second, with the
+same final code. The second pole is now a fixed capacitance as well (below),
+so the calibration decks run at ngspice's default tolerances.
 
 Rising slew short of 40 V/us at ss_cold
 ---------------------------------------
 
-With M = 5 the rising edge slews at 37.5 V/us at ss_cold, under the 40 V/us
-stretch goal. The SRE factor sweep shows that M = 8 reaches 49.4 V/us there,
+With M = 5 the rising edge slewed at 37.5 V/us at ss_cold, under the 40 V/us
+stretch goal. The SRE factor sweep showed that M = 8 reaches 49.4 V/us there,
 but the falling step then undershoots by 182 to 193 mV and the slower edge
-settles 3 to 6 ns later than with M = 5, which settles soonest of the points
-run. A larger I_1 lifts the slew rate as well, at about 0.9 uA of supply
-current for each uA, and leaves the settling unchanged. M stays at 5 and I_1
-at 20 uA, because settling is the binding figure.
+settles 3 to 6 ns later than with M = 5. A larger I_1 lifts the slew rate as
+well, at about 0.9 uA of supply current for each uA, and leaves the settling
+unchanged. The mirrors are now seven times the rectifier diode (16.8/0.6 um)
+at I_1 = 20 uA. On the step bench (core extracted, schematic of the other
+blocks) that gave 41.3 V/us rising at ss_cold, and the slower edge settled in
+96.4 ns at ff_cold against 95.0 ns with M = 5. The phase margin at ff_cold
+moved from 60.8 to 60.7 deg, and the system bench at ff_cold and ss_cold kept
+every row (settling 97.3 ns, rail excess 0.257 V).
 
 SRE current at rest in the model
 --------------------------------
@@ -370,3 +376,33 @@ integrating nodes now have fixed capacitances and scaled currents, and the
 step runs in under a second again. The levels that select the parameters are
 also held within 0.1 to 1.8 V by smooth knees, so that no settled level sits
 on a corner of a clamp, though that alone did not clear the stall.
+
+WAIT one cycle short after ready returned
+-----------------------------------------
+
+The logic bench failed its phase sequence in every calibration after a drop
+of ready: the first COMPARE came 21 cycles after bias_en rose instead of 22.
+While ready was low the FSM sat in WAIT with the bias off, so the cycle in
+which the synchronised ready returned counted as WAIT with bias_en still low,
+and the bias had 15 cycles to settle. The FSM now waits in OFF while ready is
+low, and all fifteen recalibrations after a ready drop pass.
+
+Reset test skipped its release checks
+-------------------------------------
+
+Icarus returns 1 from $isunknown of a concatenation even when every bit is
+known, so the reset test took every input combination for unknown and never
+released the reset. It now compares each bit with 0 and 1.
+
+Operating points that failed on a few mismatch samples
+------------------------------------------------------
+
+The first trim run over 30 samples at each corner failed on 4 of 120, each
+with 'timestep too small' at iref. Two ss_cold samples failed their cold
+start, and two ff_cold samples failed the third operating point of a run
+that solved 0.2, 0.95 and 1.7 V one after the other from the hints of 0.2 V.
+The trim bench now tries the cold start at each level and then from a 27 C
+solution, which the shared hints were made at, and solves a level alone from
+its own reset-code solution when a run of several levels fails. All four
+samples then ran to a trimmed offset (ss_cold sample 27 needed the 27 C
+start).

@@ -357,6 +357,18 @@ def first_stage(time, difference, gm, parameters, recover_rise=0.0, recover_fall
     return total
 
 
+def step_traces(trace):
+    """Time, source, vout, vin and the two edges of a written step, failing on a garbled one."""
+    try:
+        time, source = check_trace(trace["time"], trace["v(vsrc)"])
+        _, output = check_trace(time, trace["v(vout)"])
+        _, vin = check_trace(time, trace["v(vin)"])
+        edges = find_edges(time, source)
+    except (KeyError, WaveformError) as error:
+        raise ModelError(f"step waveform: {error}") from None
+    return time, source, output, vin, edges
+
+
 def fit_recovery(trace, parameters):
     """Overload recovery time of each edge, in s.
 
@@ -366,13 +378,7 @@ def fit_recovery(trace, parameters):
     model's first stage, driven by the transistors' own vin - vout, fits that
     rate best as the slew ends.
     """
-    try:
-        time, source = check_trace(trace["time"], trace["v(vsrc)"])
-        _, output = check_trace(time, trace["v(vout)"])
-        _, vin = check_trace(time, trace["v(vin)"])
-        edges = find_edges(time, source)
-    except (KeyError, WaveformError) as error:
-        raise ModelError(f"step waveform: {error}") from None
+    time, source, output, vin, edges = step_traces(trace)
     ugb = [parameters[f"ugb_{level_name(level)}"] for level in LEVELS]
     second = [parameters[f"f2_{level_name(level)}"] for level in LEVELS]
     found = {}
@@ -453,13 +459,7 @@ def input_charges(time, source, vin, vout, held, cin, windows):
 
 def fit_input(trace, parameters):
     """The model's input coupling from the transistor step, with cin and the recovery already fitted."""
-    try:
-        time, source = check_trace(trace["time"], trace["v(vsrc)"])
-        _, output = check_trace(time, trace["v(vout)"])
-        _, vin = check_trace(time, trace["v(vin)"])
-        edges = find_edges(time, source)
-    except (KeyError, WaveformError) as error:
-        raise ModelError(f"step waveform: {error}") from None
+    time, source, output, vin, edges = step_traces(trace)
     grid = np.arange(edges[0].start, time[-1], GRID)
     source, output, vin = (np.interp(grid, time, values) for values in (source, output, vin))
     held = held_fall(grid, output, vin, parameters)

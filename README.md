@@ -10,7 +10,7 @@ FSM is 1.2 V logic (vddd).
 The amplifier is a PMOS-input folded cascode with a Miller-compensated class-AB
 output whose quiescent current is set by two translinear loops. A second PMOS
 pair, off for small signals, steers its tail current through dead-zone
-rectifiers into M = 5 NMOS mirrors on the fold nodes during a large step. This
+rectifiers into M = 7 NMOS mirrors on the fold nodes during a large step. This
 slew-rate enhancement follows "A Class AB Operational Transconductance
 Amplifier (OTA) with a Slew-Rate Enhancement (SRE) Auxiliary Circuit" (Li, Luo
 and Wei, Section III.A). In calibration, kit transmission gates open the
@@ -44,8 +44,11 @@ the slicer's output.
 | Benches (plain ngspice decks) and their post scripts | benches/ |
 | Measurement code, gm/ID tables and sizing | tarcab/ |
 | Drawn core: layout script, PCell script and render | layout/ |
+| Buffer model (Verilog-A, compiled by OpenVAF) | model/tarcab_buffer.va |
+| Stock OpenROAD flow settings for the FSM | flow/ |
 | Sign-off configurations and open items | signoff/tarcab.toml, signoff/tarcab_core.toml, signoff/pending |
-| Crossings, power-up orders and mismatch seeds, run outside CI | mk/corners.mk, mk/mismatch.mk, doc/crossings.rst, doc/power_up.rst, doc/system_seeds.rst |
+| Crossings, power-up orders, mismatch seeds and the SRE factor sweep, run outside CI | mk/corners.mk, mk/mismatch.mk, mk/sweep.mk, doc/crossings.rst, doc/power_up.rst, doc/system_seeds.rst, doc/m_sweep.rst |
+| Datasheet and its figures | doc/datasheet.rst, doc/figures/ |
 | Design review, design notes and layout notes | doc/ |
 
 ## Signals
@@ -152,6 +155,8 @@ Runs outside CI, each of which writes its record in doc/:
     make crossings        # benches at the crossings of process, supply and temperature
     make -j 4 power-up    # system bench with the supplies, iref and en in other orders
     make system-seeds     # system bench over 10 mismatch seeds at tt
+    make m-sweep          # slew rate, settling and current against M and I_1
+    make figures          # the datasheet's plots in doc/figures/
     make layout-png       # doc/layout_core.png from the drawn core
 
 The project needs the `signoff` command, which is installed on the machine and
@@ -167,5 +172,7 @@ and the project does not repeat a check that signoff makes. The layout script
 places the substrate ties and spaces wide metal by construction.
 
 Other tools, all on the machine: ngspice 45 with the kit's PSP models, Icarus
-Verilog 13 (through ngspice's d_cosim), Yosys with read_slang, and Python 3
-with numpy and pytest (installed by .ci/run from PyPI).
+Verilog 13 (through ngspice's d_cosim and for the reset test), OpenVAF for the
+buffer model, Yosys with read_slang, the stock OpenROAD flow (FLOW_HOME) with
+the kit's standard cells, and Python 3 with numpy, pytest, gdstk and
+matplotlib (installed by .ci/run from PyPI).

@@ -44,11 +44,11 @@ def test_garbled_device_line_fails(line):
 # MIRROR FACTOR
 
 def test_design_factor_of_the_drawn_cell():
-    assert sweep.design_factor(SRE) == 5
+    assert sweep.design_factor(SRE) == 7
 
 
 def test_design_factor_needs_a_whole_ratio():
-    text = SRE.replace("XMml fold_r sre_l vss vss sg13_hv_nmos w=12u", "XMml fold_r sre_l vss vss sg13_hv_nmos w=11u")
+    text = SRE.replace("XMml fold_r sre_l vss vss sg13_hv_nmos w=16.8u", "XMml fold_r sre_l vss vss sg13_hv_nmos w=16u")
     with pytest.raises(sweep.SweepError):
         sweep.design_factor(text)
 

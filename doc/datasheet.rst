@@ -21,7 +21,7 @@ translinear loops that set its quiescent current. Miller capacitors of
 A second PMOS pair with a tail current I_1 = 20 uA shares the input pair's
 gates. It is off for small signals, because dead-zone rectifiers on its
 drains sink I_1/2 plus 0.1 I_1 each. During a large step one side of the pair
-takes the whole tail, and the current above the dead zone is mirrored M = 5
+takes the whole tail, and the current above the dead zone is mirrored M = 7
 times into the fold node that charges the Miller capacitor. This is the
 slew-rate enhancement of "A Class AB Operational Transconductance Amplifier
 (OTA) with a Slew-Rate Enhancement (SRE) Auxiliary Circuit" (Li, Luo and
@@ -29,9 +29,10 @@ Wei, Section III.A), which lifts the slew rate from I_tail/Cc towards
 (I_tail + M/2 I_1)/Cc. Every node that turns an SRE mirror off is pulled
 off actively, so no mirror leaves a slow tail after the step. The record
 *SRE factor sweep* gives the slew rate, settling time and supply current
-against M and I_1 around the drawn values. Of the points run, M = 5 settles
-the slower edge soonest, and a larger I_1 costs supply current without
-shortening the settling.
+against M and I_1 around the drawn values. M = 7 is the smallest factor of
+those run that lifts the rising slew rate past 40 V/us at ss_cold, and the
+slower edge settles within 0.5 ns of its time at M = 5. A larger I_1 costs
+supply current without shortening the settling.
 
 The trim DAC steers 63 units of 25 nA between the two fold nodes, so a code
 gives a differential current of (2 code - 63) units. During calibration,
@@ -291,9 +292,45 @@ next enable calibrates again. bias_en stays low while ready is low, and with
 the bias off the output gates are held off, so a disabled buffer draws no
 output current.
 
+Entering COMPARE, the feedback gate's charge lifts the floating vinn about
+50 mV above vin for the 10 ns until the input short closes, and the two
+stages drive vout to the lower rail. The offset must then pull vout back past
+vin before the decision is sampled 1.25 us later, so COMPARE decides high
+only above a small positive vout - vin in TRACK (the decision threshold in
+the results). The search therefore leaves a residual between that threshold
+less one code step and the threshold.
+
 The trim weight in volts follows 1/gm1 of the input pair, so a trim made at
 27 C moves with temperature. The drift after a 27 C trim is given in the
 results below.
+
+Model
+-----
+
+model/tarcab_buffer.va is a Verilog-A model of the buffer for system
+simulation, compiled by OpenVAF. It has the buffer's pins and its control
+inputs (bias_en, slicer_en, compare, sre_en and trim[5:0], read at half of
+vddd), so it runs with the calibration FSM in place of the transistors.
+
+- The first stage is a tanh-limited transconductance into the integrating
+  capacitance, with its own slew limit for each edge, with and without the
+  SRE, and the SRE current added above its dead zone.
+- A second pole follows, and both poles are interpolated over the output
+  level from the loop gain's crossover and phase margin at 0.2, 0.95 and
+  1.7 V. The output is limited short of each rail.
+- The offset at the reset code and the six trim weights are given at 0.2,
+  0.95 and 1.7 V and interpolated over vin.
+- In COMPARE the inputs are shorted, so the offset, the trim and the
+  decision threshold alone drive the first stage, and the slicer compares
+  vout with vin.
+
+The model bench fits every parameter at each corner from its own transistor
+runs (both steps, the step without the SRE, the loop gain and operating
+points) and compares the settling time of the slower edge. The trim bench
+runs the calibration FSM around the model with each mismatch sample's
+offsets, trim weights and decision thresholds measured on transistors, so
+the offset after trim over 30 samples needs no transistor transient in the
+search.
 
 Results
 -------

@@ -50,13 +50,13 @@ severity, the fix (or the reason for none) and the bench that covers it.
        the FSM waits until ready has been high for 16 cycles, and
        tarcab_shift rests with its output low on vdda alone (bias off, short
        off, feedback on).
-     - system bench power-up; the supply-order runs are not built yet
+     - system bench power-up, and the supply orders of doc/power_up.rst
    * - R5
      - The search leaves up to a whole step, not half a step.
      - minor
      - A whole step is budgeted. The extra negative unit in COMPARE is kept
        in reserve.
-     - trim bench, not built yet
+     - trim bench, trim.offset_after_mv over 30 samples at every corner
    * - R6
      - Leaving COMPARE could overlap the input short and the feedback gate
        through two shifters of unequal delay.
@@ -79,7 +79,7 @@ severity, the fix (or the reason for none) and the bench that covers it.
      - A fixed DAC current corrects more at 105 C than at 27 C.
      - minor
      - Reported as drift.
-     - drift bench, not built yet
+     - drift bench, drift.drift_0c_mv and drift.drift_105c_mv
    * - R10
      - The output NMOS cannot meet a fixed Vdsat rule hot.
      - minor
@@ -89,7 +89,8 @@ severity, the fix (or the reason for none) and the bench that covers it.
      - The SRE pair's own tail and well capacitance weaken the rising edge.
      - minor
      - I_1 and M from a sweep, and the model's SRE fitted on each edge.
-     - step.sr_rise_vus; the M sweep and the model are not built yet
+     - step.sr_rise_vus, the SRE factor sweep (doc/m_sweep.rst) and the model
+       bench, which fits the SRE on each edge
    * - R12
      - A trim bench that repeats the transistor transient costs about 240
        core-minutes.
@@ -102,9 +103,11 @@ severity, the fix (or the reason for none) and the bench that covers it.
        still pass.
      - serious
      - A project row holds the transistor offset after cal_done within
-       1 mV at every corner. Measuring the decision offset on transistors
-       for the trim bench is not built yet.
-     - row offset_after_transistors
+       1 mV at every corner. The trim bench measures the COMPARE decision
+       threshold on transistors for every sample and corner, and the model
+       takes it.
+     - row offset_after_transistors, trim.decision_020_mv and
+       trim.decision_170_mv
    * - S2
      - With a slow vdda ramp, ready rises near 1.4 V and the trim is made with
        a starved tail, far below the 3.0 V minimum.
@@ -118,7 +121,8 @@ severity, the fix (or the reason for none) and the bench that covers it.
      - moderate
      - The trim bench must find the code at each end of the range and report
        the worst offset at 0.2, 0.95 and 1.7 V.
-     - trim bench, not built yet
+     - trim bench, which searches at 0.2 and 1.7 V and reports the worst of
+       the three levels
    * - S4
      - A floating Miller capacitor keeps its TRACK voltage, and reconnecting
        it at a rail pushes the inner plate about 1 V beyond vdda.

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from tarcab.drift import DriftError, check_log  # noqa: E402
+from tarcab.operating import cal_logic  # noqa: E402
 from tarcab.logic import (COMPARE_CYCLES, COMPARE_STARTS, DECISION_MARGIN, DONE_AT, FIRST_EDGE,  # noqa: E402
                           OUTPUTS, PERIOD, SLICER_OFF, WAIT_CYCLES, Buffer, Checks, LogicError, Trace,
                           clock_pwl, expected_walk, judge, phase, pwl_text, read_reset_log, steps_pwl)
@@ -188,8 +189,7 @@ def scenarios():
 
 # DECK
 
-def deck(scenario, header, vdd, vddd, pdk_root):
-    logic = (ROOT / "benches/include/cal_logic.sp").read_text().replace("$ROOT", str(ROOT))
+def deck(scenario, logic, header, vdd, vddd, pdk_root):
     parameters = " ".join(f"{name}={value:.6g}" for name, value in scenario.buffer.parameters().items())
     slicer = "cmp" if scenario.stuck is None else "slicer"
     controls = []
@@ -257,7 +257,7 @@ def fresh(target, sources):
 
 def simulate(scenario, folder, settings):
     deck_path = folder / f"{scenario.name}.sp"
-    deck_path.write_text(deck(scenario, *settings))
+    deck_path.write_text(deck(scenario, cal_logic(folder), *settings))
     environment = dict(os.environ, PDK_ROOT=settings[3], PDK="ihp-sg13g2")
     result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
                             capture_output=True, text=True)

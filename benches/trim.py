@@ -6,7 +6,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from tarcab.drift import BITS, LEVELS, RESET_CODE, DriftError, nodesets  # noqa: E402
-from tarcab.operating import Bench, offset  # noqa: E402
+from tarcab.operating import Bench, cal_logic, offset  # noqa: E402
 from tarcab.trim import (COMPARE_AT, DECISION_DELAY, SEARCH_LEVELS, SLICER_AT, bracket_threshold,  # noqa: E402
                          code_from_levels, expected_code, first_positive_code, level_name,
                          measure_static, model_parameters, predicted_offset, read_decision,
@@ -63,7 +63,7 @@ def threshold(bench, static, level):
 # CALIBRATION WITH THE MODEL
 
 def model_deck(bench, parameters, level):
-    logic = (ROOT / "benches/include/cal_logic.sp").read_text().replace("$ROOT", str(ROOT))
+    logic = cal_logic(bench.folder)
     finals = ["cal_done"] + [f"trim{bit}" for bit in reversed(range(BITS))]
     model_card = " ".join(f"{name}={value:.9g}" for name, value in sorted(parameters.items()))
     vddd = bench.vddd

@@ -1,10 +1,30 @@
 import os
+import shutil
 import subprocess
 from pathlib import Path
 
 from tarcab.drift import BITS, DriftError, check_log, check_logic, check_temperatures, operating_point
 
 ROOT = Path(__file__).resolve().parents[1]
+FSM = ROOT / "build/rtl/tarcab_cal.vvp"
+COSIM_COPY = "tarcab_cal.vvp"
+
+
+def cal_logic(folder):
+    """The FSM subcircuit for a deck run in folder, with the compiled FSM copied beside it.
+
+    ngspice lowercases the d_cosim model line, so a path to the FSM that holds
+    capitals (a mktemp folder) loads nothing, and the FSM then shows no ports
+    with only a warning. A copy under a lowercase name in the run folder
+    avoids that.
+    """
+    if not FSM.is_file():
+        raise FileNotFoundError(f"{FSM} is missing (make rtl)")
+    shutil.copyfile(FSM, Path(folder) / COSIM_COPY)
+    text = (ROOT / "benches/include/cal_logic.sp").read_text()
+    if "$ROOT/build/rtl/tarcab_cal.vvp" not in text:
+        raise ValueError("benches/include/cal_logic.sp no longer names $ROOT/build/rtl/tarcab_cal.vvp")
+    return text.replace("$ROOT/build/rtl/tarcab_cal.vvp", f"./{COSIM_COPY}")
 
 
 class Bench:

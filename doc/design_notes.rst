@@ -406,3 +406,15 @@ solution, which the shared hints were made at, and solves a level alone from
 its own reset-code solution when a run of several levels fails. All four
 samples then ran to a trimmed offset (ss_cold sample 27 needed the 27 C
 start).
+
+FSM missing from model runs in a clean clone
+--------------------------------------------
+
+The first CI run in a clean clone failed the logic bench on 172 checks and
+every trim sample with cal_done low, while both passed in the working tree.
+ngspice lowercases the d_cosim model line, quoted path included, and the
+clone sat in a mktemp folder with capitals in its name, so Icarus loaded
+nothing and ngspice only warned of mismatched port counts (5/0 and 10/0).
+The system bench was unaffected, because signoff copies the compiled FSM into
+its run folder under a lowercase name. The logic and trim benches now do the
+same.

@@ -335,8 +335,10 @@ search.
 Results
 -------
 
-Each row is judged by the sign-off run of the buffer's configuration. Worst
-values are over the four corners and, where a row has them, over the input
+Each row is judged by the sign-off run of the buffer's configuration, and
+every figure here is from the clean-clone CI run of commit CI_COMMIT.
+Typical values are those at tt, over the input levels or samples where a row
+has them. Worst values are over the four corners and, where a row has them, over the input
 levels 0.2, 0.95 and 1.7 V. The mismatch column gives the statistic over the
 fixed-seed samples. In the source column, "core extracted" means that
 tarcab_core is simulated from its extracted layout and every other block
@@ -356,104 +358,104 @@ Binding rows
      - Source
    * - DC open-loop gain
      - at least 80 dB
-     -
-     -
+     - 104.2 to 125.2 dB
+     - 98.6 dB (ff_cold, vcm 0.2 V)
      -
      - core extracted
    * - Unity-gain bandwidth into 5 pF
      - at least 10 MHz
-     -
-     -
+     - 19.3 to 20.1 MHz
+     - 14.2 MHz (ss_hot, vcm 0.2 V)
      -
      - core extracted
    * - Phase margin into 5 pF
      - at least 55 deg
-     -
-     -
-     -
+     - 63.5 to 65.1 deg
+     - 60.7 deg (ff_cold, vcm 0.95 V)
+     - 10 samples: least 60.1 deg (ff_cold, vcm 0.2 V)
      - core extracted
    * - Slew rate, rising, 20 to 80 percent of 0.2 to 1.7 V
      - at least 20 V/us
-     -
-     -
+     - 49.5 V/us
+     - 41.3 V/us (ss_cold)
      -
      - core extracted
    * - Slew rate, falling, 80 to 20 percent of 1.7 to 0.2 V
      - at least 20 V/us
-     -
-     -
+     - 58.1 V/us
+     - 50.0 V/us (ss_cold)
      -
      - core extracted
    * - Settling of the rising step to 1 mV
      - at most 250 ns
-     -
-     -
+     - 76.4 ns
+     - 88.8 ns (ss_hot)
      -
      - core extracted
    * - Settling of the falling step to 1 mV
      - at most 250 ns
-     -
-     -
+     - 91.7 ns
+     - 96.4 ns (ff_cold)
      -
      - core extracted
    * - Offset after trim, 30 samples
      - within 1 mV
-     -
-     -
-     -
-     - model, with pre-trim offsets and trim steps from the extracted core
+     - -0.096 to 0.270 mV
+     - 0.316 mV (ss_hot)
+     - every sample at every corner: -0.223 to 0.316 mV
+     - model, with pre-trim offsets, trim steps and decision thresholds from the extracted core
    * - Calibration cycles, transistors with logic
      - at most 256
-     -
-     -
+     - 101
+     - 101 (every corner)
      -
      - core extracted, FSM in RTL
    * - Settling of the slower step after calibration, transistors with logic
      - at most 250 ns
-     -
-     -
+     - 92.1 ns
+     - 97.3 ns (ff_cold)
      -
      - core extracted, FSM in RTL
    * - Supply current at rest, 3.3 V, 27 C
      - at most 500 uA
-     -
+     - 357.6 uA
      - tt only
-     -
+     - 10 samples: 339.6 to 373.2 uA
      - core extracted
    * - Model settling time against the transistors, slower edge
      - within 15 %
-     -
-     -
+     - -2.3 %
+     - -6.1 % (ff_cold)
      -
      - model against core extracted
    * - Failures of the logic bench around the model
      - 0
-     -
+     - 0 of 1736 checks
      -
      -
      - RTL
    * - Unknown outputs after reset
      - 0
-     -
+     - 0
      -
      -
      - RTL
    * - Setup slack, slow and fast, 5 percent derate
      - at least 0 ns
      -
-     -
+     - 19.6 ns
      -
      - routed logic
    * - Hold slack, slow and fast, 5 percent derate
      - at least 0 ns
      -
-     -
+     - 0.112 ns
      -
      - routed logic
    * - Detailed-route violations
      - 0
      -
-     -
+     - 0
      -
      - routed logic
 
@@ -471,20 +473,20 @@ Stretch rows
      - Source
    * - Offset after trim, 30 samples
      - within 0.5 mV
-     -
-     -
-     -
-     - model, with pre-trim offsets and trim steps from the extracted core
+     - -0.096 to 0.270 mV
+     - 0.316 mV (ss_hot)
+     - every sample at every corner: -0.223 to 0.316 mV
+     - model, with pre-trim offsets, trim steps and decision thresholds from the extracted core
    * - Slew rate, rising
      - at least 40 V/us
-     -
-     -
+     - 49.5 V/us
+     - 41.3 V/us (ss_cold)
      -
      - core extracted
    * - Slew rate, falling
      - at least 40 V/us
-     -
-     -
+     - 58.1 V/us
+     - 50.0 V/us (ss_cold)
      -
      - core extracted
 
@@ -500,42 +502,62 @@ Reported figures
      - Mismatch
      - Source
    * - Offset before trim
-     -
-     -
-     -
+     - 3 sigma -5.42 to 4.79 mV
+     - 3 sigma -5.50 mV (ff_cold)
+     - 30 samples
+     - core extracted
+   * - COMPARE decision threshold, vout - vin in TRACK above which COMPARE decides high
+     - 0.023 to 0.422 mV
+     - 0.500 mV (ss_hot, vin 0.2 V)
+     - 30 samples: -0.026 to 0.500 mV over the corners
      - core extracted
    * - Offset drift at 0 C after a 27 C trim
+     - -0.143 to 0.140 mV
      -
-     -
-     -
+     - 30 samples at tt
      - core extracted
    * - Offset drift at 105 C after a 27 C trim
+     - -0.515 to 0.501 mV
      -
-     -
-     -
+     - 30 samples at tt
      - core extracted
    * - Input-referred noise, 1 Hz to 10 MHz, from .noise
-     -
-     -
+     - 88.7 uV rms
+     - 113.9 uV rms (ss_hot)
      -
      - core extracted
    * - Output noise, 1 Hz to 1 GHz, from .noise
-     -
-     -
+     - 203.5 uV rms
+     - 215.6 uV rms (ss_hot)
      -
      - core extracted
    * - Slew rate without the SRE pair, rising and falling
-     -
+     - 24.3 and 27.2 V/us
      - tt only
      -
      - core extracted
+   * - Overshoot of the rising and the falling step
+     - 46.6 and 166.8 mV
+     - 73.5 and 180.4 mV (ff_cold)
+     -
+     - core extracted
+   * - Largest vin - vsrc during calibration, which the source must tolerate
+     - 140.8 mV
+     - 173.7 mV (ff_cold)
+     -
+     - core extracted
    * - Largest gate-source or gate-drain voltage of the output pair and the switches
+     - 3.44 V
+     - 3.74 V (ff_cold)
      -
-     -
+     - core extracted
+   * - Supply current disabled (en low, or vddd absent)
+     - 4.0 uA
+     - 5.8 uA (ff_cold), limit 8 uA
      -
      - core extracted
    * - Area of the drawn core
-     -
+     - 5431 um2
      -
      -
      - layout

@@ -38,5 +38,5 @@ nominal     101      -0.0556  within limits
 =======  ======  ===========  ====================================
 
 Over the 10 seeds that printed an offset, the worst is +0.2418 mV, the mean
-+0.0802 mV and the standard deviation 0.0953 mV. Every seed kept |offset|
-within 1 mV and calibrated within 256 cycles.
++0.0802 mV and the standard deviation 0.0953 mV. Every seed kept its offset
+within 1 mV either way and calibrated within 256 cycles.

@@ -346,9 +346,9 @@ def seed_record(runs, expected, commit, drawn):
     failed = len(results) - len(passed) + max(missing, 0)
     if failed:
         summary.append(f"{failed} of {expected} seeds failed or missed a limit "
-                       f"(|offset| at most {OFFSET_LIMIT:g} mV, at most {CYCLE_LIMIT} cycles), as listed above.")
+                       f"(offset within {OFFSET_LIMIT:g} mV either way, at most {CYCLE_LIMIT} cycles), as listed above.")
     else:
-        summary.append(f"Every seed kept |offset| within {OFFSET_LIMIT:g} mV and calibrated within {CYCLE_LIMIT} cycles.")
+        summary.append(f"Every seed kept its offset within {OFFSET_LIMIT:g} mV either way and calibrated within {CYCLE_LIMIT} cycles.")
     lines.append(textwrap.fill(" ".join(summary), 78))
     return "\n".join(lines) + "\n"
 

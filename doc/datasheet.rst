@@ -336,7 +336,7 @@ Results
 -------
 
 Each row is judged by the sign-off run of the buffer's configuration, and
-every figure here is from the clean-clone CI run of commit CI_COMMIT.
+every figure here is from the clean-clone CI run of commit 03ba5a8.
 Typical values are those at tt, over the input levels or samples where a row
 has them. Worst values are over the four corners and, where a row has them, over the input
 levels 0.2, 0.95 and 1.7 V. The mismatch column gives the statistic over the

@@ -75,8 +75,8 @@ cal_done, and the next enable calibrates again.
 
 Every figure below is from one clean-clone CI run of commit 03ba5a8
 (`bash .ci/run`, 1670 s on this machine, SIGNOFF PASS for both
-configurations), one `signoff run
-signoff/tarcab.toml` with one run per bench, corner, vcm and sample. In every
+configurations), one `signoff run signoff/tarcab.toml` with one run per
+bench, corner, vcm and sample. In every
 transistor bench the core (input pair, SRE pair and trim DAC) is simulated
 from its drawn layout, extracted, and every other block from its schematic,
 which the Netlist column calls "core extracted". Corners are tt (3.3 V,

@@ -8,8 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tarcab.drift import DriftError, check_log  # noqa: E402
-from tarcab.operating import cal_logic  # noqa: E402
+from tarcab.drift import DriftError  # noqa: E402
+from tarcab.operating import cal_logic, run_deck, write_spiceinit  # noqa: E402
 from tarcab.logic import (COMPARE_CYCLES, COMPARE_STARTS, DECISION_MARGIN, DONE_AT, FIRST_EDGE,  # noqa: E402
                           OUTPUTS, PERIOD, SLICER_OFF, WAIT_CYCLES, Buffer, Checks, LogicError, Trace,
                           clock_pwl, expected_walk, judge, phase, pwl_text, read_reset_log, steps_pwl)
@@ -256,19 +256,10 @@ def fresh(target, sources):
 
 
 def simulate(scenario, folder, settings):
-    deck_path = folder / f"{scenario.name}.sp"
-    deck_path.write_text(deck(scenario, cal_logic(folder), *settings))
-    environment = dict(os.environ, PDK_ROOT=settings[3], PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{scenario.name}.log").write_text(log)
-    if result.returncode != 0:
-        raise LogicError(f"{scenario.name}: ngspice exited with {result.returncode}")
     try:
-        check_log(log)
+        run_deck(folder, scenario.name, deck(scenario, cal_logic(folder), *settings), settings[3])
     except DriftError as error:
-        raise LogicError(f"{scenario.name}: {error}") from None
+        raise LogicError(str(error)) from None
     return read_wrdata(folder / f"{scenario.name}.txt", COLUMNS)
 
 
@@ -301,8 +292,7 @@ def main():
     try:
         fresh(VVP, VVP_SOURCES)
         fresh(OSDI, OSDI_SOURCES)
-        kit_init = Path(settings[3]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-        (folder / ".spiceinit").write_text(kit_init.read_text())
+        write_spiceinit(folder, settings[3])
         unknown = reset_test(folder, checks)
 
         for scenario in scenarios():

@@ -5,16 +5,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tarcab.drift import BITS, LEVELS, RESET_CODE, DriftError, nodesets  # noqa: E402
-from tarcab.operating import Bench, cal_logic, offset  # noqa: E402
+from tarcab.drift import BITS, LEVELS, DriftError, nodesets  # noqa: E402
+from tarcab.operating import FSM, Bench, cal_logic, offset  # noqa: E402
 from tarcab.trim import (COMPARE_AT, DECISION_DELAY, SEARCH_LEVELS, SLICER_AT, bracket_threshold,  # noqa: E402
                          code_from_levels, expected_code, first_positive_code, level_name,
-                         measure_static, model_parameters, predicted_offset, read_decision,
+                         measure_static, model_parameters, read_decision,
                          read_final, solve_levels, worst_after)
 from tarcab.waveform import WaveformError, read_wrdata, value_at  # noqa: E402
 
 MODEL = ROOT / "build/model/tarcab_buffer.osdi"
-FSM = ROOT / "build/rtl/tarcab_cal.vvp"
 CALIBRATION_TIME = 28e-6  # s, reset release at 1 us, then 96 cycles and the synchronisers
 TRACE = ["time", "v(vout)", "v(vin)", "v(cmp_d)"]
 
@@ -23,7 +22,7 @@ TRACE = ["time", "v(vout)", "v(vin)", "v(cmp_d)"]
 
 def decider(bench, static, level, outcomes):
     """A function that runs one COMPARE transient at a code and returns its decision."""
-    bases = {point: static.solutions[(RESET_CODE, point)] for point in LEVELS}
+    bases = static.reset_points()
 
     def decide(code):
         name = f"decide_{level_name(level)}_{code:02d}"
@@ -55,7 +54,7 @@ def decider(bench, static, level, outcomes):
 def threshold(bench, static, level):
     """vout - vin in TRACK between the highest code that decides low and the lowest that decides high."""
     outcomes = {}
-    start = first_positive_code(lambda code: predicted_offset(static.offsets, static.weights, code, level))
+    start = first_positive_code(static.offset_at(level))
     low, high = bracket_threshold(decider(bench, static, level, outcomes), start)
     return 0.5 * (outcomes[low][0] + outcomes[high][0]), outcomes
 
@@ -144,14 +143,12 @@ def main():
         after = {}
         for level in SEARCH_LEVELS:
             codes[level] = calibrate(bench, parameters, level)
-            expected = expected_code(lambda code: predicted_offset(static.offsets, static.weights, code, level),
-                                     thresholds[level])
+            expected = expected_code(static.offset_at(level), thresholds[level])
             if codes[level] != expected:
                 raise DriftError(f"the model calibrated to {codes[level]:06b} at {level:g} V, "
                                  f"where its rule gives {expected:06b}")
-            bases = {point: static.solutions[(RESET_CODE, point)] for point in LEVELS}
-            solved = solve_levels(bench, f"after_{level_name(level)}", codes[level], list(LEVELS), bases,
-                                  static.images)
+            solved = solve_levels(bench, f"after_{level_name(level)}", codes[level], list(LEVELS),
+                                  static.reset_points(), static.images)
             after[level] = {point: offset(solution) for point, solution in zip(LEVELS, solved)}
     except DriftError as error:
         print(f"trim: {error}", file=sys.stderr)

@@ -113,8 +113,8 @@ def check_temperatures(text, expected):
         raise DriftError(f"analyses ran at {found} C, expected {list(expected)} C")
 
 
-def check_logic(solution, code, vdd, vddd, slicer=False):
-    """The bias is on, COMPARE is off, the slicer as asked, ready is high and every trim bit is as set."""
+def check_logic(solution, code, vdd, vddd):
+    """The bias is on, the slicer and COMPARE are off, ready is high and every trim bit is as set."""
     def level(node):
         if node not in solution:
             raise DriftError(f"node {node} is missing from the operating point")
@@ -127,7 +127,7 @@ def check_logic(solution, code, vdd, vddd, slicer=False):
 
     expect("xdut.bias_en", True, vdd)
     expect("xdut.bias_enb", False, vdd)
-    expect("xdut.slicer_en", slicer, vdd)
+    expect("xdut.slicer_en", False, vdd)
     expect("xdut.compare", False, vdd)
     expect("ready_d", True, vddd)
     for bit in range(BITS):

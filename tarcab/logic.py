@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from tarcab.drift import BITS, RESET_CODE, search_code
+from tarcab.trim import trim_offset
 from tarcab.waveform import WaveformError, check_trace, crossings
 
 PERIOD = 250e-9  # s, the 4 MHz calibration clock
@@ -59,10 +60,7 @@ class Buffer:
 
     def residual(self, code):
         """vout - vin in TRACK with the given code."""
-        value = self.offset
-        for bit in range(BITS):
-            value += ((code >> bit & 1) - (RESET_CODE >> bit & 1)) * self.weights[bit]
-        return value
+        return trim_offset(self.offset, self.weights, code)
 
     def decides_high(self, code):
         return self.residual(code) + self.decision > 0

@@ -27,6 +27,31 @@ def cal_logic(folder):
     return text.replace("$ROOT/build/rtl/tarcab_cal.vvp", f"./{COSIM_COPY}")
 
 
+def write_spiceinit(folder, pdk_root):
+    """The kit's own start-up file beside a deck, which loads its OSDI models through PDK_ROOT and PDK."""
+    kit_init = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    (Path(folder) / ".spiceinit").write_text("set ng_nomodcheck\n" + kit_init.read_text())
+
+
+def run_deck(folder, name, text, pdk_root):
+    """Run one deck in folder, and return its log once ngspice and the log are clean."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise DriftError(f"{name}: ngspice exited with {result.returncode}")
+    try:
+        check_log(log)
+    except DriftError as error:
+        raise DriftError(f"{name}: {error}") from None
+    return log
+
+
 class Bench:
     """Decks of the whole buffer with its logic held by resistors, run one ngspice process each."""
 
@@ -41,9 +66,7 @@ class Bench:
         self.dut = (ROOT / "benches/include/dut.sp").read_text().replace("$ROOT", str(ROOT))
         self.supplies = (ROOT / "benches/include/supplies.sp").read_text()
         self.start_hints = (ROOT / "benches/include/nodeset.sp").read_text()
-        # the kit's own start-up file loads its OSDI models through PDK_ROOT and PDK
-        kit_init = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-        (self.folder / ".spiceinit").write_text("set ng_nomodcheck\n" + kit_init.read_text())
+        write_spiceinit(self.folder, pdk_root)
 
     @classmethod
     def from_environment(cls):
@@ -53,16 +76,16 @@ class Bench:
                    float(os.environ["SIGNOFF_VDDD"]), os.environ.get("PDK_ROOT", "/opt/pdk"),
                    float(os.environ["SIGNOFF_TEMP"]))
 
-    def logic(self, code, slicer=False, slicer_at=None, compare_at=None):
+    def logic(self, code, slicer_at=None, compare_at=None):
         """Control levels through 1 kOhm; slicer_at and compare_at raise those inputs during a transient."""
         lines = ["Rbias_en vddd bias_en_d 1k"]
-        for name, high, rise in (("slicer_en", slicer, slicer_at), ("compare", False, compare_at)):
+        for name, rise in (("slicer_en", slicer_at), ("compare", compare_at)):
             if rise is not None:
                 # the FSM's output buffers give an edge of about 1 ns
                 lines += [f"V{name} {name}_src 0 pwl(0 0 {rise:g} 0 {rise + 1e-9:g} {self.vddd:g})",
                           f"R{name} {name}_src {name}_d 1k"]
             else:
-                lines.append(f"R{name} vddd {name}_d 1k" if high else f"R{name} {name}_d 0 1k")
+                lines.append(f"R{name} {name}_d 0 1k")
         for bit in range(BITS):
             lines.append(f"Rtrim{bit} vddd trim{bit}_d 1k" if code >> bit & 1 else f"Rtrim{bit} trim{bit}_d 0 1k")
         lines += ["XCready ready_d 0 cparasitic c=5f", "XCcmp cmp_d 0 cparasitic c=5f"]
@@ -99,23 +122,9 @@ class Bench:
         return [f".param vcm={level:g}", self.start_hints]
 
     def run(self, name, text):
-        """Run one deck in the bench folder, and return its log once ngspice and the log are clean."""
-        deck = self.folder / f"{name}.sp"
-        deck.write_text(text)
-        environment = dict(os.environ, PDK_ROOT=self.pdk_root, PDK="ihp-sg13g2")
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=environment,
-                                capture_output=True, text=True)
-        log = result.stdout + result.stderr
-        (self.folder / f"{name}.log").write_text(log)
-        if result.returncode != 0:
-            raise DriftError(f"{name}: ngspice exited with {result.returncode}")
-        try:
-            check_log(log)
-        except DriftError as error:
-            raise DriftError(f"{name}: {error}") from None
-        return log
+        return run_deck(self.folder, name, text, self.pdk_root)
 
-    def solve(self, name, code, hints, points, slicer=False):
+    def solve(self, name, code, hints, points):
         """Operating points of one code, each checked, in the order given.
 
         points holds (level, temperature) pairs; a temperature of None leaves
@@ -128,7 +137,7 @@ class Bench:
             if temperature is not None:
                 control.append(f"option temp={temperature:g}")
             control += [f"alter vsrc dc={level:g}", "op", f"write point_{number}.raw"]
-        text = self.deck("Tarcab operating points", self.logic(code, slicer), points[0][0], hints, control)
+        text = self.deck("Tarcab operating points", self.logic(code), points[0][0], hints, control)
         log = self.run(name, text)
         try:
             temperatures = [temperature for _, temperature in points]
@@ -140,7 +149,7 @@ class Bench:
                 if not raw.is_file():
                     raise DriftError(f"no operating point written at {level} V")
                 solution = operating_point(raw.read_text())
-                check_logic(solution, code, self.vdd, self.vddd, slicer)
+                check_logic(solution, code, self.vdd, self.vddd)
                 if abs(solution["vsrc"] - level) > 1e-9:
                     raise DriftError(f"source at {solution['vsrc']} V, expected {level} V")
                 solutions.append(solution)

@@ -2,7 +2,7 @@ import math
 import re
 from dataclasses import dataclass, field
 
-from tarcab.drift import BITS, LEVELS, RESET_CODE, DriftError, nodesets, shifter_images
+from tarcab.drift import BITS, LEVELS, RESET_CODE, DriftError, nodesets, search_code, shifter_images
 from tarcab.operating import offset
 from tarcab.waveform import value_at
 
@@ -44,6 +44,14 @@ class Static:
     solutions: dict = field(default_factory=dict)  # (code, level) -> operating point
     images: dict = field(default_factory=dict)
 
+    def offset_at(self, level):
+        """vout - vin against code at one level, from the reset-code offset and the weights."""
+        return lambda code: trim_offset(self.offsets[level], self.weights[level], code)
+
+    def reset_points(self):
+        """The solved reset-code point at each level, which hints every later point there."""
+        return {level: self.solutions[(RESET_CODE, level)] for level in LEVELS}
+
 
 def weights_from(offsets_by_code):
     """Trim weights at one level from offsets at the reset code and at each single-bit flip of it."""
@@ -59,13 +67,13 @@ def weights_from(offsets_by_code):
     return weights
 
 
-def predicted_offset(offsets, weights, code, level):
-    """vout - vin at a code, from the reset-code offset and the weights."""
+def trim_offset(offset, weights, code):
+    """vout - vin at a code, from the offset at the reset code and the weight of each bit."""
     if not 0 <= code < 1 << BITS:
         raise DriftError(f"code {code} is outside the DAC")
-    total = offsets[level]
+    total = offset
     for bit in range(BITS):
-        total += weights[level][bit] * ((code >> bit & 1) - (RESET_CODE >> bit & 1))
+        total += weights[bit] * ((code >> bit & 1) - (RESET_CODE >> bit & 1))
     return total
 
 
@@ -208,12 +216,8 @@ def model_parameters(static, thresholds):
 
 def expected_code(offset_at, threshold):
     """The code that the FSM's rule finds when COMPARE decides high above threshold."""
-    decided = 0
-    for bit in reversed(range(BITS)):
-        code = decided | 1 << bit
-        if offset_at(code) <= threshold:
-            decided = code
-    return decided
+    code, _ = search_code(lambda code: offset_at(code) - threshold)
+    return code
 
 
 def code_from_levels(levels, vddd):

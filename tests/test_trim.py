@@ -3,7 +3,7 @@ import pytest
 
 from tarcab.drift import RESET_CODE, DriftError
 from tarcab.trim import (bracket_threshold, code_from_levels, expected_code, first_positive_code,
-                         level_name, model_parameters, predicted_offset, read_decision, read_final,
+                         level_name, model_parameters, read_decision, read_final, trim_offset,
                          toggled, weights_from, worst_after, Static)
 
 # a DAC of 0.3 mV per code with a -2 mV offset at the reset code
@@ -27,13 +27,19 @@ def test_weights_from_needs_every_flip():
         weights_from(offsets)
 
 
-def test_predicted_offset_steps_from_the_reset_code():
-    offsets = {0.2: PRETRIM}
-    weights = {0.2: [STEP * 2 ** bit for bit in range(6)]}
+def test_trim_offset_steps_from_the_reset_code():
+    weights = [STEP * 2 ** bit for bit in range(6)]
     for code in (0, 17, RESET_CODE, 63):
-        assert predicted_offset(offsets, weights, code, 0.2) == pytest.approx(linear_offset(code))
+        assert trim_offset(PRETRIM, weights, code) == pytest.approx(linear_offset(code))
     with pytest.raises(DriftError):
-        predicted_offset(offsets, weights, 64, 0.2)
+        trim_offset(PRETRIM, weights, 64)
+
+
+def test_static_offset_at_picks_its_level():
+    static = Static({0.2: PRETRIM, 1.7: -PRETRIM}, {0.2: [STEP * 2 ** bit for bit in range(6)],
+                                                    1.7: [2 * STEP * 2 ** bit for bit in range(6)]})
+    assert static.offset_at(0.2)(RESET_CODE + 1) == pytest.approx(PRETRIM + STEP)
+    assert static.offset_at(1.7)(RESET_CODE + 1) == pytest.approx(-PRETRIM + 2 * STEP)
 
 
 def decisions_above(threshold):

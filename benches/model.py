@@ -6,13 +6,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tarcab.drift import BITS, LEVELS, DriftError, read_figures  # noqa: E402
+from tarcab.drift import LEVELS, DriftError, read_figures  # noqa: E402
 from tarcab.measure import measure_step  # noqa: E402
 from tarcab.model import (EDGES, SOURCE_RESISTANCE, ModelError, across_range, command_deck,  # noqa: E402
                           edge_figures, fit_input, fit_recovery, fit_slew, level_name, level_parameters, model_card,
                           parameter_names, settle_error_pct)
 from tarcab.operating import Bench  # noqa: E402
-from tarcab.trim import measure_static  # noqa: E402
+from tarcab.trim import measure_static, static_parameters  # noqa: E402
 from tarcab.waveform import WaveformError, read_wrdata  # noqa: E402
 
 MODEL_SOURCE = ROOT / "model/tarcab_buffer.va"
@@ -77,10 +77,7 @@ def fit(trace, bare_trace, loop, static):
         parameters[f"recover_{edge}"] = recovery
     parameters["cin"] = sum(figures[2] for figures in loop.values()) / len(loop)
     parameters["cin_rise"], parameters["cin_fall"], parameters["qin_fall"] = fit_input(trace, parameters)
-    for level in LEVELS:
-        parameters[f"vos_{level_name(level)}"] = static.offsets[level]
-        for bit in range(BITS):
-            parameters[f"w{bit}_{level_name(level)}"] = static.weights[level][bit]
+    parameters.update(static_parameters(static))
     return parameters
 
 

@@ -196,6 +196,17 @@ def read_decision(trace, vddd, when):
 
 # SEARCH WITH THE MODEL
 
+def static_parameters(static):
+    """The model's offset and trim weight at each level."""
+    parameters = {}
+    for level in LEVELS:
+        name = level_name(level)
+        parameters[f"vos_{name}"] = static.offsets[level]
+        for bit in range(BITS):
+            parameters[f"w{bit}_{name}"] = static.weights[level][bit]
+    return parameters
+
+
 def model_parameters(static, thresholds):
     """Parameters of the buffer model for this sample.
 
@@ -203,12 +214,7 @@ def model_parameters(static, thresholds):
     which COMPARE decides high. The model adds its negative to the input in
     COMPARE.
     """
-    parameters = {}
-    for level in LEVELS:
-        name = level_name(level)
-        parameters[f"vos_{name}"] = static.offsets[level]
-        for bit in range(BITS):
-            parameters[f"w{bit}_{name}"] = static.weights[level][bit]
+    parameters = static_parameters(static)
     for level in SEARCH_LEVELS:
         parameters[f"decision_{level_name(level)}"] = -thresholds[level]
     return parameters

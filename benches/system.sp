@@ -20,27 +20,9 @@ Rsrc vsrc vin 10k
 Rsre vdda sre_en 1k
 
 * CALIBRATION FSM
-* the RTL runs in Icarus through d_cosim, and the kit's buffers give its outputs real edges
-* the input bridges use one threshold, because an unknown between two thresholds
-* reads as a second posedge (0 to x to 1) and the FSM would count each clock edge twice
-ain [clk rst_n en ready_d cmp_d] [clk_q rst_n_q en_q ready_q cmp_q] cal_adc
-acal [clk_q rst_n_q en_q ready_q cmp_q]
-+ [bias_en_q slicer_en_q compare_q trim5_q trim4_q trim3_q trim2_q trim1_q trim0_q cal_done_q] cal_fsm
-aout [bias_en_q slicer_en_q compare_q trim5_q trim4_q trim3_q trim2_q trim1_q trim0_q cal_done_q]
-+ [bias_en_a slicer_en_a compare_a trim5_a trim4_a trim3_a trim2_a trim1_a trim0_a cal_done_a] cal_dac
-.model cal_adc adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd})
-.model cal_fsm d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/tarcab_cal.vvp"])
-.model cal_dac dac_bridge(out_low=0 out_high={vddd})
-Xbuf_bias bias_en_d bias_en_a vddd 0 sg13g2_buf_1
-Xbuf_slicer slicer_en_d slicer_en_a vddd 0 sg13g2_buf_1
-Xbuf_compare compare_d compare_a vddd 0 sg13g2_buf_1
-Xbuf_trim5 trim5_d trim5_a vddd 0 sg13g2_buf_1
-Xbuf_trim4 trim4_d trim4_a vddd 0 sg13g2_buf_1
-Xbuf_trim3 trim3_d trim3_a vddd 0 sg13g2_buf_1
-Xbuf_trim2 trim2_d trim2_a vddd 0 sg13g2_buf_1
-Xbuf_trim1 trim1_d trim1_a vddd 0 sg13g2_buf_1
-Xbuf_trim0 trim0_d trim0_a vddd 0 sg13g2_buf_1
-Xbuf_done cal_done cal_done_a vddd 0 sg13g2_buf_1
+.include $ROOT/benches/include/cal_logic.sp
+Xcal clk rst_n en ready_d cmp_d bias_en_d slicer_en_d compare_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d
++ cal_done vddd tarcab_cal_logic
 
 .include $ROOT/benches/include/dut.sp
 XCdone cal_done 0 cparasitic c=5f

@@ -13,11 +13,13 @@ Rsre vdda sre_en 1k
 
 * MEASURES
 * taken from a transient after power-up, so no latch rests on a failed operating point
+* The supplies are up at 1 us and the current is flat to 1 nA from 2.5 us, so
+* the average runs over the last 0.5 us and the step may grow to 10 ns.
 .control
 set num_threads=1
 save vdda#branch vout
-tran 1n 6u uic
-meas tran idda avg i(vdda) from=5u to=6u
+tran 10n 3u uic
+meas tran idda avg i(vdda) from=2.5u to=3u
 let idd_ua = -idda * 1e6
 print idd_ua
 .endc

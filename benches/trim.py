@@ -5,17 +5,17 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tarcab.drift import BITS, LEVELS, DriftError, nodesets  # noqa: E402
+from tarcab.drift import BITS, LEVELS, DriftError, check_logic, nodesets  # noqa: E402
 from tarcab.operating import FSM, Bench, cal_logic, offset  # noqa: E402
-from tarcab.trim import (COMPARE_AT, DECISION_DELAY, SEARCH_LEVELS, SLICER_AT, bracket_threshold,  # noqa: E402
-                         code_from_levels, expected_code, first_positive_code, level_name,
-                         measure_static, model_parameters, read_decision,
-                         read_final, solve_levels, worst_after)
+from tarcab.trim import (COMPARE_AT, DECISION_DELAY, LOGIC_NODES, SEARCH_LEVELS, SLICER_AT,  # noqa: E402
+                         bracket_threshold, code_from_levels, expected_code, first_positive_code,
+                         level_name, measure_static, model_parameters, read_decision, read_final,
+                         solve_levels, start_point, worst_after)
 from tarcab.waveform import WaveformError, read_wrdata, value_at  # noqa: E402
 
 MODEL = ROOT / "build/model/tarcab_buffer.osdi"
 CALIBRATION_TIME = 28e-6  # s, reset release at 1 us, then 96 cycles and the synchronisers
-TRACE = ["time", "v(vout)", "v(vin)", "v(cmp_d)"]
+TRACE = ["time", "v(vout)", "v(vin)", "v(cmp_d)"] + [f"v({node})" for node in LOGIC_NODES]
 
 
 # DECISION ON TRANSISTORS
@@ -26,21 +26,23 @@ def decider(bench, static, level, outcomes):
 
     def decide(code):
         name = f"decide_{level_name(level)}_{code:02d}"
-        # the transient's own operating point starts from this code's solved point
-        [settled] = solve_levels(bench, f"track_{level_name(level)}_{code:02d}", code, [level], bases,
-                                 static.images)
+        # The transient's own operating point takes the hints that a TRACK solve
+        # at this code would take, and its first point is checked as that solve is.
+        columns = " ".join(TRACE[1:])
         control = [
+            f"save {columns}",
             f"tran 10n {COMPARE_AT + DECISION_DELAY + 20e-9:g}",
             "set wr_singlescale",
             "set wr_vecnames",
-            f"wrdata {name}.txt v(vout) v(vin) v(cmp_d)",
+            f"wrdata {name}.txt {columns}",
         ]
-        text = bench.deck("Tarcab COMPARE decision from a settled TRACK point",
+        text = bench.deck("Tarcab COMPARE decision from TRACK",
                           bench.logic(code, slicer_at=SLICER_AT, compare_at=COMPARE_AT), level,
-                          nodesets(settled, code, static.images), control)
+                          nodesets(bases[level], code, static.images), control)
         bench.run(name, text)
         try:
             trace = read_wrdata(bench.folder / f"{name}.txt", TRACE)
+            check_logic(start_point(trace, LOGIC_NODES), code, bench.vdd, bench.vddd)
             track = value_at(trace["time"], trace["v(vout)"] - trace["v(vin)"], 0)
             high = read_decision(trace, bench.vddd, COMPARE_AT + DECISION_DELAY)
         except (WaveformError, DriftError) as error:
@@ -147,6 +149,11 @@ def main():
             if codes[level] != expected:
                 raise DriftError(f"the model calibrated to {codes[level]:06b} at {level:g} V, "
                                  f"where its rule gives {expected:06b}")
+            # both searches usually find one code, whose points are then solved once
+            repeated = [done for done in after if codes[done] == codes[level]]
+            if repeated:
+                after[level] = dict(after[repeated[0]])
+                continue
             solved = solve_levels(bench, f"after_{level_name(level)}", codes[level], list(LEVELS),
                                   static.reset_points(), static.images)
             after[level] = {point: offset(solution) for point, solution in zip(LEVELS, solved)}

@@ -24,6 +24,10 @@ COMPARE_AT = 200e-9  # s
 LOGIC_HIGH = 0.9
 LOGIC_LOW = 0.1
 
+# Nodes that check_logic reads, saved by a COMPARE transient at its TRACK start
+LOGIC_NODES = (["xdut.bias_en", "xdut.bias_enb", "xdut.slicer_en", "xdut.compare", "ready_d"]
+               + [f"xdut.{name}{bit}" for bit in range(BITS) for name in ("trim", "trimb")])
+
 
 def level_name(level):
     """0.2 V is named 020, 1.7 V 170, as in the model's parameter names."""
@@ -182,6 +186,17 @@ def first_positive_code(offset_at):
         if offset_at(code) > 0:
             return code
     return (1 << BITS) - 1
+
+
+def start_point(trace, nodes):
+    """Node voltages at the first point of a transient trace, keyed as in an operating point."""
+    point = {}
+    for node in nodes:
+        column = f"v({node})"
+        if column not in trace:
+            raise DriftError(f"the trace holds no {column}")
+        point[node] = float(trace[column][0])
+    return point
 
 
 def read_decision(trace, vddd, when):

@@ -6,13 +6,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tarcab.drift import LEVELS, DriftError, read_figures  # noqa: E402
+from tarcab.drift import LEVELS, RESET_CODE, DriftError, check_logic, read_figures  # noqa: E402
 from tarcab.measure import measure_step  # noqa: E402
 from tarcab.model import (EDGES, SOURCE_RESISTANCE, ModelError, across_range, command_deck,  # noqa: E402
                           edge_figures, fit_input, fit_recovery, fit_slew, level_name, level_parameters, model_card,
                           parameter_names, settle_error_pct)
 from tarcab.operating import Bench  # noqa: E402
-from tarcab.trim import measure_static, static_parameters  # noqa: E402
+from tarcab.trim import LOGIC_NODES, measure_static, start_point, static_parameters  # noqa: E402
 from tarcab.waveform import WaveformError, read_wrdata  # noqa: E402
 
 MODEL_SOURCE = ROOT / "model/tarcab_buffer.va"
@@ -20,6 +20,20 @@ MODEL_BINARY = ROOT / "build/model/tarcab_buffer.osdi"
 STEP_COLUMNS = ("time", "v(vsrc)", "v(vout)", "v(vin)")
 SRE_MIRRORS = {"rise": "@n.xdut.xsre.xmml.nsg13_hv_nmos[ids]", "fall": "@n.xdut.xsre.xmmr.nsg13_hv_nmos[ids]"}
 INPUT_FREQUENCY = 1e6  # Hz, where the loop still tracks, so vin sees its own capacitance only
+LOGIC_COLUMNS = tuple(f"v({node})" for node in LOGIC_NODES)
+
+# STEPS FROM AN OPERATING POINT
+# The step bench powers up for 3 us before its first edge. Our own steps start
+# from an operating point at 0.2 V instead, with the edges 0.5 us in and the
+# same 1.2 us after each, which saves half of every step run.
+POWER_UP = "benches/include/powerup.sp"
+STEP_LINES = {
+    "Vsrc vsrc 0 pwl(0 0.2 3u 0.2 3.001u 1.7 4.2u 1.7 4.201u 0.2)":
+        "Vsrc vsrc 0 pwl(0 0.2 0.5u 0.2 0.501u 1.7 1.7u 1.7 1.701u 0.2)",
+    "tran 0.2n 5.4u uic": "tran 0.2n 2.9u",
+}
+SUPPLIES = (ROOT / "benches/include/supplies.sp").read_text()
+HINTS = "\n".join([".param vcm=0.2", (ROOT / "benches/include/nodeset.sp").read_text()])
 
 # The buffer model in place of the transistors, on the deck's own nodes and load
 MODEL_DUT = """Nbuffer vin vout cmp_d bias_en_d slicer_en_d compare_d sre_en
@@ -56,14 +70,26 @@ def loop_figures(bench, level):
     return figures["ugb_mhz"] * 1e6, figures["pm_deg"], figures["cin_pf"] * 1e-12
 
 
+def transistor_step(bench, name, extra=()):
+    """One step deck on transistors from its operating point, with the logic checked at the start."""
+    columns = tuple(extra) + LOGIC_COLUMNS
+    deck = command_deck(ROOT / f"benches/{name}.sp", bench.header, bench.netlist,
+                        replace={POWER_UP: "\n".join([SUPPLIES, HINTS])}, lines=STEP_LINES,
+                        save=columns, columns=columns)
+    trace = read_wrdata(run_step(bench, name, deck), STEP_COLUMNS + columns)
+    try:
+        check_logic(start_point(trace, LOGIC_NODES), RESET_CODE, bench.vdd, bench.vddd)
+    except DriftError as error:
+        raise ModelError(f"{name}: {error}") from None
+    return trace
+
+
 def transistor_figures(bench):
     """Steps with and without the SRE and the loop at each level, on transistors."""
-    mirrors = tuple(SRE_MIRRORS.values())
-    with_sre = run_step(bench, "step", command_deck(ROOT / "benches/step.sp", bench.header, bench.netlist,
-                                                    save=mirrors, columns=mirrors))
-    without_sre = run_step(bench, "nosre", command_deck(ROOT / "benches/nosre.sp", bench.header, bench.netlist))
+    with_sre = transistor_step(bench, "step", SRE_MIRRORS.values())
+    without_sre = transistor_step(bench, "nosre")
     loop = {level: loop_figures(bench, level) for level in LEVELS}
-    return read_wrdata(with_sre, STEP_COLUMNS + mirrors), read_wrdata(without_sre, STEP_COLUMNS), loop
+    return with_sre, without_sre, loop
 
 
 def fit(trace, bare_trace, loop, static):
@@ -86,8 +112,8 @@ def model_step(bench, parameters):
     card = bench.folder / "buffer_model.sp"
     card.write_text(model_card("buffer", parameters, parameter_names(MODEL_SOURCE.read_text())) + "\n")
     deck = command_deck(ROOT / "benches/step.sp", bench.header, None,
-                        replace={"benches/include/dut.sp": MODEL_DUT.format(card=card)},
-                        control=[f"pre_osdi {MODEL_BINARY}"])
+                        replace={"benches/include/dut.sp": MODEL_DUT.format(card=card), POWER_UP: SUPPLIES},
+                        lines=STEP_LINES, control=[f"pre_osdi {MODEL_BINARY}"])
     return read_wrdata(run_step(bench, "model_step", deck), STEP_COLUMNS)
 
 

@@ -68,15 +68,21 @@ def expand(path, replace=None):
     return "\n".join(lines)
 
 
-def command_deck(path, header, netlist, parameters=None, replace=None, save=(), columns=(), control=()):
+def command_deck(path, header, netlist, parameters=None, replace=None, save=(), columns=(), control=(),
+                 lines=None):
     """A bench deck for a command run: the corner's header and netlist (None leaves it out), then the
     deck's own lines after its title.
 
-    parameters overrides .param lines that the deck already has, save and
-    columns extend its save and wrdata lines, and control goes before .endc.
+    parameters overrides .param lines that the deck already has, lines maps
+    whole lines of the deck to their new text, save and columns extend its
+    save and wrdata lines, and control goes before .endc.
     """
-    lines = expand(path, replace).splitlines()
-    title, body = lines[0], lines[1:]
+    title, *body = expand(path, replace).splitlines()
+    for old, new in (lines or {}).items():
+        found = [number for number, line in enumerate(body) if line.strip() == old]
+        if len(found) != 1:
+            raise ModelError(f"{path}: {len(found)} lines read '{old}', expected one")
+        body[found[0]] = new
     text = "\n".join(body)
     for name, value in (parameters or {}).items():
         text, count = re.subn(rf"^\.param {name}=\S+$", f".param {name}={value:g}", text, flags=re.MULTILINE)

@@ -313,6 +313,19 @@ def test_command_deck_swaps_the_dut_and_extends_the_saves():
     assert any(line.startswith("save ") and line.endswith(" v(a)") for line in deck.splitlines())
 
 
+def test_command_deck_replaces_whole_lines_once(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* bench\nVsrc a 0 pwl(0 0 3u 0 3.001u 1)\n.control\ntran 1n 5u uic\n.endc\n.end\n")
+    text = model.command_deck(deck, "H", "N", lines={"tran 1n 5u uic": "tran 1n 2u"})
+    assert "tran 1n 2u" in text.splitlines()
+    assert "uic" not in text
+    with pytest.raises(ModelError):
+        model.command_deck(deck, "H", "N", lines={"tran 1n 9u uic": "tran 1n 2u"})
+    deck.write_text("* bench\n.control\nop\nop\n.endc\n.end\n")
+    with pytest.raises(ModelError):
+        model.command_deck(deck, "H", "N", lines={"op": "tran 1n 2u"})
+
+
 def test_model_has_the_parameters_that_other_benches_set():
     names = model.parameter_names((ROOT / "model/tarcab_buffer.va").read_text())
     shared = {"vos_020", "vos_095", "vos_170", "decision_020", "decision_170", "slicer_offset", "slicer_width"}

@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from tarcab.drift import RESET_CODE, DriftError
-from tarcab.trim import (bracket_threshold, code_from_levels, expected_code, first_positive_code,
-                         level_name, model_parameters, read_decision, read_final, trim_offset,
+from tarcab.drift import check_logic
+from tarcab.trim import (LOGIC_NODES, bracket_threshold, code_from_levels, expected_code, first_positive_code,
+                         level_name, model_parameters, read_decision, read_final, start_point, trim_offset,
                          toggled, weights_from, worst_after, Static)
 
 # a DAC of 0.3 mV per code with a -2 mV offset at the reset code
@@ -125,3 +126,36 @@ def test_read_decision_needs_a_clean_level():
     middle = {"time": time, "v(cmp_d)": np.full_like(time, 0.6)}
     with pytest.raises(DriftError):
         read_decision(middle, 1.2, 1.5e-6)
+
+
+def logic_trace(code, vdd=3.3, vddd=1.2):
+    """A COMPARE trace whose first point holds the TRACK logic of code, and which then changes."""
+    time = np.array([0.0, 1e-6])
+    levels = {"xdut.bias_en": vdd, "xdut.bias_enb": 0.0, "xdut.slicer_en": 0.0, "xdut.compare": 0.0,
+              "ready_d": vddd}
+    for bit in range(6):
+        high = bool(code >> bit & 1)
+        levels[f"xdut.trim{bit}"] = vdd if high else 0.0
+        levels[f"xdut.trimb{bit}"] = 0.0 if high else vdd
+    trace = {"time": time}
+    for node, value in levels.items():
+        trace[f"v({node})"] = np.array([value, vdd - value])
+    return trace
+
+
+def test_start_point_reads_the_first_point():
+    trace = logic_trace(0b101001)
+    point = start_point(trace, LOGIC_NODES)
+    assert set(point) == set(LOGIC_NODES)
+    assert point["xdut.trim0"] == pytest.approx(3.3)
+    assert point["xdut.trim1"] == pytest.approx(0.0)
+    check_logic(point, 0b101001, 3.3, 1.2)
+    with pytest.raises(DriftError):
+        check_logic(point, 0b101010, 3.3, 1.2)
+
+
+def test_start_point_refuses_a_missing_node():
+    trace = logic_trace(RESET_CODE)
+    del trace["v(xdut.trimb3)"]
+    with pytest.raises(DriftError):
+        start_point(trace, LOGIC_NODES)

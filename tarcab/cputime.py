@@ -1,5 +1,6 @@
 import argparse
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,11 +11,26 @@ class CpuTimeError(Exception):
     pass
 
 
-def run_seconds(folder):
-    """Span from the oldest to the newest file of one run folder, in seconds.
+LOGS = ("run.log", "command.log")  # opened when the simulation itself starts
 
-    Times are taken with lstat and links are not followed, because the system
-    bench links the compiled FSM, whose time is the build's.
+
+def birth_time(path):
+    """Creation time of a file in seconds, or None where the file system keeps none."""
+    result = subprocess.run(["stat", "--format=%W", str(path)], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise CpuTimeError(f"{path}: stat failed: {result.stderr.strip()}")
+    value = result.stdout.strip()
+    return None if value in ("0", "-", "") else float(value)
+
+
+def run_seconds(folder):
+    """Span of one run folder in seconds, from the start of its run to its newest file.
+
+    signoff writes a run's deck and cells when it queues the run, up to one
+    run ahead of a free worker, so the run starts when its log is created,
+    not at the oldest file. Times are taken with lstat and links are not
+    followed, because the system bench links the compiled FSM, whose time is
+    the build's.
     """
     times = []
     for parent, folders, files in os.walk(folder, followlinks=False):
@@ -22,7 +38,14 @@ def run_seconds(folder):
             times.append(os.lstat(os.path.join(parent, name)).st_mtime)
     if not times:
         raise CpuTimeError(f"{folder}: no file in the run folder")
-    return max(times) - min(times)
+    start = min(times)
+    for log in LOGS:
+        if (Path(folder) / log).is_file():
+            created = birth_time(Path(folder) / log)
+            if created is not None:
+                start = max(start, created)
+            break
+    return max(times) - start
 
 
 def bench_runs(folder):

@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from tarcab.cputime import CpuTimeError, collect, main, run_seconds, table
+from tarcab.cputime import CpuTimeError, birth_time, collect, main, run_seconds, table
 
 START = 1.7e9  # s, an arbitrary file time
 
@@ -29,6 +29,22 @@ def make_output(root):
     link.symlink_to(build)
     os.utime(link, (START + 210, START + 210), follow_symlinks=False)
     return spec
+
+
+def test_run_starts_when_its_log_is_created(tmp_path, monkeypatch):
+    folder = tmp_path / "idle/tt_sample_1"
+    touch(folder / "run.sp", START)
+    touch(folder / "run.log", START + 48)
+    monkeypatch.setattr("tarcab.cputime.birth_time", lambda path: START + 23)
+    assert run_seconds(folder) == pytest.approx(25)
+
+
+def test_run_without_a_creation_time_spans_its_files(tmp_path, monkeypatch):
+    folder = tmp_path / "idle/tt"
+    touch(folder / "run.sp", START)
+    touch(folder / "run.log", START + 23)
+    monkeypatch.setattr("tarcab.cputime.birth_time", lambda path: None)
+    assert run_seconds(folder) == pytest.approx(23)
 
 
 def test_run_seconds_spans_oldest_to_newest(tmp_path):
@@ -75,3 +91,15 @@ def test_empty_folders_fail(tmp_path):
     (tmp_path / "spec/idle/tt").mkdir()
     with pytest.raises(CpuTimeError, match="no file"):
         collect(tmp_path)
+
+
+def test_birth_time_of_a_new_file(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("x")
+    created = birth_time(path)
+    assert created is None or abs(created - path.stat().st_mtime) < 60
+
+
+def test_birth_time_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(CpuTimeError):
+        birth_time(tmp_path / "run.log")

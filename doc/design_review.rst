@@ -233,3 +233,134 @@ rows are in the README's results.
      - The mismatch benches use the nodesets with itl1 = 1000, check the
        logic-driven nodes and fail a sample that does not converge.
      - drift bench at every corner
+
+Review of the plan for the modes
+--------------------------------
+
+The plan for the load classes, the background recalibration and the drawn
+signal path was reviewed against the landed netlists. Its cases L1 to L9 are
+mended in the plan, and each is covered by the work that builds its mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A Miller capacitance of 2.4 pF in the 20 pF class halves the UGB to
+       about 7 MHz at ss_hot.
+     - serious
+     - Cc stays at or under about 1.6 pF, and the output transconductance
+       and M rise with the load instead.
+     - load classes, not built yet (per-class loop rows)
+   * - L2
+     - One grace cycle before the first update COMPARE leaves an acquisition
+       started on the last edge about 5 ns.
+     - serious
+     - Three tracking cycles after cal_done falls, with the slicer switched
+       on in the first.
+     - background recalibration, not built yet
+   * - L3
+     - A floating extra Miller capacitor pushes gp 0.7 to 1.1 V above vdda on
+       COMPARE exit.
+     - serious
+     - A discharge gate on every switched capacitor, and both plates held at
+       a defined node outside the selected class.
+     - load classes, not built yet (per-class rail_excess)
+   * - L4
+     - Comparator noise makes a code at a decision edge dither by one step
+       between updates.
+     - serious
+     - A dead band from an extra steered DAC unit set against the move under
+       test.
+     - background recalibration, not built yet
+   * - L5
+     - M of 14 on 2.4 pF gives only 30 to 35 V/us.
+     - minor
+     - Resolved by L1.
+     - load classes, not built yet
+   * - L6
+     - Switching translinear diode legs in lowers the output current.
+     - minor
+     - Legs are switched out, and an off PMOS leg is pulled up to vdda.
+     - load classes, not built yet
+   * - L7
+     - A load change while cal_done is high leaves a mismatched class.
+     - minor
+     - A synchronised change of load acts as a drop and return of en.
+     - load classes, not built yet (logic bench case)
+   * - L8
+     - Top-level wire loads would go with the drawn leaves.
+     - minor
+     - The loads between blocks stay in tarcab_analog.
+     - drawn signal path, not built yet
+   * - L9
+     - CI would outgrow its budget.
+     - minor
+     - Benches made cheaper first, the update started by recal, class rows in
+       the short benches, and the CPU-minutes of every bench recorded.
+     - .ci/run prints its CPU time, and the README records the CPU-minutes
+       of every bench; the classes and the update are not built yet
+
+Review of the built specification
+---------------------------------
+
+The landed buffer was reviewed netlist by netlist, with the step bench run at
+ss_hot with its inner nodes saved. Cases B3, B5 and B6 are mended here. B1,
+B2, B4 and B7 go with the background recalibration, which changes the ready
+flag, the COMPARE entry and the trim over temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - ready trips at 1.0 to 1.4 V of vdda, so a calibration on a slow ramp
+       ends with a starved input tail.
+     - serious
+     - ready above the buffer's working minimum.
+     - background recalibration, not built yet
+   * - B2
+     - Raising bias_en pulls the iref pin to 0.065 V and drops ready for
+       about 50 ns at ss_hot.
+     - serious
+     - vbn kept precharged, or ready sensed from its own copy of iref.
+     - background recalibration, not built yet
+   * - B3
+     - A gate sees 3.74 V at ff_cold on every calibration.
+     - serious
+     - B3_FIX
+     - B3_COVER
+   * - B4
+     - The COMPARE decision threshold reaches 0.5 mV at ss_hot.
+     - serious
+     - Close the input short before the feedback gate opens on entry.
+     - background recalibration, not built yet
+   * - B5
+     - The falling step undershoots 120 to 180 mV and the rising step kicks
+       vin by 78 to 117 mV.
+     - serious
+     - B5_FIX
+     - B5_COVER
+   * - B6
+     - Stability was shown only into 5 pF, while the buffer drives about
+       0.2 pF between acquisitions.
+     - minor
+     - Loop gain into 0.2 pF at every corner and input level. The margin is
+       72.8 to 82.0 deg, least at ff_cold with vcm 0.2 V (signoff sim of the
+       loop bench at 8b15872, core extracted).
+     - row phase_margin_light_load
+   * - B7
+     - A part trimmed at 0 C and run at 105 C comes near the 1 mV limit.
+     - minor
+     - Background recalibration.
+     - background recalibration, not built yet

@@ -1,7 +1,7 @@
 .subckt tarcab_switch c vin vinn vout gp gn cpi cpo cni cno vdda vss
 
 * INTERLOCK DELAYS
-* two slow stages, about 5 ns each, order the gates inside the vdda domain
+* three slow stages, about 5 ns each, order the gates inside the vdda domain
 XMa1n cd1_n c vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMa1p cd1_n c vdda vdda sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCa1 cd1_n vss cap_cmim w=5u l=5u
@@ -12,6 +12,11 @@ XMb1p cd2_n cd1 vdda vdda sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2
 XCb1 cd2_n vss cap_cmim w=5u l=5u
 XMb2n cd2 cd2_n vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMb2p cd2 cd2_n vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMc1n cd3_n cd2 vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMc1p cd3_n cd2 vdda vdda sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCc1 cd3_n vss cap_cmim w=5u l=5u
+XMc2n cd3 cd3_n vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMc2p cd3 cd3_n vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * SHORT = c AND cd2
 * closes last on entry and opens first on exit
@@ -22,16 +27,28 @@ XMs2p sh_b cd2 vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=
 XMs3n sh sh_b vss vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMs3p sh sh_b vdda vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* FEEDBACK = NOR(c, cd2)
+* FEEDBACK = NOR(c, cd3)
 * opens first and fast on entry, closes last and slowly on exit. vout is at a
 * rail after COMPARE, and a fast close stepped vinn by up to 3 V, which the
 * input pair's tail coupled into vin (1.7 V above its source behind 10 kOhm).
 * Weak pull-ups ramp fb over about 50 ns, so the switch closes as a follower
 * and the tail current absorbs the coupled charge.
-XMf1p fb_x c vdda vdda sg13_hv_pmos w=1.2u l=10u as=0.408p ad=0.408p ps=3.08u pd=3.08u      ; with the next, about 4 uA into 80 fF
-XMf2p fb cd2 fb_x vdda sg13_hv_pmos w=1.2u l=10u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMf1n fb c vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMf2n fb cd2 vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* fb is released by cd3, one stage after the Miller plates reconnect, so vout
+* has left the rail before fb can be kicked below ground. Its driver sees only
+* fb_open, which stays high through the exit's first edge.
+XMf1n fb_close c vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMf2n fb_close cd3 vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMf1p fb_cx c vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMf2p fb_close cd3 fb_cx vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMf4n fb_open fb_close vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMf4p fb_open fb_close vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The long pull-ups have their gates on vss, so no edge reaches fb through their
+* large gate area. Their channel stays formed from vdda, and the small switch on
+* the fb side hands fb a little of its charge upward when it closes.
+XMf5p fb_x vss vdda vdda sg13_hv_pmos w=1.2u l=10u as=0.408p ad=0.408p ps=3.08u pd=3.08u      ; with the next, about 4 uA into 80 fF
+XMf6p fb_y vss fb_x vdda sg13_hv_pmos w=1.2u l=10u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMf7p fb fb_open fb_y vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMf7n fb fb_open vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMf3n fb_b fb vss vss sg13_hv_nmos w=0.6u l=10u as=0.204p ad=0.204p ps=1.88u pd=1.88u       ; slow fall of fb_b, the PMOS half closes last
 XMf3p fb_b fb vdda vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * the weak drivers leave fb and fb_b soft, and the Miller plates' reconnection

@@ -24,16 +24,19 @@ XMdn1 loop_n loop_n vss vss sg13_hv_nmos w=6u l=0.6u as=2.04p ad=2.04p ps=12.7u 
 * POWER-DOWN
 * the floating control has no current with the bias off, so both output gates
 * would float into conduction; these hold the output pair off
-XMgpoff gp bias_en vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMgpoff gp park_p vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMgnoff gn bias_enb vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* the parking switches' channel charge left gp above vdda and gn below ground
-* for the 100 ns until the bias starts. Dummies on the opposite edge take back
-* more than that, because part of their pull is made up while the switch still conducts.
+* Their channel charge left gp above vdda and gn below ground for the 100 ns
+* until the bias starts. A dummy on each takes back twice that on the edge before
+* the switch opens, so gp first moves down and gn up. bias_enb follows bias_en,
+* so the vdda-side switches are driven from bias_enb through their own inverter.
+XMpkn park_p bias_enb vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpkp park_p bias_enb vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMgpdm gp bias_enb gp vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMgndm gn bias_en gn vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * the loop diodes still hold the floating pair's gates two thresholds off the
 * rails, which would pass about 15 uA from gp to gn through both switches above
-XMabpoff vbp_ab bias_en vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMabpoff vbp_ab park_p vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMabnoff vbn_ab bias_enb vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * MILLER CAPACITORS

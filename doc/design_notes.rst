@@ -418,3 +418,74 @@ nothing and ngspice only warned of mismatched port counts (5/0 and 10/0).
 The system bench was unaffected, because signoff copies the compiled FSM into
 its run folder under a lowercase name. The logic and trim benches now do the
 same.
+
+Feedback gate pulled below ground at COMPARE exit
+-------------------------------------------------
+
+At each COMPARE exit with vout on the 3.6 V rail, fb fell to -0.15 V and the
+feedback NMOS saw 3.74 V between gate and drain (system bench, ff_cold). The
+long weak pull-up XMf2p (1.2/10 um) formed its channel as cd2 fell and took
+its share of that charge from fb at once, while XMf2n released fb and the
+Miller plates reconnected. fb_x, between the two pull-ups, reached -7.5 V,
+which the figure did not count because neither pull-up is on the signal path.
+
+- fb is now released from a third 5 ns stage (cd3), after vout has left the
+  rail, and is driven from the OR of c and cd3, so the exit's first edge never
+  reaches it.
+- The long pull-ups have their gates on vss and sit on the vdda side of a
+  small 1/0.5 um switch, so their channel stays formed.
+- At bias enable the parking switches left gp 7.5 mV above vdda and gn 19 mV
+  below ground until the bias started. A dummy on each node takes back twice
+  that charge, and the vdda-side switches are driven from bias_enb through a
+  local inverter, so the dummy acts first.
+
+The largest gate voltage fell to 3.607 V at ff_cold (3.306 V at tt, 3.005 V at
+ss_hot and ss_cold), with every other system row met. What remains over 3.6 V
+are dips of 2 to 8 mV on mi and fb at the first COMPARE exit, while vout sits
+on the rail. They come from the discharge and short switches' charge and from
+the NOR pull-downs releasing mi.
+
+=======  ===============================================  ==============  ============================
+Attempt  Change                                           gate_max_v      Result
+=======  ===============================================  ==============  ============================
+1        fb from cd3 through its own NOR and inverter,    3.6072 V        kept, with the local inverter
+         DC-gated pull-ups, dummies on gp and gn                          for the vdda-side switches
+2        1, with mi driven from mi_b so mi_b falls first  3.7526 V        rejected: at an exit from the
+                                                                          low rail mi_b pulled cno to
+                                                                          -0.15 V
+3        2, with a slow fall of sh (XMs3n 0.5/2 um)       3.7497 V        rejected: slowing sh cuts the
+                                                                          dip only in proportion
+=======  ===============================================  ==============  ============================
+
+Attempts 1 to 3 ran on a copy of the system deck that ends at 13.6 us, at
+ff_cold. The kept version then ran the whole system bench at the four corners
+(signoff sim, core extracted, other cells schematic). With vout on a rail in
+COMPARE, an off switch gate faces the full supply, so any coupling dip goes
+over it. Keeping vout off the rails in COMPARE is what would give margin, and
+it is not built. The row gate_voltage therefore prints the 3.6 V bound as a
+stretch row and stays on the open list with its best figure. The rail excess
+at ff_cold rose from 0.257 to 0.279 V, on fb_b at a COMPARE entry, because fb
+now falls through an inverter-driven NMOS and kicks fb_b harder.
+
+CPU time of the sign-off benches
+--------------------------------
+
+signoff writes a run's deck and cells when it queues the run, up to one run
+ahead of a free worker. The oldest-to-newest span of a run folder therefore
+includes the wait for the run ahead (85.5 s for a 42.5 s trim run at -j 1).
+tarcab/cputime.py starts each run at the creation of its log instead.
+
+- The idle current is within 1 nA of its final value from 2.3 us at every
+  corner checked, so the idle bench averages over 2.5 to 3 us of a 3 us run.
+  The figure moved by at most 0.1 nA (357.5683 uA at tt, unchanged), and a
+  run takes 6 s instead of 24 s.
+- The model bench starts its own steps from an operating point instead of a
+  3 us power-up. The start state differs by 1.5 uV and the transistor
+  settling times move by at most 0.1 ns, below the 0.2 ns step of the written
+  waveform. settle_error_pct went from -2.257 to -2.330 % at tt and from
+  -6.095 to -6.106 % at ff_cold, and a run takes 120 s instead of 210 s. A
+  failed operating point still voids the run, because the log is searched for
+  the transient fallback and the logic nodes are checked at the first point.
+- A 50 ns maximum step in the COMPARE transients of the trim bench was tried
+  and rejected, because it moved vout - vin at the decision by about 15 uV,
+  enough to flip a marginal decision.

@@ -10,7 +10,7 @@ from tarcab.drift import first_error, read_figures
 SRE_CELL = "tarcab_sre"
 CORE_CELL = "tarcab_core"
 MIRRORS = {"XMml": "XMdl", "XMmr": "XMdr"}  # each M mirror and the rectifier diode it copies
-SINKS = ("XMzl", "XMzr")  # dead-zone sinks, I_1/2 + 0.1 I_1 each
+SINKS = ("XMzl", "XMzr")  # dead-zone sinks, rising and falling
 SRE_TAIL = "XMstail"
 DESIGN_TAIL_UA = 20.0  # I_1 of the drawn SRE tail
 

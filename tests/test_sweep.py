@@ -75,12 +75,13 @@ def test_negative_factor_fails():
 
 # TAIL CURRENT
 
-@pytest.mark.parametrize("tail_ua, tail_width, sink_width", [(10, "20u", "12u"), (30, "60u", "36u")])
-def test_tail_scales_tail_and_sinks(tail_ua, tail_width, sink_width):
+@pytest.mark.parametrize("tail_ua, tail_width, sink_widths", [(10, "20u", ("12u", "14.5u")),
+                                                                (30, "60u", ("36u", "43.5u"))])
+def test_tail_scales_tail_and_sinks(tail_ua, tail_width, sink_widths):
     core, sre = sweep.with_tail(CORE, SRE, tail_ua)
     assert sweep.find_device(core, "XMstail").params["w"] == tail_width
-    for sink in sweep.SINKS:
-        assert sweep.find_device(sre, sink).params["w"] == sink_width
+    for sink, width in zip(sweep.SINKS, sink_widths):
+        assert sweep.find_device(sre, sink).params["w"] == width
     assert sweep.find_device(core, "XMtail").line() == sweep.find_device(CORE, "XMtail").line()
     assert instances(sre, "XMm") == instances(SRE, "XMm")
 

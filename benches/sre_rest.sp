@@ -16,7 +16,7 @@ Rsre vdda sre_en 1k
 .option method=gear reltol=1e-4
 
 * MEASURES
-* channel current of each rectifier diode and of each M mirror that it drives into a fold node
+* channel current of each rectifier diode and of each mirror that it drives into a fold node
 .control
 set num_threads=1
 op
@@ -24,8 +24,10 @@ let diode_l = abs(@n.xdut.xsre.xmdl.nsg13_hv_nmos[ids])
 let diode_r = abs(@n.xdut.xsre.xmdr.nsg13_hv_nmos[ids])
 let mirror_l = abs(@n.xdut.xsre.xmml.nsg13_hv_nmos[ids])
 let mirror_r = abs(@n.xdut.xsre.xmmr.nsg13_hv_nmos[ids])
+let drain_r = abs(@n.xdut.xsre.xmur.nsg13_hv_nmos[ids])
 let diode_na = 1e9 * (diode_l + diode_r + abs(diode_l - diode_r)) / 2
-let mirror_na = 1e9 * (mirror_l + mirror_r + abs(mirror_l - mirror_r)) / 2
+let mirror_lr = (mirror_l + mirror_r + abs(mirror_l - mirror_r)) / 2
+let mirror_na = 1e9 * (mirror_lr + drain_r + abs(mirror_lr - drain_r)) / 2
 print diode_na mirror_na
 .endc
 .end

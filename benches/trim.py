@@ -14,7 +14,7 @@ from tarcab.trim import (COMPARE_AT, DECISION_DELAY, LOGIC_NODES, SEARCH_LEVELS,
 from tarcab.waveform import WaveformError, read_wrdata, value_at  # noqa: E402
 
 MODEL = ROOT / "build/model/tarcab_buffer.osdi"
-CALIBRATION_TIME = 28e-6  # s, reset release at 1 us, then 96 cycles and the synchronisers
+CALIBRATION_TIME = 26.5e-6  # s, cal_done rises on the edge at 26.125 us, 101 cycles after the reset release
 TRACE = ["time", "v(vout)", "v(vin)", "v(cmp_d)"] + [f"v({node})" for node in LOGIC_NODES]
 
 
@@ -98,6 +98,7 @@ def model_deck(bench, parameters, level):
         ".control",
         "set num_threads=1",
         f"pre_osdi {MODEL}",
+        "save " + " ".join(finals),
         f"tran 10n {CALIBRATION_TIME:g}",
         "let last = length(time) - 1",
         *[f"let final_{name} = v({name})[last]" for name in finals],

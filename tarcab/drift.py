@@ -221,6 +221,26 @@ def nodesets(solution, code, images):
     return [f".nodeset v({node})={value:.9g}" for node, value in sorted(values.items())]
 
 
+def bit_parameter(bit):
+    return f"trim_bit{bit}"
+
+
+def switched_nodesets(solution, images):
+    """Nodeset lines as nodesets() gives them, with each trim shifter's state taken from its bit parameter (0 or 1)."""
+    values = {node: f"{value:.9g}" for node, value in solution.items()}
+    if set(images[True]) != set(images[False]):
+        raise DriftError("the set and cleared shifter images hold different nodes")
+    for bit in range(BITS):
+        flag = bit_parameter(bit)
+        for template in sorted(images[True]):
+            node = template.replace("{bit}", str(bit))
+            if node not in values:
+                raise DriftError(f"shifter node {node} is missing from the operating point")
+            high, low = images[True][template], images[False][template]
+            values[node] = f"{{{flag}*{high:.9g}+(1-{flag})*{low:.9g}}}"
+    return [f".nodeset v({node})={value}" for node, value in sorted(values.items())]
+
+
 # SYSTEM BENCH OVER SEEDS
 
 OFFSET_LIMIT = 1.0  # mV, the specification's trimmed offset

@@ -3,7 +3,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from tarcab.drift import BITS, DriftError, check_log, check_logic, check_temperatures, operating_point
+from tarcab.drift import (BITS, DriftError, bit_parameter, check_log, check_logic, check_temperatures,
+                          operating_point)
 
 ROOT = Path(__file__).resolve().parents[1]
 FSM = ROOT / "build/rtl/tarcab_cal.vvp"
@@ -91,6 +92,20 @@ class Bench:
         lines += ["XCready ready_d 0 cparasitic c=5f", "XCcmp cmp_d 0 cparasitic c=5f"]
         return lines
 
+    def switched_logic(self, code):
+        """Control levels as logic() sets them, with each trim bit driven from its bit parameter, set to code."""
+        lines = []
+        for line in self.logic(code):
+            if line.startswith("Rtrim"):
+                continue
+            lines.append(line)
+        for bit in range(BITS):
+            flag = bit_parameter(bit)
+            lines += [f".param {flag}={code >> bit & 1}",
+                      f"Vtrim{bit} trim{bit}_s 0 dc {{vddd*{flag}}}",
+                      f"Rtrim{bit} trim{bit}_s trim{bit}_d 1k"]
+        return lines
+
     def deck(self, title, logic, level, hints, control):
         return "\n".join([
             f"* {title}",
@@ -130,32 +145,70 @@ class Bench:
         points holds (level, temperature) pairs; a temperature of None leaves
         the corner's own.
         """
-        for stale in self.folder.glob("point_*.raw"):
-            stale.unlink()
-        control = ["set filetype=ascii"]
-        for number, (level, temperature) in enumerate(points):
-            if temperature is not None:
-                control.append(f"option temp={temperature:g}")
-            control += [f"alter vsrc dc={level:g}", "op", f"write point_{number}.raw"]
+        self.clear_points()
+        control = ["set filetype=ascii"] + point_commands(points, "point_0")
         text = self.deck("Tarcab operating points", self.logic(code), points[0][0], hints, control)
         log = self.run(name, text)
         try:
-            temperatures = [temperature for _, temperature in points]
-            if all(temperature is not None for temperature in temperatures):
-                check_temperatures(log, temperatures)
-            solutions = []
-            for number, (level, temperature) in enumerate(points):
-                raw = self.folder / f"point_{number}.raw"
-                if not raw.is_file():
-                    raise DriftError(f"no operating point written at {level} V")
-                solution = operating_point(raw.read_text())
-                check_logic(solution, code, self.vdd, self.vddd)
-                if abs(solution["vsrc"] - level) > 1e-9:
-                    raise DriftError(f"source at {solution['vsrc']} V, expected {level} V")
-                solutions.append(solution)
+            self.check_temperatures(log, points)
+            return self.read_points(code, points, "point_0")
         except DriftError as error:
             raise DriftError(f"{name}: {error}") from None
+
+    def solve_codes(self, name, codes, hints, points):
+        """The points of solve() for several codes in one ngspice run, as a dictionary by code.
+
+        hints must come from switched_nodesets(). Each code after the first is
+        set with alterparam and a reset, which builds the circuit again with its
+        shifter hints but keeps the sample's mismatch.
+        """
+        self.clear_points()
+        control = ["set filetype=ascii"]
+        for number, code in enumerate(codes):
+            if number:
+                control += [f"alterparam {bit_parameter(bit)}={code >> bit & 1}" for bit in range(BITS)]
+                control.append("reset")
+            control += point_commands(points, f"point_{number}")
+        text = self.deck("Tarcab operating points of several codes", self.switched_logic(codes[0]), points[0][0],
+                         hints, control)
+        log = self.run(name, text)
+        try:
+            self.check_temperatures(log, points * len(codes))
+            return {code: self.read_points(code, points, f"point_{number}") for number, code in enumerate(codes)}
+        except DriftError as error:
+            raise DriftError(f"{name}: {error}") from None
+
+    def clear_points(self):
+        for stale in self.folder.glob("point_*.raw"):
+            stale.unlink()
+
+    def check_temperatures(self, log, points):
+        temperatures = [temperature for _, temperature in points]
+        if all(temperature is not None for temperature in temperatures):
+            check_temperatures(log, temperatures)
+
+    def read_points(self, code, points, prefix):
+        solutions = []
+        for number, (level, _) in enumerate(points):
+            raw = self.folder / f"{prefix}_{number}.raw"
+            if not raw.is_file():
+                raise DriftError(f"no operating point written at {level} V for code {code:06b}")
+            solution = operating_point(raw.read_text())
+            check_logic(solution, code, self.vdd, self.vddd)
+            if abs(solution["vsrc"] - level) > 1e-9:
+                raise DriftError(f"source at {solution['vsrc']} V, expected {level} V")
+            solutions.append(solution)
         return solutions
+
+
+def point_commands(points, prefix):
+    """Control lines that solve and write each (level, temperature) point."""
+    control = []
+    for number, (level, temperature) in enumerate(points):
+        if temperature is not None:
+            control.append(f"option temp={temperature:g}")
+        control += [f"alter vsrc dc={level:g}", "op", f"write {prefix}_{number}.raw"]
+    return control
 
 
 def offset(solution):

@@ -2,7 +2,8 @@ import math
 import re
 from dataclasses import dataclass, field
 
-from tarcab.drift import BITS, LEVELS, RESET_CODE, DriftError, nodesets, search_code, shifter_images
+from tarcab.drift import (BITS, LEVELS, RESET_CODE, DriftError, nodesets, search_code, shifter_images,
+                          switched_nodesets)
 from tarcab.operating import offset
 from tarcab.waveform import value_at
 
@@ -143,9 +144,17 @@ def measure_static(bench, temperature=None):
 
     solutions = {(RESET_CODE, level): solution for level, solution in bases.items()}
     by_level = {level: {RESET_CODE: offset(bases[level])} for level in LEVELS}
-    for code in [toggled(bit) for bit in range(BITS)]:
-        solved = solve_levels(bench, f"code_{code:02d}", code, LEVELS, bases, images, temperature)
-        for level, solution in zip(LEVELS, solved):
+    flips = [toggled(bit) for bit in range(BITS)]
+    points = [(level, temperature) for level in LEVELS]
+    # one run for every flip saves a start of ngspice on each, and a failed
+    # point sends every code back to its own runs
+    try:
+        solved_codes = bench.solve_codes("codes", flips, switched_nodesets(bases[LEVELS[0]], images), points)
+    except DriftError:
+        solved_codes = {code: solve_levels(bench, f"code_{code:02d}", code, LEVELS, bases, images, temperature)
+                        for code in flips}
+    for code in flips:
+        for level, solution in zip(LEVELS, solved_codes[code]):
             solutions[(code, level)] = solution
             by_level[level][code] = offset(solution)
     offsets = {level: by_level[level][RESET_CODE] for level in LEVELS}

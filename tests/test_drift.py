@@ -4,7 +4,7 @@ import pytest
 
 from tarcab.drift import (RESET_CODE, DriftError, check_log, check_logic, check_temperatures, nodesets,
                           operating_point, read_ascii_raw, search_code, seed_record, seed_result,
-                          shifter_images, trim_step, worst_change, worst_offset)
+                          shifter_images, switched_nodesets, trim_step, worst_change, worst_offset)
 
 VDD = 3.3
 VDDD = 1.2
@@ -222,6 +222,45 @@ def test_nodesets_put_each_shifter_in_its_new_state():
     assert values["xdut.trim2"] == 0.0
     assert values["vout"] == 0.95
     assert len(lines) == len(start)
+
+
+def switched_values(lines, code):
+    """Nodeset values with each bit parameter set as in code, evaluated as numparam would."""
+    values = {}
+    for line in lines:
+        node, value = line[len(".nodeset v("):].split(")=", 1)
+        if value.startswith("{"):
+            flags = {f"trim_bit{bit}": code >> bit & 1 for bit in range(6)}
+            value = eval(value.strip("{}"), {}, flags)
+        values[node] = float(value)
+    return values
+
+
+@pytest.mark.parametrize("code", [0b100001, 0b100010, 0b000000, 0b111111])
+def test_switched_nodesets_match_nodesets_for_every_code(code):
+    start = logic_solution(RESET_CODE)
+    start["xdut.xsh_trim5.a"] = 0.123
+    images = shifter_images(start, RESET_CODE)
+    lines = switched_nodesets(start, images)
+    expected = {line[len(".nodeset v("):].split(")=")[0]: float(line.split(")=")[1])
+                for line in nodesets(start, code, images)}
+    assert switched_values(lines, code) == expected
+
+
+def test_switched_nodesets_leave_other_nodes_plain():
+    start = logic_solution(RESET_CODE)
+    lines = switched_nodesets(start, shifter_images(start, RESET_CODE))
+    assert ".nodeset v(vout)=0.95" in lines
+    assert ".nodeset v(xdut.bias_en)=3.3" in lines
+    assert all("trim_bit" in line for line in lines if "trim" in line)
+
+
+def test_switched_nodesets_fail_on_missing_shifter_node():
+    start = logic_solution(RESET_CODE)
+    images = shifter_images(start, RESET_CODE)
+    del start["xdut.xsh_trim2.b"]
+    with pytest.raises(DriftError, match="xsh_trim2"):
+        switched_nodesets(start, images)
 
 
 def test_images_need_both_states():

@@ -159,3 +159,47 @@ def test_start_point_refuses_a_missing_node():
     del trace["v(xdut.trimb3)"]
     with pytest.raises(DriftError):
         start_point(trace, LOGIC_NODES)
+
+
+# STATIC FIGURES FROM A BENCH
+
+class StaticBench:
+    """Operating points whose vout - vin follows linear_offset, plus 0.1 mV a volt of input level."""
+
+    def __init__(self, merged_fails=False):
+        self.merged_fails = merged_fails
+        self.runs = []
+
+    @staticmethod
+    def point(code, level):
+        solution = {f"xdut.trim{bit}": 3.3 * (code >> bit & 1) for bit in range(6)}
+        solution.update({f"xdut.trimb{bit}": 3.3 * (1 - (code >> bit & 1)) for bit in range(6)})
+        solution.update({f"xdut.xsh_trim{bit}.a": 3.3 * (1 - (code >> bit & 1)) for bit in range(6)})
+        solution.update(vin=level, vout=level + linear_offset(code) + 0.1e-3 * level)
+        return solution
+
+    def cold_hints(self, level):
+        return []
+
+    def solve(self, name, code, hints, points):
+        self.runs.append(name)
+        return [self.point(code, level) for level, _ in points]
+
+    def solve_codes(self, name, codes, hints, points):
+        self.runs.append(name)
+        if self.merged_fails:
+            raise DriftError(f"{name}: no operating point written")
+        return {code: [self.point(code, level) for level, _ in points] for code in codes}
+
+
+@pytest.mark.parametrize("merged_fails", [False, True])
+def test_static_figures_from_one_run_or_from_each_code(merged_fails):
+    from tarcab.trim import measure_static
+
+    bench = StaticBench(merged_fails)
+    static = measure_static(bench)
+    assert static.offsets[0.2] == pytest.approx(PRETRIM + 0.02e-3)
+    assert static.weights[1.7] == pytest.approx([STEP * 2 ** bit for bit in range(6)])
+    assert len(static.solutions) == 7 * 3
+    flips = [f"code_{toggled(bit):02d}" for bit in range(6)]
+    assert ("codes" in bench.runs) and (all(name in bench.runs for name in flips) == merged_fails)

@@ -5,10 +5,60 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tarcab.drift import (HOLD_TEMPERATURES, LEVELS, RESET_CODE, SEARCH_LEVEL,  # noqa: E402
-                          TRIM_TEMPERATURE, DriftError, nodesets, search_code, shifter_images,
-                          trim_step, worst_change, worst_offset)
-from tarcab.operating import Bench, offset  # noqa: E402
+from tarcab.drift import (BITS, HOLD_TEMPERATURES, LEVELS, RESET_CODE, SEARCH_LEVEL,  # noqa: E402
+                          TRIM_TEMPERATURE, DriftError, check_temperatures, nodesets, search_code,
+                          shifter_images, switched_nodesets, trim_step, worst_change, worst_offset)
+from tarcab.operating import Bench, offset, search_control  # noqa: E402
+
+TEMPERATURES = (TRIM_TEMPERATURE,) + HOLD_TEMPERATURES
+HELD_POINTS = [(level, temperature) for temperature in TEMPERATURES for level in LEVELS]
+
+
+def search_in_one_run(bench, start, images):
+    """The search after the reset code and the held points, from one ngspice run.
+
+    ngspice takes each decision itself, so every trial is checked against the
+    code that the search here gives before its offset is used.
+    """
+    point = (SEARCH_LEVEL, TRIM_TEMPERATURE)
+    bits = list(reversed(range(BITS - 1)))
+    first = (RESET_CODE if offset(start) <= 0 else 0) | 1 << bits[0]
+    control = search_control(first, bits, point, HELD_POINTS)
+    log = bench.run_switched("search", first, SEARCH_LEVEL, switched_nodesets(start, images), control)
+    try:
+        check_temperatures(log, [TRIM_TEMPERATURE] * len(bits) + [temperature for _, temperature in HELD_POINTS])
+        trials = {RESET_CODE: start}
+
+        def offset_at(code):
+            if code not in trials:
+                [trials[code]] = bench.read_points(code, [point], f"trial_{len(trials) - 1}")
+            return offset(trials[code])
+
+        code, steps = search_code(offset_at)
+        if len(trials) != BITS:
+            raise DriftError(f"the search used {len(trials)} trials, expected {BITS}")
+        held = bench.read_points(code, HELD_POINTS, "held")
+    except DriftError as error:
+        raise DriftError(f"search: {error}") from None
+    return code, steps, held
+
+
+def search_apart(bench, start, images):
+    """The search and the held points as search_in_one_run() gives them, with one run a trial."""
+    trials = {RESET_CODE: start}
+    latest = [start]
+
+    def offset_at(code):
+        if code not in trials:
+            [trials[code]] = bench.solve(f"trial_{code:02d}", code, nodesets(latest[0], code, images),
+                                         [(SEARCH_LEVEL, TRIM_TEMPERATURE)])
+            latest[0] = trials[code]
+        return offset(trials[code])
+
+    code, steps = search_code(offset_at)
+    seed = trials.get(code, latest[0])
+    held = bench.solve("held", code, nodesets(seed, code, images), HELD_POINTS)
+    return code, steps, held
 
 
 def main():
@@ -33,26 +83,14 @@ def main():
         pretrim = {SEARCH_LEVEL: offset(start)}
         pretrim.update({level: offset(solution) for level, solution in zip(others, solved)})
 
-        # TRIM SEARCH AT 27 C
-        trials = {RESET_CODE: start}
-        latest = [start]
-
-        def offset_at(code):
-            if code not in trials:
-                [trials[code]] = bench.solve(f"trial_{code:02d}", code, nodesets(latest[0], code, images),
-                                             [(SEARCH_LEVEL, TRIM_TEMPERATURE)])
-                latest[0] = trials[code]
-            return offset(trials[code])
-
-        code, steps = search_code(offset_at)
-
-        # CODE HELD AT EVERY TEMPERATURE
-        temperatures = (TRIM_TEMPERATURE,) + HOLD_TEMPERATURES
-        points = [(level, temperature) for temperature in temperatures for level in LEVELS]
-        seed = trials.get(code, latest[0])
-        solved = bench.solve("held", code, nodesets(seed, code, images), points)
-        held = {temperature: {} for temperature in temperatures}
-        for (level, temperature), solution in zip(points, solved):
+        # TRIM SEARCH AT 27 C AND CODE HELD AT EVERY TEMPERATURE
+        try:
+            code, steps, solved = search_in_one_run(bench, start, images)
+        except DriftError as error:
+            print(f"drift: {error}; searching with one run a trial", file=sys.stderr)
+            code, steps, solved = search_apart(bench, start, images)
+        held = {temperature: {} for temperature in TEMPERATURES}
+        for (level, temperature), solution in zip(HELD_POINTS, solved):
             held[temperature][level] = offset(solution)
     except DriftError as error:
         print(f"drift: {error}", file=sys.stderr)

@@ -162,24 +162,31 @@ class Bench:
         set with alterparam and a reset, which builds the circuit again with its
         shifter hints but keeps the sample's mismatch.
         """
-        self.clear_points()
-        control = ["set filetype=ascii"]
+        control = []
         for number, code in enumerate(codes):
             if number:
                 control += [f"alterparam {bit_parameter(bit)}={code >> bit & 1}" for bit in range(BITS)]
                 control.append("reset")
             control += point_commands(points, f"point_{number}")
-        text = self.deck("Tarcab operating points of several codes", self.switched_logic(codes[0]), points[0][0],
-                         hints, control)
-        log = self.run(name, text)
+        log = self.run_switched(name, codes[0], points[0][0], hints, control)
         try:
             self.check_temperatures(log, points * len(codes))
             return {code: self.read_points(code, points, f"point_{number}") for number, code in enumerate(codes)}
         except DriftError as error:
             raise DriftError(f"{name}: {error}") from None
 
+    def run_switched(self, name, code, level, hints, control):
+        """Run a deck of switched_logic() set to code with the given control lines, and return its log.
+
+        hints must come from switched_nodesets().
+        """
+        self.clear_points()
+        text = self.deck("Tarcab operating points of several codes", self.switched_logic(code), level, hints,
+                         ["set filetype=ascii"] + control)
+        return self.run(name, text)
+
     def clear_points(self):
-        for stale in self.folder.glob("point_*.raw"):
+        for stale in self.folder.glob("*.raw"):
             stale.unlink()
 
     def check_temperatures(self, log, points):
@@ -209,6 +216,28 @@ def point_commands(points, prefix):
             control.append(f"option temp={temperature:g}")
         control += [f"alter vsrc dc={level:g}", "op", f"write {prefix}_{number}.raw"]
     return control
+
+
+def search_control(code, bits, point, held_points):
+    """Control lines of a successive approximation in one run, then the held points at the code it ends on.
+
+    The deck starts at code, with the first bit of bits set. After each trial
+    the bit stays set unless vout - vin is positive, and the next bit is set.
+    Trial K is written to trial_K_0.raw and held point N to held_N.raw.
+    """
+    if not bits or not code >> bits[0] & 1:
+        raise DriftError(f"code {code:06b} does not set the first trial bit")
+    control = []
+    for number, bit in enumerate(bits):
+        if number:
+            control.append("reset")
+        control += point_commands([point], f"trial_{number}")
+        control += ["let trial_offset = v(vout) - v(vin)", "if trial_offset > 0",
+                    f"alterparam {bit_parameter(bit)}=0", "end"]
+        if number + 1 < len(bits):
+            control.append(f"alterparam {bit_parameter(bits[number + 1])}=1")
+    control.append("reset")
+    return control + point_commands(held_points, "held")
 
 
 def offset(solution):

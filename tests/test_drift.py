@@ -311,3 +311,52 @@ def test_seed_record_lists_every_seed_and_counts_missing(tmp_path):
 def test_seed_record_fails_without_runs(tmp_path):
     with pytest.raises(DriftError):
         seed_record(tmp_path, 10, "abc1234", [])
+
+
+# SEARCH IN ONE RUN
+
+def follow_control(lines, code, offset_at):
+    """Codes at each op of search_control() lines, with the ngspice commands that they use played back."""
+    from tarcab.drift import bit_parameter
+
+    flags = {bit_parameter(bit): code >> bit & 1 for bit in range(6)}
+    solved = []
+    skipping = False
+    for line in lines:
+        current = sum(flags[bit_parameter(bit)] << bit for bit in range(6))
+        if skipping:
+            skipping = line != "end"
+        elif line == "op":
+            solved.append(current)
+        elif line.startswith("let trial_offset"):
+            value = offset_at(current)
+        elif line == "if trial_offset > 0":
+            skipping = not value > 0
+        elif line.startswith("alterparam "):
+            name, level = line.split()[1].split("=")
+            flags[name] = int(level)
+    return solved
+
+
+@pytest.mark.parametrize("base", [-10.0e-3, -1.0e-3, -0.1e-3, +2.0e-3, -25.0e-3, -13.0e-3])
+def test_search_control_tries_the_codes_of_search_code(base):
+    from tarcab.operating import search_control
+
+    dac = linear_dac(base)
+    code, trials = search_code(dac)
+    first = trials[1][0]
+    held = [(0.2, 27.0), (0.95, 0.0)]
+    lines = search_control(first, [4, 3, 2, 1, 0], (0.2, 27.0), held)
+    solved = follow_control(lines, first, dac)
+    assert solved == [trial for trial, _ in trials[1:]] + [code] * len(held)
+    assert lines.count("reset") == 5
+    assert "write trial_4_0.raw" in lines and "write held_1.raw" in lines
+
+
+def test_search_control_needs_the_first_bit_set():
+    from tarcab.operating import search_control
+
+    with pytest.raises(DriftError):
+        search_control(0b100000, [4, 3, 2, 1, 0], (0.2, 27.0), [])
+    with pytest.raises(DriftError):
+        search_control(0b110000, [], (0.2, 27.0), [])

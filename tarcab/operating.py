@@ -155,23 +155,26 @@ class Bench:
         except DriftError as error:
             raise DriftError(f"{name}: {error}") from None
 
-    def solve_codes(self, name, codes, hints, points):
+    def solve_codes(self, name, plan, hints):
         """The points of solve() for several codes in one ngspice run, as a dictionary by code.
 
-        hints must come from switched_nodesets(). Each code after the first is
-        set with alterparam and a reset, which builds the circuit again with its
-        shifter hints but keeps the sample's mismatch.
+        plan holds (code, points) pairs, and hints must come from
+        switched_nodesets(). Each code after the first is set with alterparam
+        and a reset, which builds the circuit again with its shifter hints but
+        keeps the sample's mismatch.
         """
         control = []
-        for number, code in enumerate(codes):
+        for number, (code, points) in enumerate(plan):
             if number:
                 control += [f"alterparam {bit_parameter(bit)}={code >> bit & 1}" for bit in range(BITS)]
                 control.append("reset")
             control += point_commands(points, f"point_{number}")
-        log = self.run_switched(name, codes[0], points[0][0], hints, control)
+        first, points = plan[0]
+        log = self.run_switched(name, first, points[0][0], hints, control)
         try:
-            self.check_temperatures(log, points * len(codes))
-            return {code: self.read_points(code, points, f"point_{number}") for number, code in enumerate(codes)}
+            self.check_temperatures(log, [point for _, points in plan for point in points])
+            return {code: self.read_points(code, points, f"point_{number}")
+                    for number, (code, points) in enumerate(plan)}
         except DriftError as error:
             raise DriftError(f"{name}: {error}") from None
 

@@ -137,22 +137,36 @@ def measure_static(bench, temperature=None):
     first, start = cold_start(bench, temperature)
     images = shifter_images(start, RESET_CODE)
     others = [level for level in LEVELS if level != first]
-    solved = solve_levels(bench, f"code_{RESET_CODE:02d}", RESET_CODE, others,
-                          {level: start for level in others}, images, temperature)
-    bases = dict(zip(others, solved))
-    bases[first] = start
+    flips = [toggled(bit) for bit in range(BITS)]
+    points = [(level, temperature) for level in LEVELS]
+
+    def reset_code_rest():
+        solved = solve_levels(bench, f"code_{RESET_CODE:02d}", RESET_CODE, others,
+                              {level: start for level in others}, images, temperature)
+        return dict(zip(others, solved))
+
+    # One run for every flip saves a start of ngspice on each. The reset code's
+    # other levels take the same hints when the cold start was at the first
+    # level, so they open that run. A failed point sends every code back to
+    # its own runs.
+    plan = [(code, points) for code in flips]
+    if first == LEVELS[0]:
+        plan.insert(0, (RESET_CODE, [(level, temperature) for level in others]))
+        rest = {}
+    else:
+        rest = reset_code_rest()
+    try:
+        solved_codes = bench.solve_codes("codes", plan, switched_nodesets(rest.get(LEVELS[0], start), images))
+        rest = rest or dict(zip(others, solved_codes[RESET_CODE]))
+    except DriftError:
+        rest = rest or reset_code_rest()
+        bases = {**rest, first: start}
+        solved_codes = {code: solve_levels(bench, f"code_{code:02d}", code, LEVELS, bases, images, temperature)
+                        for code in flips}
+    bases = {**rest, first: start}
 
     solutions = {(RESET_CODE, level): solution for level, solution in bases.items()}
     by_level = {level: {RESET_CODE: offset(bases[level])} for level in LEVELS}
-    flips = [toggled(bit) for bit in range(BITS)]
-    points = [(level, temperature) for level in LEVELS]
-    # one run for every flip saves a start of ngspice on each, and a failed
-    # point sends every code back to its own runs
-    try:
-        solved_codes = bench.solve_codes("codes", flips, switched_nodesets(bases[LEVELS[0]], images), points)
-    except DriftError:
-        solved_codes = {code: solve_levels(bench, f"code_{code:02d}", code, LEVELS, bases, images, temperature)
-                        for code in flips}
     for code in flips:
         for level, solution in zip(LEVELS, solved_codes[code]):
             solutions[(code, level)] = solution

@@ -166,8 +166,9 @@ def test_start_point_refuses_a_missing_node():
 class StaticBench:
     """Operating points whose vout - vin follows linear_offset, plus 0.1 mV a volt of input level."""
 
-    def __init__(self, merged_fails=False):
+    def __init__(self, merged_fails=False, cold_fails=False):
         self.merged_fails = merged_fails
+        self.cold_fails = cold_fails
         self.runs = []
 
     @staticmethod
@@ -183,13 +184,15 @@ class StaticBench:
 
     def solve(self, name, code, hints, points):
         self.runs.append(name)
+        if self.cold_fails and name == "start_020":
+            raise DriftError(f"{name}: no operating point written")
         return [self.point(code, level) for level, _ in points]
 
-    def solve_codes(self, name, codes, hints, points):
+    def solve_codes(self, name, plan, hints):
         self.runs.append(name)
         if self.merged_fails:
             raise DriftError(f"{name}: no operating point written")
-        return {code: [self.point(code, level) for level, _ in points] for code in codes}
+        return {code: [self.point(code, level) for level, _ in points] for code, points in plan}
 
 
 @pytest.mark.parametrize("merged_fails", [False, True])
@@ -201,5 +204,16 @@ def test_static_figures_from_one_run_or_from_each_code(merged_fails):
     assert static.offsets[0.2] == pytest.approx(PRETRIM + 0.02e-3)
     assert static.weights[1.7] == pytest.approx([STEP * 2 ** bit for bit in range(6)])
     assert len(static.solutions) == 7 * 3
-    flips = [f"code_{toggled(bit):02d}" for bit in range(6)]
-    assert ("codes" in bench.runs) and (all(name in bench.runs for name in flips) == merged_fails)
+    apart = [f"code_{code:02d}" for code in [RESET_CODE] + [toggled(bit) for bit in range(6)]]
+    assert bench.runs[:2] == ["start_020", "codes"]
+    assert bench.runs[2:] == (apart if merged_fails else [])
+
+
+def test_static_figures_after_a_cold_start_at_another_level():
+    from tarcab.trim import measure_static
+
+    bench = StaticBench(cold_fails=True)
+    static = measure_static(bench)
+    assert static.offsets[0.95] == pytest.approx(PRETRIM + 0.095e-3)
+    assert static.weights[0.2] == pytest.approx([STEP * 2 ** bit for bit in range(6)])
+    assert bench.runs == ["start_020", "start_095", f"code_{RESET_CODE:02d}", "codes"]

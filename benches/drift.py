@@ -6,16 +6,17 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from tarcab.drift import (BITS, HOLD_TEMPERATURES, LEVELS, RESET_CODE, SEARCH_LEVEL,  # noqa: E402
-                          TRIM_TEMPERATURE, DriftError, check_temperatures, nodesets, search_code,
-                          shifter_images, switched_nodesets, trim_step, worst_change, worst_offset)
-from tarcab.operating import Bench, offset, search_control  # noqa: E402
+                          TRIM_TEMPERATURE, DriftError, bit_parameter, check_temperatures, nodesets,
+                          search_code, shifter_images, switched_nodesets, trim_step, worst_change,
+                          worst_offset)
+from tarcab.operating import Bench, offset, point_commands, search_control  # noqa: E402
 
 TEMPERATURES = (TRIM_TEMPERATURE,) + HOLD_TEMPERATURES
 HELD_POINTS = [(level, temperature) for temperature in TEMPERATURES for level in LEVELS]
 
 
-def search_in_one_run(bench, start, images):
-    """The search after the reset code and the held points, from one ngspice run.
+def search_in_one_run(bench, start, images, pretrim_points):
+    """The pre-trim points, the search after the reset code and the held points, from one ngspice run.
 
     ngspice takes each decision itself, so every trial is checked against the
     code that the search here gives before its offset is used.
@@ -23,10 +24,14 @@ def search_in_one_run(bench, start, images):
     point = (SEARCH_LEVEL, TRIM_TEMPERATURE)
     bits = list(reversed(range(BITS - 1)))
     first = (RESET_CODE if offset(start) <= 0 else 0) | 1 << bits[0]
-    control = search_control(first, bits, point, HELD_POINTS)
-    log = bench.run_switched("search", first, SEARCH_LEVEL, switched_nodesets(start, images), control)
+    control = point_commands(pretrim_points, "pretrim")
+    control += [f"alterparam {bit_parameter(bit)}={first >> bit & 1}" for bit in range(BITS)] + ["reset"]
+    control += search_control(first, bits, point, HELD_POINTS)
+    log = bench.run_switched("search", RESET_CODE, pretrim_points[0][0], switched_nodesets(start, images), control)
     try:
-        check_temperatures(log, [TRIM_TEMPERATURE] * len(bits) + [temperature for _, temperature in HELD_POINTS])
+        check_temperatures(log, [temperature for _, temperature in pretrim_points] + [TRIM_TEMPERATURE] * len(bits)
+                           + [temperature for _, temperature in HELD_POINTS])
+        pretrim = bench.read_points(RESET_CODE, pretrim_points, "pretrim")
         trials = {RESET_CODE: start}
 
         def offset_at(code):
@@ -40,11 +45,11 @@ def search_in_one_run(bench, start, images):
         held = bench.read_points(code, HELD_POINTS, "held")
     except DriftError as error:
         raise DriftError(f"search: {error}") from None
-    return code, steps, held
+    return pretrim, code, steps, held
 
 
 def search_apart(bench, start, images):
-    """The search and the held points as search_in_one_run() gives them, with one run a trial."""
+    """The search and the held points, with one run a trial."""
     trials = {RESET_CODE: start}
     latest = [start]
 
@@ -76,21 +81,19 @@ def main():
                               [(SEARCH_LEVEL, TRIM_TEMPERATURE)])
         images = shifter_images(start, RESET_CODE)
 
-        # PRE-TRIM OFFSET
+        # PRE-TRIM OFFSET, TRIM SEARCH AT 27 C AND CODE HELD AT EVERY TEMPERATURE
         others = [level for level in LEVELS if level != SEARCH_LEVEL]
-        solved = bench.solve("pretrim", RESET_CODE, nodesets(start, RESET_CODE, images),
-                             [(level, TRIM_TEMPERATURE) for level in others])
+        pretrim_points = [(level, TRIM_TEMPERATURE) for level in others]
+        try:
+            solved, code, steps, held_solved = search_in_one_run(bench, start, images, pretrim_points)
+        except DriftError as error:
+            print(f"drift: {error}; solving with one run a step", file=sys.stderr)
+            solved = bench.solve("pretrim", RESET_CODE, nodesets(start, RESET_CODE, images), pretrim_points)
+            code, steps, held_solved = search_apart(bench, start, images)
         pretrim = {SEARCH_LEVEL: offset(start)}
         pretrim.update({level: offset(solution) for level, solution in zip(others, solved)})
-
-        # TRIM SEARCH AT 27 C AND CODE HELD AT EVERY TEMPERATURE
-        try:
-            code, steps, solved = search_in_one_run(bench, start, images)
-        except DriftError as error:
-            print(f"drift: {error}; searching with one run a trial", file=sys.stderr)
-            code, steps, solved = search_apart(bench, start, images)
         held = {temperature: {} for temperature in TEMPERATURES}
-        for (level, temperature), solution in zip(HELD_POINTS, solved):
+        for (level, temperature), solution in zip(HELD_POINTS, held_solved):
             held[temperature][level] = offset(solution)
     except DriftError as error:
         print(f"drift: {error}", file=sys.stderr)

@@ -6,11 +6,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from tarcab.drift import BITS, LEVELS, DriftError, check_logic, nodesets  # noqa: E402
-from tarcab.operating import FSM, Bench, cal_logic, offset  # noqa: E402
+from tarcab.operating import FSM, Bench, cal_logic  # noqa: E402
 from tarcab.trim import (COMPARE_AT, DECISION_DELAY, LOGIC_NODES, SEARCH_LEVELS, SLICER_AT,  # noqa: E402
                          bracket_threshold, code_from_levels, expected_code, first_positive_code,
                          level_name, measure_static, model_parameters, read_decision, read_final,
-                         solve_levels, start_point, worst_after)
+                         solve_trimmed, start_point, worst_after)
 from tarcab.waveform import WaveformError, read_wrdata, value_at  # noqa: E402
 
 MODEL = ROOT / "build/model/tarcab_buffer.osdi"
@@ -143,21 +143,14 @@ def main():
 
         parameters = model_parameters(static, thresholds)
         codes = {}
-        after = {}
         for level in SEARCH_LEVELS:
             codes[level] = calibrate(bench, parameters, level)
             expected = expected_code(static.offset_at(level), thresholds[level])
             if codes[level] != expected:
                 raise DriftError(f"the model calibrated to {codes[level]:06b} at {level:g} V, "
                                  f"where its rule gives {expected:06b}")
-            # both searches usually find one code, whose points are then solved once
-            repeated = [done for done in after if codes[done] == codes[level]]
-            if repeated:
-                after[level] = dict(after[repeated[0]])
-                continue
-            solved = solve_levels(bench, f"after_{level_name(level)}", codes[level], list(LEVELS),
-                                  static.reset_points(), static.images)
-            after[level] = {point: offset(solution) for point, solution in zip(LEVELS, solved)}
+        trimmed = solve_trimmed(bench, list(codes.values()), static)
+        after = {level: trimmed[codes[level]] for level in SEARCH_LEVELS}
     except DriftError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

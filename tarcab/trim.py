@@ -176,6 +176,20 @@ def measure_static(bench, temperature=None):
     return Static(offsets, weights, solutions, images)
 
 
+def solve_trimmed(bench, codes, static, temperature=None):
+    """vout - vin at every level for each of codes, as a dictionary by code, from one run where it converges."""
+    distinct = list(dict.fromkeys(codes))
+    points = [(level, temperature) for level in LEVELS]
+    bases = static.reset_points()
+    try:
+        solved = bench.solve_codes("after", [(code, points) for code in distinct],
+                                   switched_nodesets(bases[LEVELS[0]], static.images))
+    except DriftError:
+        solved = {code: solve_levels(bench, f"after_{code:02d}", code, list(LEVELS), bases, static.images, temperature)
+                  for code in distinct}
+    return {code: {level: offset(solution) for level, solution in zip(LEVELS, solved[code])} for code in distinct}
+
+
 # DECISION THRESHOLD
 
 def bracket_threshold(decide, start_code, trials=DECISION_TRIALS):

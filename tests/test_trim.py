@@ -217,3 +217,16 @@ def test_static_figures_after_a_cold_start_at_another_level():
     assert static.offsets[0.95] == pytest.approx(PRETRIM + 0.095e-3)
     assert static.weights[0.2] == pytest.approx([STEP * 2 ** bit for bit in range(6)])
     assert bench.runs == ["start_020", "start_095", f"code_{RESET_CODE:02d}", "codes"]
+
+
+@pytest.mark.parametrize("merged_fails", [False, True])
+def test_trimmed_offsets_once_for_each_code(merged_fails):
+    from tarcab.trim import measure_static, solve_trimmed
+
+    bench = StaticBench(merged_fails)
+    static = measure_static(bench)
+    bench.runs.clear()
+    trimmed = solve_trimmed(bench, [0b100111, 0b100110, 0b100111], static)
+    assert list(trimmed) == [0b100111, 0b100110]
+    assert trimmed[0b100110][1.7] == pytest.approx(linear_offset(0b100110) + 0.17e-3)
+    assert bench.runs == ["after"] + (["after_39", "after_38"] if merged_fails else [])

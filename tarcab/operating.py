@@ -3,7 +3,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from tarcab.drift import BITS, DriftError, check_log, check_logic, check_temperatures, operating_point
+from tarcab.drift import (BITS, DriftError, bit_parameter, check_log, check_logic, check_temperatures,
+                          operating_point)
 
 ROOT = Path(__file__).resolve().parents[1]
 FSM = ROOT / "build/rtl/tarcab_cal.vvp"
@@ -91,6 +92,20 @@ class Bench:
         lines += ["XCready ready_d 0 cparasitic c=5f", "XCcmp cmp_d 0 cparasitic c=5f"]
         return lines
 
+    def switched_logic(self, code):
+        """Control levels as logic() sets them, with each trim bit driven from its bit parameter, set to code."""
+        lines = []
+        for line in self.logic(code):
+            if line.startswith("Rtrim"):
+                continue
+            lines.append(line)
+        for bit in range(BITS):
+            flag = bit_parameter(bit)
+            lines += [f".param {flag}={code >> bit & 1}",
+                      f"Vtrim{bit} trim{bit}_s 0 dc {{vddd*{flag}}}",
+                      f"Rtrim{bit} trim{bit}_s trim{bit}_d 1k"]
+        return lines
+
     def deck(self, title, logic, level, hints, control):
         return "\n".join([
             f"* {title}",
@@ -130,32 +145,102 @@ class Bench:
         points holds (level, temperature) pairs; a temperature of None leaves
         the corner's own.
         """
-        for stale in self.folder.glob("point_*.raw"):
-            stale.unlink()
-        control = ["set filetype=ascii"]
-        for number, (level, temperature) in enumerate(points):
-            if temperature is not None:
-                control.append(f"option temp={temperature:g}")
-            control += [f"alter vsrc dc={level:g}", "op", f"write point_{number}.raw"]
+        self.clear_points()
+        control = ["set filetype=ascii"] + point_commands(points, "point_0")
         text = self.deck("Tarcab operating points", self.logic(code), points[0][0], hints, control)
         log = self.run(name, text)
         try:
-            temperatures = [temperature for _, temperature in points]
-            if all(temperature is not None for temperature in temperatures):
-                check_temperatures(log, temperatures)
-            solutions = []
-            for number, (level, temperature) in enumerate(points):
-                raw = self.folder / f"point_{number}.raw"
-                if not raw.is_file():
-                    raise DriftError(f"no operating point written at {level} V")
-                solution = operating_point(raw.read_text())
-                check_logic(solution, code, self.vdd, self.vddd)
-                if abs(solution["vsrc"] - level) > 1e-9:
-                    raise DriftError(f"source at {solution['vsrc']} V, expected {level} V")
-                solutions.append(solution)
+            self.check_temperatures(log, points)
+            return self.read_points(code, points, "point_0")
         except DriftError as error:
             raise DriftError(f"{name}: {error}") from None
+
+    def solve_codes(self, name, plan, hints):
+        """The points of solve() for several codes in one ngspice run, as a dictionary by code.
+
+        plan holds (code, points) pairs, and hints must come from
+        switched_nodesets(). Each code after the first is set with alterparam
+        and a reset, which builds the circuit again with its shifter hints but
+        keeps the sample's mismatch.
+        """
+        control = []
+        for number, (code, points) in enumerate(plan):
+            if number:
+                control += [f"alterparam {bit_parameter(bit)}={code >> bit & 1}" for bit in range(BITS)]
+                control.append("reset")
+            control += point_commands(points, f"point_{number}")
+        first, points = plan[0]
+        log = self.run_switched(name, first, points[0][0], hints, control)
+        try:
+            self.check_temperatures(log, [point for _, points in plan for point in points])
+            return {code: self.read_points(code, points, f"point_{number}")
+                    for number, (code, points) in enumerate(plan)}
+        except DriftError as error:
+            raise DriftError(f"{name}: {error}") from None
+
+    def run_switched(self, name, code, level, hints, control):
+        """Run a deck of switched_logic() set to code with the given control lines, and return its log.
+
+        hints must come from switched_nodesets().
+        """
+        self.clear_points()
+        text = self.deck("Tarcab operating points of several codes", self.switched_logic(code), level, hints,
+                         ["set filetype=ascii"] + control)
+        return self.run(name, text)
+
+    def clear_points(self):
+        for stale in self.folder.glob("*.raw"):
+            stale.unlink()
+
+    def check_temperatures(self, log, points):
+        temperatures = [temperature for _, temperature in points]
+        if all(temperature is not None for temperature in temperatures):
+            check_temperatures(log, temperatures)
+
+    def read_points(self, code, points, prefix):
+        solutions = []
+        for number, (level, _) in enumerate(points):
+            raw = self.folder / f"{prefix}_{number}.raw"
+            if not raw.is_file():
+                raise DriftError(f"no operating point written at {level} V for code {code:06b}")
+            solution = operating_point(raw.read_text())
+            check_logic(solution, code, self.vdd, self.vddd)
+            if abs(solution["vsrc"] - level) > 1e-9:
+                raise DriftError(f"source at {solution['vsrc']} V, expected {level} V")
+            solutions.append(solution)
         return solutions
+
+
+def point_commands(points, prefix):
+    """Control lines that solve and write each (level, temperature) point."""
+    control = []
+    for number, (level, temperature) in enumerate(points):
+        if temperature is not None:
+            control.append(f"option temp={temperature:g}")
+        control += [f"alter vsrc dc={level:g}", "op", f"write {prefix}_{number}.raw"]
+    return control
+
+
+def search_control(code, bits, point, held_points):
+    """Control lines of a successive approximation in one run, then the held points at the code it ends on.
+
+    The deck starts at code, with the first bit of bits set. After each trial
+    the bit stays set unless vout - vin is positive, and the next bit is set.
+    Trial K is written to trial_K_0.raw and held point N to held_N.raw.
+    """
+    if not bits or not code >> bits[0] & 1:
+        raise DriftError(f"code {code:06b} does not set the first trial bit")
+    control = []
+    for number, bit in enumerate(bits):
+        if number:
+            control.append("reset")
+        control += point_commands([point], f"trial_{number}")
+        control += ["let trial_offset = v(vout) - v(vin)", "if trial_offset > 0",
+                    f"alterparam {bit_parameter(bit)}=0", "end"]
+        if number + 1 < len(bits):
+            control.append(f"alterparam {bit_parameter(bits[number + 1])}=1")
+    control.append("reset")
+    return control + point_commands(held_points, "held")
 
 
 def offset(solution):

@@ -2,7 +2,8 @@ import math
 import re
 from dataclasses import dataclass, field
 
-from tarcab.drift import BITS, LEVELS, RESET_CODE, DriftError, nodesets, search_code, shifter_images
+from tarcab.drift import (BITS, LEVELS, RESET_CODE, DriftError, nodesets, search_code, shifter_images,
+                          switched_nodesets)
 from tarcab.operating import offset
 from tarcab.waveform import value_at
 
@@ -136,21 +137,57 @@ def measure_static(bench, temperature=None):
     first, start = cold_start(bench, temperature)
     images = shifter_images(start, RESET_CODE)
     others = [level for level in LEVELS if level != first]
-    solved = solve_levels(bench, f"code_{RESET_CODE:02d}", RESET_CODE, others,
-                          {level: start for level in others}, images, temperature)
-    bases = dict(zip(others, solved))
-    bases[first] = start
+    flips = [toggled(bit) for bit in range(BITS)]
+    points = [(level, temperature) for level in LEVELS]
+
+    def reset_code_rest():
+        solved = solve_levels(bench, f"code_{RESET_CODE:02d}", RESET_CODE, others,
+                              {level: start for level in others}, images, temperature)
+        return dict(zip(others, solved))
+
+    # One run for every flip saves a start of ngspice on each. The reset code's
+    # other levels take the same hints when the cold start was at the first
+    # level, so they open that run. A failed point sends every code back to
+    # its own runs.
+    plan = [(code, points) for code in flips]
+    if first == LEVELS[0]:
+        plan.insert(0, (RESET_CODE, [(level, temperature) for level in others]))
+        rest = {}
+    else:
+        rest = reset_code_rest()
+    try:
+        solved_codes = bench.solve_codes("codes", plan, switched_nodesets(rest.get(LEVELS[0], start), images))
+        rest = rest or dict(zip(others, solved_codes[RESET_CODE]))
+    except DriftError:
+        rest = rest or reset_code_rest()
+        bases = {**rest, first: start}
+        solved_codes = {code: solve_levels(bench, f"code_{code:02d}", code, LEVELS, bases, images, temperature)
+                        for code in flips}
+    bases = {**rest, first: start}
 
     solutions = {(RESET_CODE, level): solution for level, solution in bases.items()}
     by_level = {level: {RESET_CODE: offset(bases[level])} for level in LEVELS}
-    for code in [toggled(bit) for bit in range(BITS)]:
-        solved = solve_levels(bench, f"code_{code:02d}", code, LEVELS, bases, images, temperature)
-        for level, solution in zip(LEVELS, solved):
+    for code in flips:
+        for level, solution in zip(LEVELS, solved_codes[code]):
             solutions[(code, level)] = solution
             by_level[level][code] = offset(solution)
     offsets = {level: by_level[level][RESET_CODE] for level in LEVELS}
     weights = {level: weights_from(by_level[level]) for level in LEVELS}
     return Static(offsets, weights, solutions, images)
+
+
+def solve_trimmed(bench, codes, static, temperature=None):
+    """vout - vin at every level for each of codes, as a dictionary by code, from one run where it converges."""
+    distinct = list(dict.fromkeys(codes))
+    points = [(level, temperature) for level in LEVELS]
+    bases = static.reset_points()
+    try:
+        solved = bench.solve_codes("after", [(code, points) for code in distinct],
+                                   switched_nodesets(bases[LEVELS[0]], static.images))
+    except DriftError:
+        solved = {code: solve_levels(bench, f"after_{code:02d}", code, list(LEVELS), bases, static.images, temperature)
+                  for code in distinct}
+    return {code: {level: offset(solution) for level, solution in zip(LEVELS, solved[code])} for code in distinct}
 
 
 # DECISION THRESHOLD

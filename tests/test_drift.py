@@ -4,7 +4,7 @@ import pytest
 
 from tarcab.drift import (RESET_CODE, DriftError, check_log, check_logic, check_temperatures, nodesets,
                           operating_point, read_ascii_raw, search_code, seed_record, seed_result,
-                          shifter_images, trim_step, worst_change, worst_offset)
+                          shifter_images, switched_nodesets, trim_step, worst_change, worst_offset)
 
 VDD = 3.3
 VDDD = 1.2
@@ -224,6 +224,45 @@ def test_nodesets_put_each_shifter_in_its_new_state():
     assert len(lines) == len(start)
 
 
+def switched_values(lines, code):
+    """Nodeset values with each bit parameter set as in code, evaluated as numparam would."""
+    values = {}
+    for line in lines:
+        node, value = line[len(".nodeset v("):].split(")=", 1)
+        if value.startswith("{"):
+            flags = {f"trim_bit{bit}": code >> bit & 1 for bit in range(6)}
+            value = eval(value.strip("{}"), {}, flags)
+        values[node] = float(value)
+    return values
+
+
+@pytest.mark.parametrize("code", [0b100001, 0b100010, 0b000000, 0b111111])
+def test_switched_nodesets_match_nodesets_for_every_code(code):
+    start = logic_solution(RESET_CODE)
+    start["xdut.xsh_trim5.a"] = 0.123
+    images = shifter_images(start, RESET_CODE)
+    lines = switched_nodesets(start, images)
+    expected = {line[len(".nodeset v("):].split(")=")[0]: float(line.split(")=")[1])
+                for line in nodesets(start, code, images)}
+    assert switched_values(lines, code) == expected
+
+
+def test_switched_nodesets_leave_other_nodes_plain():
+    start = logic_solution(RESET_CODE)
+    lines = switched_nodesets(start, shifter_images(start, RESET_CODE))
+    assert ".nodeset v(vout)=0.95" in lines
+    assert ".nodeset v(xdut.bias_en)=3.3" in lines
+    assert all("trim_bit" in line for line in lines if "trim" in line)
+
+
+def test_switched_nodesets_fail_on_missing_shifter_node():
+    start = logic_solution(RESET_CODE)
+    images = shifter_images(start, RESET_CODE)
+    del start["xdut.xsh_trim2.b"]
+    with pytest.raises(DriftError, match="xsh_trim2"):
+        switched_nodesets(start, images)
+
+
 def test_images_need_both_states():
     with pytest.raises(DriftError):
         shifter_images(logic_solution(0), 0)
@@ -272,3 +311,52 @@ def test_seed_record_lists_every_seed_and_counts_missing(tmp_path):
 def test_seed_record_fails_without_runs(tmp_path):
     with pytest.raises(DriftError):
         seed_record(tmp_path, 10, "abc1234", [])
+
+
+# SEARCH IN ONE RUN
+
+def follow_control(lines, code, offset_at):
+    """Codes at each op of search_control() lines, with the ngspice commands that they use played back."""
+    from tarcab.drift import bit_parameter
+
+    flags = {bit_parameter(bit): code >> bit & 1 for bit in range(6)}
+    solved = []
+    skipping = False
+    for line in lines:
+        current = sum(flags[bit_parameter(bit)] << bit for bit in range(6))
+        if skipping:
+            skipping = line != "end"
+        elif line == "op":
+            solved.append(current)
+        elif line.startswith("let trial_offset"):
+            value = offset_at(current)
+        elif line == "if trial_offset > 0":
+            skipping = not value > 0
+        elif line.startswith("alterparam "):
+            name, level = line.split()[1].split("=")
+            flags[name] = int(level)
+    return solved
+
+
+@pytest.mark.parametrize("base", [-10.0e-3, -1.0e-3, -0.1e-3, +2.0e-3, -25.0e-3, -13.0e-3])
+def test_search_control_tries_the_codes_of_search_code(base):
+    from tarcab.operating import search_control
+
+    dac = linear_dac(base)
+    code, trials = search_code(dac)
+    first = trials[1][0]
+    held = [(0.2, 27.0), (0.95, 0.0)]
+    lines = search_control(first, [4, 3, 2, 1, 0], (0.2, 27.0), held)
+    solved = follow_control(lines, first, dac)
+    assert solved == [trial for trial, _ in trials[1:]] + [code] * len(held)
+    assert lines.count("reset") == 5
+    assert "write trial_4_0.raw" in lines and "write held_1.raw" in lines
+
+
+def test_search_control_needs_the_first_bit_set():
+    from tarcab.operating import search_control
+
+    with pytest.raises(DriftError):
+        search_control(0b100000, [4, 3, 2, 1, 0], (0.2, 27.0), [])
+    with pytest.raises(DriftError):
+        search_control(0b110000, [], (0.2, 27.0), [])

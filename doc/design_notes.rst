@@ -552,3 +552,9 @@ SRE cut the kick figure, but only by holding vin up to 158 mV below its
 source before it first reached 1.7 V, where the figure does not look, so it
 was not kept. The rows overshoot_rise and overshoot_fall are now held at
 90 mV and vin_kick at 125 mV, and both goals are printed as stretch rows.
+
+With fb driven from its own inverter it fell in under a nanosecond at COMPARE
+entry, and its edge kicked fb_b 0.279 V below ground at ff_cold, against the
+0.3 V rail-excess row. The pull-down XMf7n is now 1/2 um, so fb falls in about
+3 ns, and the rail excess at ff_cold is 0.223 V. The largest gate voltage
+(3.607 V) and the back-drive into vin (171 mV) did not move.

@@ -48,7 +48,7 @@ XMf4p fb_open fb_close vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4
 XMf5p fb_x vss vdda vdda sg13_hv_pmos w=1.2u l=10u as=0.408p ad=0.408p ps=3.08u pd=3.08u      ; with the next, about 4 uA into 80 fF
 XMf6p fb_y vss fb_x vdda sg13_hv_pmos w=1.2u l=10u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMf7p fb fb_open fb_y vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMf7n fb fb_open vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMf7n fb fb_open vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; fb falls in about 3 ns, so its edge kicks fb_b less far below ground
 XMf3n fb_b fb vss vss sg13_hv_nmos w=0.6u l=10u as=0.204p ad=0.204p ps=1.88u pd=1.88u       ; slow fall of fb_b, the PMOS half closes last
 XMf3p fb_b fb vdda vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * the weak drivers leave fb and fb_b soft, and the Miller plates' reconnection

@@ -558,3 +558,22 @@ entry, and its edge kicked fb_b 0.279 V below ground at ff_cold, against the
 0.3 V rail-excess row. The pull-down XMf7n is now 1/2 um, so fb falls in about
 3 ns, and the rail excess at ff_cold is 0.223 V. The largest gate voltage
 (3.607 V) and the back-drive into vin (171 mV) did not move.
+
+- The trim bench now solves its six single-bit codes in one ngspice run, set
+  by alterparam and reset. Changing the code with alter and a fresh op
+  instead kept the previous code's nodesets, which held the switched shifter
+  in its old state, and the op ran through every fallback for 370 s before it
+  failed. Each shifter's nodeset is now written from its bit parameter, and
+  the points match separate runs to 0.06 nV. Leaving the shifter nodesets out
+  converged, but at 77 to 92 Newton iterations per point instead of about 29.
+- Two decisions in one run gained nothing (9.2 s against 9.0 s), because a
+  reset rebuilds the circuit, and two d_cosim instances of Icarus cannot share
+  an ngspice process ("Duplicate value 1 in cm_irreversible()"), so the two
+  model calibrations stay separate runs.
+- A 20 ns maximum step on the decision transients saved about 0.4 s each but
+  moved vout - vin at the sampling instant by about 45 uV, so it was not
+  taken. Device evaluation is 2.9 of the 3.4 s of each such transient, and
+  its step is set by the truncation error, not by rejected Newton steps.
+- With these, and the drift bench's search in one run, the trim bench takes
+  about 36 s of CPU per run and the drift bench about 9 s (tt, sample 1).
+  The four COMPARE transients remain about half of every trim run.

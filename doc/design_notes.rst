@@ -577,3 +577,34 @@ entry, and its edge kicked fb_b 0.279 V below ground at ff_cold, against the
 - With these, and the drift bench's search in one run, the trim bench takes
   about 36 s of CPU per run and the drift bench about 9 s (tt, sample 1).
   The four COMPARE transients remain about half of every trim run.
+
+Model settled a ring lobe later
+-------------------------------
+
+With the falling step recovering faster, model_settling at tt read +15.65 %
+(transistor falling edge 77.06 ns, model 89.12 ns). Both steps end in a
+decaying ring, and the settling time jumps by half a period (about 12 ns)
+with whether the third lobe passes 1 mV. The transistors' third lobe on the
+falling edge was 0.969 mV and the model's 1.152 mV. The model rang about 9 %
+slower and decayed a little less per half-period, because its two poles came
+from the loop gain's crossover and phase margin, and the step's ring also
+holds the 10 kOhm source with the input coupling.
+
+The model's ring is the linear loop of its two poles, the source resistance and
+its input coupling, which predicts the ring it shows within about 1 %. We now
+fit a second-order linear prediction to the tail of each edge of the
+transistor step without the SRE, and solve ugb and f2 at that edge's final
+level (0.2 or 1.7 V) from its ring with the model's own input network. The
+loop's values stay at 0.95 V, where no edge ends, and the slew, recovery and
+coupling fits are repeated on the new poles.
+
+A first cut read the ring from the step with the SRE, the same step that the
+model is then compared with. The model then followed the planted fault of
+rectifier sinks at half the SRE tail, and the row read +6.6 % under it at tt
+instead of failing. Read from the step without the SRE, where the SRE pair is
+off, the poles come from a run that the comparison does not use, and the
+fault reads -17.2 % at tt. The kept model reads -3.1 % at tt, -1.6 % at
+ss_hot, -1.8 % at ss_cold and -3.7 % at ff_cold (model bench, signoff sim,
+core extracted). The rising overshoot is still 20 to 30 mV larger in the model,
+since it keeps its full slew rate to about 1.6 V where the transistors slow
+down from about 1.3 V.

@@ -473,6 +473,92 @@ def fit_input(trace, parameters):
     return input_charges(grid, source, vin, output, held, parameters["cin"], windows)
 
 
+# RING
+# The tail is fitted from the output's return through its final value after
+# the overshoot until it stays within RING_FLOOR of the overshoot.
+RING_FLOOR = 0.02
+
+
+def ring(time, output, edge, final):
+    """Frequency (Hz) and decay rate (1/s) of the ring that ends one edge.
+
+    vout - final is taken on GRID over the tail and fitted by a second-order
+    linear prediction, whose complex roots give the ring.
+    """
+    try:
+        time, output = check_trace(time, output)
+    except WaveformError as error:
+        raise ModelError(f"step waveform: {error}") from None
+    grid = np.arange(edge.mid, edge.end, GRID)
+    error = (np.interp(grid, time, output) - final) * edge.direction
+    beyond = np.nonzero(error > 0)[0]
+    if len(beyond) == 0:
+        raise ModelError(f"output never passes its final value after the edge at {edge.mid:.6g} s")
+    back = np.nonzero(error[beyond[0]:] < 0)[0]
+    if len(back) == 0:
+        raise ModelError(f"output never rings back through its final value after the edge at {edge.mid:.6g} s")
+    start = beyond[0] + back[0]
+    peak = float(np.max(error[beyond[0]:start]))
+    stop = np.nonzero(np.abs(error) > RING_FLOOR * peak)[0][-1] + 1
+    tail = error[start:stop]
+    if len(tail) < 20:
+        raise ModelError(f"ring after the edge at {edge.mid:.6g} s is too short to fit")
+
+    rows = np.column_stack([tail[1:-1], tail[:-2]])
+    (first, second), _, rank, _ = np.linalg.lstsq(rows, tail[2:], rcond=None)
+    roots = np.roots([1.0, -first, -second]).astype(complex)
+    if rank < 2 or abs(roots[0].imag) < 1e-12:
+        raise ModelError(f"the tail after the edge at {edge.mid:.6g} s decays without ringing")
+    pole = np.log(roots[np.argmax(roots.imag)]) / GRID
+    if not pole.real < 0:
+        raise ModelError(f"the ring after the edge at {edge.mid:.6g} s does not decay")
+    return float(pole.imag / (2 * math.pi)), float(-pole.real)
+
+
+def ring_poles(frequency, decay, cin, coupling):
+    """Unity-gain frequency of the integrator and second pole, in Hz, for which the closed loop
+    rings at frequency (Hz) with decay rate decay (1/s).
+
+    The loop holds the source resistance, cin from vin to ground and the
+    coupling from vin to vout, so the characteristic equation reads
+    s^2 D + p2 s D + wu p2 N = 0 with D = 1 + s R (cin + coupling) and
+    N = 1 + s R cin, which is linear in p2 and wu p2.
+    """
+    if not (math.isfinite(frequency) and frequency > 0 and math.isfinite(decay) and decay > 0):
+        raise ModelError(f"ring of {frequency} Hz decaying at {decay} 1/s")
+    s = complex(-decay, 2 * math.pi * frequency)
+    lag = 1 + s * SOURCE_RESISTANCE * (cin + coupling)
+    lead = 1 + s * SOURCE_RESISTANCE * cin
+    rows = np.array([[(s * lag).real, lead.real], [(s * lag).imag, lead.imag]])
+    right = -np.array([(s * s * lag).real, (s * s * lag).imag])
+    second, product = np.linalg.solve(rows, right)
+    if not (second > 0 and product > 0):
+        raise ModelError(f"no two poles ring at {frequency * 1e-6:.3f} MHz decaying at {decay:.4g} 1/s")
+    return product / second / (2 * math.pi), second / (2 * math.pi)
+
+
+def ring_parameters(trace, parameters):
+    """ugb and f2 at the final level of each edge from the ring of the transistor step.
+
+    The coupling that the loop sees in the tail is the model's own at zero
+    vin - vout, halfway between its two edge values.
+    """
+    time, source, output, vin, edges = step_traces(trace)
+    coupling = 0.5 * (parameters["cin_rise"] + parameters["cin_fall"])
+    found = {}
+    for edge in edges:
+        try:
+            final = final_value(time, output, edge)
+        except WaveformError as error:
+            raise ModelError(f"step waveform: {error}") from None
+        level = min(LEVELS, key=lambda candidate: abs(candidate - final))
+        if abs(level - final) > 0.05:
+            raise ModelError(f"the edge at {edge.mid:.6g} s ends at {final:.3f} V, away from every level")
+        unity, second = ring_poles(*ring(time, output, edge, final), parameters["cin"], coupling)
+        found[f"ugb_{level_name(level)}"] = unity
+        found[f"f2_{level_name(level)}"] = second
+    return found
+
 # COMPARISON
 
 def slower_edge(settling):

@@ -236,6 +236,81 @@ def test_input_charges_known_answer():
         model.input_charges(time, source, vin, vout, held, cin, [(5e-9, 5.5e-9)])
 
 
+# RING
+
+def ringing_edge(frequency=25e6, decay=1e8, overshoot=0.05):
+    """A rising edge at 10 ns that ramps to 1.7 V by 40 ns and then rings about it."""
+    time = np.arange(0, 1.2e-6, model.GRID)
+    source = np.interp(time, [0, 10e-9, 11e-9, 1.2e-6], [LOW, LOW, HIGH, HIGH])
+    [edge] = model.find_edges(np.append(time, 1.3e-6), np.append(source, LOW))[:1]
+    edge.end = float(time[-1])
+    after = np.maximum(time - 40e-9, 0)
+    output = np.where(time < 40e-9, np.interp(time, [0, 10e-9, 40e-9], [LOW, LOW, HIGH]),
+                      HIGH + overshoot * np.exp(-decay * after) * np.sin(2 * math.pi * frequency * after))
+    return time, output, edge
+
+
+@pytest.mark.parametrize("frequency, decay", [(25e6, 1e8), (18e6, 0.8e8), (30e6, 0.6e8)])
+def test_ring_known_answer(frequency, decay):
+    time, output, edge = ringing_edge(frequency, decay)
+    found = model.ring(time, output, edge, HIGH)
+    assert found[0] == pytest.approx(frequency, rel=0.01)
+    assert found[1] == pytest.approx(decay, rel=0.01)
+
+
+def test_ring_refuses_a_plain_decay_a_growing_ring_and_a_garbled_trace():
+    time, output, edge = ringing_edge()
+    plain = np.where(time < 40e-9, output, HIGH + 0.05 * np.exp(-np.maximum(time - 40e-9, 0) / 10e-9))
+    with pytest.raises(ModelError):
+        model.ring(time, plain, edge, HIGH)
+    time, output, edge = ringing_edge(decay=-2e7)
+    with pytest.raises(ModelError):
+        model.ring(time, output, edge, HIGH)
+    time, output, edge = ringing_edge()
+    output[3000] = math.nan
+    with pytest.raises(ModelError):
+        model.ring(time, output, edge, HIGH)
+
+
+def closed_loop_pole(unity, second, cin, coupling):
+    """The complex closed-loop pole of the model with the source resistance, in 1/s."""
+    wu, p2, r = 2 * math.pi * unity, 2 * math.pi * second, model.SOURCE_RESISTANCE
+    polynomial = np.polyadd(np.polymul([1, p2, 0], [r * (cin + coupling), 1]), wu * p2 * np.array([r * cin, 1]))
+    roots = np.roots(polynomial)
+    return roots[np.argmax(roots.imag)]
+
+
+@pytest.mark.parametrize("cin, coupling", [(0.0, 0.0), (0.02e-12, 0.15e-12), (0.05e-12, 0.3e-12)])
+def test_ring_poles_give_back_the_poles_that_ring(cin, coupling):
+    pole = closed_loop_pole(22e6, 43e6, cin, coupling)
+    unity, second = model.ring_poles(pole.imag / (2 * math.pi), -pole.real, cin, coupling)
+    assert unity == pytest.approx(22e6, rel=1e-6)
+    assert second == pytest.approx(43e6, rel=1e-6)
+
+
+def test_ring_poles_known_answer():
+    # without the input network, s^2 + p2 s + wu p2 = 0 with p2 = 2 wu rings at wu, decaying at wu
+    wu = 2 * math.pi * 20e6
+    unity, second = model.ring_poles(20e6, wu, 0.0, 0.0)
+    assert unity == pytest.approx(20e6, rel=1e-9)
+    assert second == pytest.approx(40e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("frequency, decay", [(0.0, 1e8), (25e6, 0.0), (25e6, -1e8), (math.nan, 1e8)])
+def test_ring_poles_refuse_what_no_loop_gives(frequency, decay):
+    with pytest.raises(ModelError):
+        model.ring_poles(frequency, decay, 0.02e-12, 0.15e-12)
+
+
+def test_ring_parameters_need_the_whole_step():
+    trace = synthetic_step()
+    del trace["v(vout)"]
+    with pytest.raises(ModelError):
+        model.ring_parameters(trace, {"cin": 0.02e-12, "cin_rise": 0.17e-12, "cin_fall": 0.12e-12})
+    # a step that settles without ringing
+    with pytest.raises(ModelError):
+        model.ring_parameters(synthetic_step(), {"cin": 0.02e-12, "cin_rise": 0.17e-12, "cin_fall": 0.12e-12})
+
 # STEP WAVEFORMS
 
 def synthetic_step(rate=40e6, kick=0.06, tau=15e-9):

@@ -10,7 +10,7 @@ from tarcab.drift import LEVELS, RESET_CODE, DriftError, check_logic, read_figur
 from tarcab.measure import measure_step  # noqa: E402
 from tarcab.model import (EDGES, SOURCE_RESISTANCE, ModelError, across_range, command_deck,  # noqa: E402
                           edge_figures, fit_input, fit_recovery, fit_slew, level_name, level_parameters, model_card,
-                          parameter_names, settle_error_pct)
+                          parameter_names, ring_parameters, settle_error_pct)
 from tarcab.operating import Bench  # noqa: E402
 from tarcab.trim import LOGIC_NODES, measure_static, start_point, static_parameters  # noqa: E402
 from tarcab.waveform import WaveformError, read_wrdata  # noqa: E402
@@ -21,6 +21,7 @@ STEP_COLUMNS = ("time", "v(vsrc)", "v(vout)", "v(vin)")
 SRE_MIRRORS = {"rise": "@n.xdut.xsre.xmml.nsg13_hv_nmos[ids]", "fall": "@n.xdut.xsre.xmmr.nsg13_hv_nmos[ids]"}
 INPUT_FREQUENCY = 1e6  # Hz, where the loop still tracks, so vin sees its own capacitance only
 LOGIC_COLUMNS = tuple(f"v({node})" for node in LOGIC_NODES)
+RING_PASSES = 2
 
 # STEPS FROM AN OPERATING POINT
 # The step bench powers up for 3 us before its first edge. Our own steps start
@@ -92,17 +93,30 @@ def transistor_figures(bench):
     return with_sre, without_sre, loop
 
 
+def fit_dynamics(trace, full, bare, parameters):
+    """Slew, overload recovery and input coupling, in that order, on the poles already in parameters."""
+    ugb = [parameters[f"ugb_{level_name(level)}"] for level in LEVELS]
+    parameters.update(fit_slew(full, bare, lambda level: 2 * math.pi * across_range(*ugb, level)))
+    for edge, recovery in fit_recovery(trace, parameters).items():
+        parameters[f"recover_{edge}"] = recovery
+    parameters["cin_rise"], parameters["cin_fall"], parameters["qin_fall"] = fit_input(trace, parameters)
+
+
 def fit(trace, bare_trace, loop, static):
     """Model parameters from the transistor figures."""
     full = edge_figures(trace, {edge: trace[column] for edge, column in SRE_MIRRORS.items()})
     bare = edge_figures(bare_trace)
     parameters = level_parameters({level: figures[:2] for level, figures in loop.items()})
-    ugb = [parameters[f"ugb_{level_name(level)}"] for level in LEVELS]
-    parameters.update(fit_slew(full, bare, lambda level: 2 * math.pi * across_range(*ugb, level)))
-    for edge, recovery in fit_recovery(trace, parameters).items():
-        parameters[f"recover_{edge}"] = recovery
     parameters["cin"] = sum(figures[2] for figures in loop.values()) / len(loop)
-    parameters["cin_rise"], parameters["cin_fall"], parameters["qin_fall"] = fit_input(trace, parameters)
+    fit_dynamics(trace, full, bare, parameters)
+
+    # Two poles fitted to the loop gain ring about 9 % slower than the step's
+    # tail at tt, so the poles at 0.2 and 1.7 V are refitted to the tail of the
+    # edge that ends there. No edge ends at 0.95 V, which keeps the loop's.
+    # The second pass settles the couplings that the ring fit depends on.
+    for _ in range(RING_PASSES):
+        parameters.update(ring_parameters(trace, parameters))
+        fit_dynamics(trace, full, bare, parameters)
     parameters.update(static_parameters(static))
     return parameters
 

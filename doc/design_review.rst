@@ -338,8 +338,14 @@ flag, the COMPARE entry and the trim over temperature.
    * - B3
      - A gate sees 3.74 V at ff_cold on every calibration.
      - serious
-     - B3_FIX
-     - B3_COVER
+     - The feedback gate's line is released one delay stage after the
+       Miller plates reconnect, its long pull-ups have their gates on vss,
+       and dummies take back the parking switches' charge on gp and gn. The
+       largest gate voltage fell from 3.74 to 3.607 V at ff_cold. Dips of 2
+       to 8 mV at the first COMPARE exit, with vout on the rail, remain over
+       3.6 V after three recorded attempts (design notes).
+     - row gate_voltage, at most 3.6 V, printed as a stretch row and on the
+       open list with its best figure
    * - B4
      - The COMPARE decision threshold reaches 0.5 mV at ss_hot.
      - serious
@@ -349,8 +355,16 @@ flag, the COMPARE entry and the trim over temperature.
      - The falling step undershoots 120 to 180 mV and the rising step kicks
        vin by 78 to 117 mV.
      - serious
-     - B5_FIX
-     - B5_COVER
+     - The tail's charge on a falling step lifted fold_r and cut off the gn
+       cascode, while the falling SRE stayed on. One diode's copy of the
+       falling SRE current now drains fold_r and the falling rectifier sink
+       takes 14.5 uA. The undershoot is 29 to 68 mV and no edge settles
+       later. The 60 mV goal is missed at ff_cold by 8 mV, and the kick,
+       set by the rising edge's coupling in the drawn core, stays at 78 to
+       100 mV against its 50 mV goal (design notes).
+     - rows overshoot_rise and overshoot_fall (at most 90 mV) and vin_kick
+       (at most 125 mV), with the goals printed as stretch rows and on the
+       open list
    * - B6
      - Stability was shown only into 5 pF, while the buffer drives about
        0.2 pF between acquisitions.

@@ -316,8 +316,11 @@ vddd), so it runs with the calibration FSM in place of the transistors.
   capacitance, with its own slew limit for each edge, with and without the
   SRE, and the SRE current added above its dead zone.
 - A second pole follows, and both poles are interpolated over the output
-  level from the loop gain's crossover and phase margin at 0.2, 0.95 and
-  1.7 V. The output is limited short of each rail.
+  level. At 0.2 and 1.7 V they are solved from the ring that ends the
+  transistor step without the SRE, with the model's own source resistance
+  and input coupling. At 0.95 V, where no step ends, they come from the loop
+  gain's crossover and phase margin. The output is limited short of each
+  rail.
 - The offset at the reset code and the six trim weights are given at 0.2,
   0.95 and 1.7 V and interpolated over vin.
 - In COMPARE the inputs are shorted, so the offset, the trim and the

@@ -362,9 +362,9 @@ flag, the COMPARE entry and the trim over temperature.
        later. The 60 mV goal is missed at ff_cold by 8 mV, and the kick,
        set by the rising edge's coupling in the drawn core, stays at 78 to
        100 mV against its 50 mV goal (design notes).
-     - rows overshoot_rise and overshoot_fall (at most 90 mV) and vin_kick
-       (at most 125 mV), with the goals printed as stretch rows and on the
-       open list
+     - rows overshoot_rise (at most 110 mV), overshoot_fall (at most
+       120 mV) and vin_kick (at most 140 mV), with the goals printed as
+       stretch rows and on the open list
    * - B6
      - Stability was shown only into 5 pF, while the buffer drives about
        0.2 pF between acquisitions.

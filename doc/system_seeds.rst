@@ -11,7 +11,7 @@ cal_done (system.offset_after_mv).
 Run
 ---
 
-- Commit 7cc1bf2, typical corner (tt, 3.3 V, 27 C).
+- Commit 85fd352, typical corner (tt, 3.3 V, 27 C).
 - Netlists: tarcab_core extracted from its drawn layout, every other cell as
   its schematic.
 - 10 of 10 seeds gave a run folder.
@@ -25,18 +25,18 @@ The nominal row is the same bench without mismatch.
 Seed     Cycles  Offset (mV)  Result
 =======  ======  ===========  ====================================
 nominal     101      -0.0556  within limits
-1           101      +0.0419  within limits
-2           101      +0.1172  within limits
-3           101      +0.0776  within limits
-4           101      -0.0363  within limits
-5           101      -0.0267  within limits
-6           101      +0.1519  within limits
-7           101      +0.0293  within limits
-8           101      +0.0051  within limits
-9           101      +0.2418  within limits
-10          101      +0.2002  within limits
+1           101      +0.0424  within limits
+2           101      +0.1180  within limits
+3           101      +0.0764  within limits
+4           101      -0.0354  within limits
+5           101      -0.0261  within limits
+6           101      +0.1509  within limits
+7           101      +0.0299  within limits
+8           101      +0.0042  within limits
+9           101      -0.0655  within limits
+10          101      +0.1990  within limits
 =======  ======  ===========  ====================================
 
-Over the 10 seeds that printed an offset, the worst is +0.2418 mV, the mean
-+0.0802 mV and the standard deviation 0.0953 mV. Every seed kept its offset
+Over the 10 seeds that printed an offset, the worst is +0.1990 mV, the mean
++0.0494 mV and the standard deviation 0.0861 mV. Every seed kept its offset
 within 1 mV either way and calibrated within 256 cycles.

@@ -611,3 +611,22 @@ ss_hot, -1.8 % at ss_cold and -3.7 % at ff_cold (model bench, signoff sim,
 core extracted). The rising overshoot is still 20 to 30 mV larger in the model,
 since it keeps its full slew rate to about 1.6 V where the transistors slow
 down from about 1.3 V.
+
+Operating points and ramps lost in the first CI run
+---------------------------------------------------
+
+The first clean-clone CI run on the new netlists lost three runs, and signoff
+failed the rows that needed them.
+
+- Trim, ff_cold sample 13: code 000000 at 1.7 V failed its operating point
+  from the reset code's point, in the run of all codes and again alone, and
+  after every stepping fallback it stopped with 'timestep too small' at iref.
+  The same point with 1 TOhm from every node to ground converged at once,
+  and the nodes that moved were the parked slicer's floating inner nodes. A
+  level that fails alone is now tried once more from the same code's point
+  at the nearest level, with that shunt, which moved vout - vin by 0.9 uV on
+  a point that converges without it. All 13 samples at ff_cold then ran.
+- Idle, tt sample 7 and ff_cold sample 1: the 3 us run with steps of up to
+  10 ns stopped with 'timestep too small' at iref 0.4 us into the supply
+  ramp. The run keeps its 1 ns step, which passed both samples, and the
+  figure at tt is unchanged (357.57 uA).

@@ -10,6 +10,7 @@ from tarcab.waveform import value_at
 SEARCH_LEVELS = (0.2, 1.7)  # V, the two ends where a calibration may run
 DECISION_TRIALS = 8  # transients allowed to bracket one decision threshold
 HINT_TEMPERATURE = 27.0  # C, where the shared operating-point hints were made
+SHUNT = ".option rshunt=1e12"  # last resort for an operating point that does not converge
 
 # The FSM's synchroniser holds the slicer output as sampled five clock periods
 # after COMPARE rises, so that is when a transient's decision is read.
@@ -124,12 +125,26 @@ def solve_levels(bench, name, code, levels, bases, images, temperature=None):
     except DriftError:
         if len(levels) == 1:
             raise
-    solutions = []
+    solutions, failures = {}, {}
     for level in levels:
-        [solution] = bench.solve(f"{name}_{level_name(level)}", code, nodesets(bases[level], code, images),
-                                 [(level, temperature)])
-        solutions.append(solution)
-    return solutions
+        try:
+            [solutions[level]] = bench.solve(f"{name}_{level_name(level)}", code,
+                                             nodesets(bases[level], code, images), [(level, temperature)])
+        except DriftError as error:
+            failures[level] = error
+
+    # A level that still fails is tried again from this code's own point at the
+    # nearest level that converged, with 1 TOhm from every node to ground. One
+    # sample at ff_cold needed it at 1.7 V, where Newton wandered on the parked
+    # slicer's floating nodes. The shunt moved vout - vin by 0.9 uV on a point
+    # that converges without it.
+    for level, error in failures.items():
+        if not solutions:
+            raise error
+        nearest = min(solutions, key=lambda solved: abs(solved - level))
+        hints = nodesets(solutions[nearest], code, images) + [SHUNT]
+        [solutions[level]] = bench.solve(f"{name}_{level_name(level)}_shunt", code, hints, [(level, temperature)])
+    return [solutions[level] for level in levels]
 
 
 def measure_static(bench, temperature=None):

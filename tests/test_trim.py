@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tarcab.drift import RESET_CODE, DriftError
+from tarcab.drift import LEVELS, RESET_CODE, DriftError, shifter_images
 from tarcab.drift import check_logic
 from tarcab.trim import (LOGIC_NODES, bracket_threshold, code_from_levels, expected_code, first_positive_code,
                          level_name, model_parameters, read_decision, read_final, start_point, trim_offset,
@@ -230,3 +230,41 @@ def test_trimmed_offsets_once_for_each_code(merged_fails):
     assert list(trimmed) == [0b100111, 0b100110]
     assert trimmed[0b100110][1.7] == pytest.approx(linear_offset(0b100110) + 0.17e-3)
     assert bench.runs == ["after"] + (["after_39", "after_38"] if merged_fails else [])
+
+
+class FailingLevelBench(StaticBench):
+    """A bench on which the named runs fail, as an operating point that does not converge."""
+
+    def __init__(self, failing):
+        super().__init__()
+        self.failing = set(failing)
+
+    def solve(self, name, code, hints, points):
+        self.runs.append(name)
+        self.hints = hints
+        if name in self.failing:
+            raise DriftError(f"{name}: no operating point written")
+        return [self.point(code, level) for level, _ in points]
+
+
+def test_level_that_fails_alone_is_solved_from_its_nearest_level():
+    from tarcab.trim import solve_levels
+
+    bench = FailingLevelBench(["code_00", "code_00_170"])
+    bases = {level: bench.point(RESET_CODE, level) for level in LEVELS}
+    images = shifter_images(bases[0.2], RESET_CODE)
+    solved = solve_levels(bench, "code_00", 0, list(LEVELS), bases, images)
+    assert [point["vin"] for point in solved] == list(LEVELS)
+    assert solved[2]["vout"] == pytest.approx(1.7 + linear_offset(0) + 0.17e-3)
+    assert bench.runs == ["code_00", "code_00_020", "code_00_095", "code_00_170", "code_00_170_shunt"]
+    assert bench.hints[-1] == ".option rshunt=1e12"
+    assert ".nodeset v(vin)=0.95" in bench.hints
+
+
+def test_levels_that_all_fail_fail_the_search():
+    from tarcab.trim import solve_levels
+
+    bench = FailingLevelBench(["code_00", "code_00_020", "code_00_095", "code_00_170"])
+    bases = {level: bench.point(RESET_CODE, level) for level in LEVELS}
+    with pytest.raises(DriftError, match="code_00_020"):
+        solve_levels(bench, "code_00", 0, list(LEVELS), bases, shifter_images(bases[0.2], RESET_CODE))

@@ -20,9 +20,12 @@ translinear loops that set its quiescent current. Miller capacitors of
 
 A second PMOS pair with a tail current I_1 = 20 uA shares the input pair's
 gates. It is off for small signals, because dead-zone rectifiers on its
-drains sink I_1/2 plus 0.1 I_1 each. During a large step one side of the pair
-takes the whole tail, and the current above the dead zone is mirrored M = 7
-times into the fold node that charges the Miller capacitor. This is the
+drains sink I_1/2 plus 0.1 I_1 (rising side) and plus 0.225 I_1 (falling
+side). During a large step one side of the pair takes the whole tail, and
+the current above the dead zone is mirrored M = 7 times into the fold node
+that charges the Miller capacitor. On the falling edge one more copy of that
+current drains fold_r, where the input tail's charge lands, so the gn
+cascode keeps conducting and the step undershoots by 68 mV at most. This is the
 slew-rate enhancement of "A Class AB Operational Transconductance Amplifier
 (OTA) with a Slew-Rate Enhancement (SRE) Auxiliary Circuit" (Li, Luo and
 Wei, Section III.A), which lifts the slew rate from I_tail/Cc towards
@@ -339,7 +342,7 @@ Results
 -------
 
 Each row is judged by the sign-off run of the buffer's configuration, and
-every figure here is from the clean-clone CI run of commit 03ba5a8.
+every figure here is from the clean-clone CI run of commit 9d9b1ab.
 Typical values are those at tt, over the input levels or samples where a row
 has them. Worst values are over the four corners and, where a row has them, over the input
 levels 0.2, 0.95 and 1.7 V. The mismatch column gives the statistic over the
@@ -367,15 +370,15 @@ Binding rows
      - core extracted
    * - Unity-gain bandwidth into 5 pF
      - at least 10 MHz
-     - 19.3 to 20.1 MHz
+     - 19.2 to 20.1 MHz
      - 14.2 MHz (ss_hot, vcm 0.2 V)
      -
      - core extracted
    * - Phase margin into 5 pF
      - at least 55 deg
-     - 63.5 to 65.1 deg
-     - 60.7 deg (ff_cold, vcm 0.95 V)
-     - 10 samples: least 60.1 deg (ff_cold, vcm 0.2 V)
+     - 63.5 to 65.0 deg
+     - 60.6 deg (ff_cold, vcm 0.95 V)
+     - 10 samples: least 59.6 deg (ff_cold, vcm 0.2 V)
      - core extracted
    * - Slew rate, rising, 20 to 80 percent of 0.2 to 1.7 V
      - at least 20 V/us
@@ -385,27 +388,27 @@ Binding rows
      - core extracted
    * - Slew rate, falling, 80 to 20 percent of 1.7 to 0.2 V
      - at least 20 V/us
-     - 58.1 V/us
-     - 50.0 V/us (ss_cold)
+     - 49.6 V/us
+     - 41.2 V/us (ss_cold)
      -
      - core extracted
    * - Settling of the rising step to 1 mV
      - at most 250 ns
      - 76.4 ns
-     - 88.8 ns (ss_hot)
+     - 89.1 ns (ss_hot)
      -
      - core extracted
    * - Settling of the falling step to 1 mV
      - at most 250 ns
-     - 91.7 ns
-     - 96.4 ns (ff_cold)
+     - 77.0 ns
+     - 91.5 ns (ss_hot)
      -
      - core extracted
    * - Offset after trim, 30 samples
      - within 1 mV
-     - -0.096 to 0.270 mV
+     - -0.095 to 0.222 mV
      - 0.316 mV (ss_hot)
-     - every sample at every corner: -0.223 to 0.316 mV
+     - every sample at every corner: -0.269 to 0.316 mV
      - model, with pre-trim offsets, trim steps and decision thresholds from the extracted core
    * - Calibration cycles, transistors with logic
      - at most 256
@@ -415,20 +418,20 @@ Binding rows
      - core extracted, FSM in RTL
    * - Settling of the slower step after calibration, transistors with logic
      - at most 250 ns
-     - 92.1 ns
-     - 97.3 ns (ff_cold)
+     - 86.3 ns
+     - 91.7 ns (ss_hot)
      -
      - core extracted, FSM in RTL
    * - Supply current at rest, 3.3 V, 27 C
      - at most 500 uA
      - 357.6 uA
      - tt only
-     - 10 samples: 339.6 to 373.2 uA
+     - 10 samples: 335.2 to 364.7 uA
      - core extracted
    * - Model settling time against the transistors, slower edge
      - within 15 %
-     - -2.3 %
-     - -6.1 % (ff_cold)
+     - -3.1 %
+     - -3.7 % (ff_cold)
      -
      - model against core extracted
    * - Failures of the logic bench around the model
@@ -476,9 +479,9 @@ Stretch rows
      - Source
    * - Offset after trim, 30 samples
      - within 0.5 mV
-     - -0.096 to 0.270 mV
+     - -0.095 to 0.222 mV
      - 0.316 mV (ss_hot)
-     - every sample at every corner: -0.223 to 0.316 mV
+     - every sample at every corner: -0.269 to 0.316 mV
      - model, with pre-trim offsets, trim steps and decision thresholds from the extracted core
    * - Slew rate, rising
      - at least 40 V/us
@@ -488,8 +491,8 @@ Stretch rows
      - core extracted
    * - Slew rate, falling
      - at least 40 V/us
-     - 58.1 V/us
-     - 50.0 V/us (ss_cold)
+     - 49.6 V/us
+     - 41.2 V/us (ss_cold)
      -
      - core extracted
 
@@ -510,9 +513,9 @@ Reported figures
      - 30 samples
      - core extracted
    * - COMPARE decision threshold, vout - vin in TRACK above which COMPARE decides high
-     - 0.023 to 0.422 mV
+     - 0.023 to 0.386 mV
      - 0.500 mV (ss_hot, vin 0.2 V)
-     - 30 samples: -0.026 to 0.500 mV over the corners
+     - 30 samples: -0.036 to 0.500 mV over the corners
      - core extracted
    * - Offset drift at 0 C after a 27 C trim
      - -0.143 to 0.140 mV
@@ -520,7 +523,7 @@ Reported figures
      - 30 samples at tt
      - core extracted
    * - Offset drift at 105 C after a 27 C trim
-     - -0.515 to 0.501 mV
+     - -0.515 to 0.502 mV
      -
      - 30 samples at tt
      - core extracted
@@ -531,7 +534,7 @@ Reported figures
      - core extracted
    * - Output noise, 1 Hz to 1 GHz, from .noise
      - 203.5 uV rms
-     - 215.6 uV rms (ss_hot)
+     - 215.7 uV rms (ss_hot)
      -
      - core extracted
    * - Slew rate without the SRE pair, rising and falling
@@ -539,19 +542,29 @@ Reported figures
      - tt only
      -
      - core extracted
-   * - Overshoot of the rising and the falling step
-     - 46.6 and 166.8 mV
-     - 73.5 and 180.4 mV (ff_cold)
+   * - Overshoot of the rising and the falling step, at most 110 and 120 mV
+     - 47.1 and 46.5 mV
+     - 74.0 and 68.1 mV (ff_cold), against a 60 mV goal on the falling step
+     -
+     - core extracted
+   * - Kick into vin during a step, at most 140 mV
+     - 92.8 mV
+     - 100.1 mV (ff_cold), against a 50 mV goal
+     -
+     - core extracted
+   * - Phase margin into 0.2 pF, between acquisitions, at least 55 deg
+     - 75.9 to 77.4 deg
+     - 72.9 deg (ff_cold, vcm 0.2 V)
      -
      - core extracted
    * - Largest vin - vsrc during calibration, which the source must tolerate
-     - 140.8 mV
-     - 173.7 mV (ff_cold)
+     - 140.5 mV
+     - 171.3 mV (ff_cold)
      -
      - core extracted
-   * - Largest gate-source or gate-drain voltage of the output pair and the switches
-     - 3.44 V
-     - 3.74 V (ff_cold)
+   * - Largest gate-source or gate-drain voltage of the output pair and the switches, against 3.6 V
+     - 3.31 V
+     - 3.61 V (ff_cold), open
      -
      - core extracted
    * - Supply current disabled (en low, or vddd absent)

@@ -73,56 +73,57 @@ cal_done, and the next enable calibrates again.
 
 ## Results
 
-Every figure below is from one clean-clone CI run of commit 03ba5a8
-(`bash .ci/run`, 1670 s on this machine, SIGNOFF PASS for both
-configurations), one `signoff run signoff/tarcab.toml` with one run per
-bench, corner, vcm and sample. In every
-transistor bench the core (input pair, SRE pair and trim DAC) is simulated
-from its drawn layout, extracted, and every other block from its schematic,
-which the Netlist column calls "core extracted". Corners are tt (3.3 V,
-27 C), ss_hot (ss, 3.0 V, 105 C), ss_cold (ss, 3.0 V, 0 C) and ff_cold (ff,
-3.6 V, 0 C). Rows with samples use 30 (drift, trim) or 10 fixed mismatch
-seeds, and the Range column spans the corners, input levels and samples of
-each row. doc/datasheet.rst gives the same results with the typical values,
-the calibration sequence and the plots.
+Every figure below is from one clean-clone CI run of commit 9d9b1ab
+(`bash .ci/run`, 24.9 minutes of wall time and 171.7 CPU-minutes on this
+8-core machine, SIGNOFF PASS for both configurations), one
+`signoff run signoff/tarcab.toml` with one run per bench, corner, vcm and
+sample. In every transistor bench the core (input pair, SRE pair and trim
+DAC) is simulated from its drawn layout, extracted, and every other block
+from its schematic, which the Netlist column calls "core extracted". Corners
+are tt (3.3 V, 27 C), ss_hot (ss, 3.0 V, 105 C), ss_cold (ss, 3.0 V, 0 C) and
+ff_cold (ff, 3.6 V, 0 C). Rows with samples use 30 (drift, trim) or 10 fixed
+mismatch seeds, and the Range column spans the corners, input levels and
+samples of each row. doc/datasheet.rst gives the same results with the
+typical values, the calibration sequence and the plots.
 
 | Figure | Bench | Limit | Worst | Where | Range | Netlist |
 |---|---|---|---|---|---|---|
 | DC open-loop gain | openloop | at least 80 dB | 98.6 dB | ff_cold, vcm 0.2 V | 98.6 to 130.1 dB | core extracted |
-| Unity-gain bandwidth into 5 pF | loop | at least 10 MHz | 14.2 MHz | ss_hot, vcm 0.2 V | 14.2 to 24.3 MHz | core extracted |
-| Phase margin into 5 pF | loop | at least 55 deg | 60.7 deg | ff_cold, vcm 0.95 V | 60.7 to 69.1 deg | core extracted |
-| Phase margin, 10 mismatch samples | loop | at least 55 deg | 60.1 deg | ff_cold, vcm 0.2 V | 60.1 to 69.8 deg | core extracted |
+| Unity-gain bandwidth into 5 pF | loop | at least 10 MHz | 14.2 MHz | ss_hot, vcm 0.2 V | 14.2 to 24.4 MHz | core extracted |
+| Phase margin into 5 pF | loop | at least 55 deg | 60.6 deg | ff_cold, vcm 0.95 V | 60.6 to 69.0 deg | core extracted |
+| Phase margin into 5 pF, 10 mismatch samples | loop | at least 55 deg | 59.6 deg | ff_cold, vcm 0.2 V | 59.6 to 69.3 deg | core extracted |
+| Phase margin into 0.2 pF, between acquisitions | loop | at least 55 deg | 72.9 deg | ff_cold, vcm 0.2 V | 72.9 to 82.0 deg | core extracted |
 | Slew rate, rising | step | at least 20 V/us (40 stretch) | 41.3 V/us | ss_cold | 41.3 to 55.9 V/us | core extracted |
-| Slew rate, falling | step | at least 20 V/us (40 stretch) | 50.0 V/us | ss_cold | 50.0 to 66.7 V/us | core extracted |
-| Settling to 1 mV, rising | step | at most 250 ns | 88.8 ns | ss_hot | 76.4 to 88.8 ns | core extracted |
-| Settling to 1 mV, falling | step | at most 250 ns | 96.4 ns | ff_cold | 91.7 to 96.4 ns | core extracted |
-| Overshoot, rising step | step | reported | 73.5 mV | ff_cold | 16.7 to 73.5 mV | core extracted |
-| Overshoot, falling step | step | reported | 180.4 mV | ff_cold | 137.7 to 180.4 mV | core extracted |
-| Kick into vin during a step | step | reported | 116.8 mV | ff_cold | 78.3 to 116.8 mV | core extracted |
-| Offset after trim, 30 samples | trim | within 1 mV (0.5 stretch) | 0.316 mV | ss_hot | -0.223 to 0.316 mV | model with transistor inputs |
-| COMPARE decision threshold, 30 samples | trim | reported | 0.500 mV | ss_hot, vin 0.2 V | -0.026 to 0.500 mV | core extracted |
-| Model settling against the transistors, slower edge | model | within 15 % | -6.1 % | ff_cold | -6.1 to 1.5 % | model and core extracted |
+| Slew rate, falling | step | at least 20 V/us (40 stretch) | 41.2 V/us | ss_cold | 41.2 to 59.1 V/us | core extracted |
+| Settling to 1 mV, rising | step | at most 250 ns | 89.1 ns | ss_hot | 76.4 to 89.1 ns | core extracted |
+| Settling to 1 mV, falling | step | at most 250 ns | 91.5 ns | ss_hot | 77.0 to 91.5 ns | core extracted |
+| Overshoot, rising step | step | at most 110 mV | 74.0 mV | ff_cold | 17.0 to 74.0 mV | core extracted |
+| Undershoot, falling step | step | at most 120 mV (60 goal) | 68.1 mV | ff_cold | 29.3 to 68.1 mV | core extracted |
+| Kick into vin during a step | step | at most 140 mV (50 goal) | 100.1 mV | ff_cold | 78.4 to 100.1 mV | core extracted |
+| Offset after trim, 30 samples | trim | within 1 mV (0.5 stretch) | 0.316 mV | ss_hot | -0.269 to 0.316 mV | model with transistor inputs |
+| COMPARE decision threshold, 30 samples | trim | reported | 0.500 mV | ss_hot, vin 0.2 V | -0.036 to 0.500 mV | core extracted |
+| Model settling against the transistors, slower edge | model | within 15 % | -3.7 % | ff_cold | -3.7 to -1.6 % | model and core extracted |
 | Calibration cycles, transistors with logic | system | at most 256 | 101 | every corner | 101 | core extracted |
-| Settling of the slower step after calibration | system | at most 250 ns | 97.3 ns | ff_cold | 91.9 to 97.3 ns | core extracted |
+| Settling of the slower step after calibration | system | at most 250 ns | 91.7 ns | ss_hot | 80.5 to 91.7 ns | core extracted |
 | Offset after trim on transistors | system | within 1 mV | 0.122 mV | ff_cold | -0.056 to 0.122 mV | core extracted |
 | Largest vout - vin from cal_done to the step | system | within 1 mV | 0.122 mV | ff_cold | 0.028 to 0.122 mV | core extracted |
-| Largest vin - vsrc during calibration | system | reported | 174 mV | ff_cold | 112 to 174 mV | core extracted |
-| Inner node beyond a rail | system | at most 0.3 V | 0.257 V | ff_cold | 0.180 to 0.257 V | core extracted |
-| Largest gate-source or gate-drain voltage | system | reported | 3.74 V | ff_cold | 3.12 to 3.74 V | core extracted |
+| Largest vin - vsrc during calibration | system | reported | 171 mV | ff_cold | 111 to 171 mV | core extracted |
+| Inner node beyond a rail | system | at most 0.3 V | 0.223 V | ff_cold | 0.148 to 0.223 V | core extracted |
+| Largest gate-source or gate-drain voltage | system | at most 3.6 V, printed, open | 3.607 V | ff_cold | 3.005 to 3.607 V | core extracted |
 | Supply current at rest | idle | at most 500 uA | 358 uA | tt only | | core extracted |
-| Supply current at rest, 10 mismatch samples | idle | at most 500 uA | 373 uA | tt only | 340 to 373 uA | core extracted |
-| Spread of the supply current at rest (sigma over mean) | idle | reported | 0.032 | | 0.024 to 0.032 | core extracted |
+| Supply current at rest, 10 mismatch samples | idle | at most 500 uA | 365 uA | tt only | 335 to 365 uA | core extracted |
+| Spread of the supply current at rest (sigma over mean) | idle | reported | 0.027 | | 0.020 to 0.027 | core extracted |
 | Supply current disabled, en low | disabled | at most 8 uA | 5.8 uA | ff_cold | 2.3 to 5.8 uA | core extracted |
 | Supply current disabled, vddd absent | disabled | at most 8 uA | 5.8 uA | ff_cold | 2.3 to 5.8 uA | core extracted |
-| SRE mirror current at rest, 10 samples | sre_rest | at most 2 nA | 0.072 nA | ss_hot, vcm 0.2 V | | core extracted |
+| SRE mirror current at rest, 10 samples | sre_rest | at most 2 nA | 0.070 nA | ss_hot, vcm 0.2 V | | core extracted |
 | Offset before trim, three sigma of 30 samples | drift | reported | -5.50 mV | ff_cold | -5.50 to 4.90 mV | core extracted |
 | Trim code found at 27 C, 30 samples | drift | 1 to 62 | 16 | tt | 16 to 43 | core extracted |
-| Residual at 27 C with that code | drift | within 1 mV | -0.333 mV | tt | -0.333 to 0.005 mV | core extracted |
+| Residual at 27 C with that code | drift | within 1 mV | -0.334 mV | tt | -0.334 to 0.005 mV | core extracted |
 | Offset drift at 0 C after a 27 C trim | drift | reported | -0.143 mV | tt | -0.143 to 0.140 mV | core extracted |
-| Offset drift at 105 C after a 27 C trim | drift | reported | -0.515 mV | tt | -0.515 to 0.501 mV | core extracted |
+| Offset drift at 105 C after a 27 C trim | drift | reported | -0.515 mV | tt | -0.515 to 0.502 mV | core extracted |
 | Slew rate without the SRE pair, rising and falling | nosre | reported | 24.3 and 27.2 V/us | tt only | | core extracted |
 | Input-referred noise, 1 Hz to 10 MHz | noise | reported | 113.9 uV rms | ss_hot | 79.0 to 113.9 uV rms | core extracted |
-| Output noise, 1 Hz to 1 GHz | noise | reported | 215.6 uV rms | ss_hot | 181.5 to 215.6 uV rms | core extracted |
+| Output noise, 1 Hz to 1 GHz | noise | reported | 215.7 uV rms | ss_hot | 181.6 to 215.7 uV rms | core extracted |
 | Input-referred density at 1 kHz and 1 MHz | noise | reported | 238.7 and 34.8 nV/rtHz | ss_hot | 169.1 to 238.7, 24.2 to 34.8 | core extracted |
 | Failed checks of the logic bench, 1736 checks | logic | 0 | 0 | | | RTL with the model |
 | Unknown outputs after reset | logic | 0 | 0 | | | RTL in Icarus |
@@ -139,23 +140,65 @@ on each sample, and the COMPARE decision threshold from short transistor
 transients at the two codes around it. The FSM then calibrates the model
 with those figures, once with vin at 0.2 V and once at 1.7 V, and the offset
 after trim is the operating point at the code found, the worst of the three
-levels. The falling step undershoots by up to 180 mV at ff_cold, to about
-20 mV above ground, before it settles. During calibration vin is pushed up
-to 174 mV off its source through the 10 kOhm resistance around the COMPARE
-phases, so the source must tolerate that much back-drive. The drawn core
-signs off on its own (`signoff run signoff/tarcab_core.toml`: DRC, LVS,
-extraction and its DAC step of 50.1 nA at tt, ss_hot and ff_cold, SIGNOFF
-PASS in the same CI run). The flow's slack uses its one nominal RC
-extraction at both library corners.
+levels. During calibration vin is pushed up to 171 mV off its source through
+the 10 kOhm resistance around the COMPARE phases, so the source must tolerate
+that much back-drive. The drawn core signs off on its own (`signoff run
+signoff/tarcab_core.toml`: DRC, LVS, extraction and its DAC step of 50.1 nA
+at tt, ss_hot and ff_cold, SIGNOFF PASS in the same CI run). The flow's slack
+uses its one nominal RC extraction at both library corners.
 
-Runs outside CI, each recorded in doc/ with its commit: the crossings of
-process, supply and temperature (doc/crossings.rst, every row met, least gain
-86.6 dB at ff, 105 C, 3.6 V), the power-up orders (doc/power_up.rst, the
-calibration waits for ready in every order), the system bench over ten
-mismatch seeds (doc/system_seeds.rst, offset after trim -0.036 to +0.242 mV)
-and the SRE factor sweep (doc/m_sweep.rst). The first three were run with
-M = 5 and before the FSM waited in OFF while ready is low, and have not been
-run again since.
+Three figures stay on the open list with their best values. The largest gate
+voltage is 3.607 V at ff_cold, over the 3.6 V supply by dips of a few mV at
+the first COMPARE exit while vout sits on the rail. The falling step
+undershoots by 68 mV at ff_cold against a 60 mV goal, and the rising step
+kicks vin by up to 100 mV against a 50 mV goal. doc/design_notes.rst records
+the attempts behind each.
+
+### CPU time
+
+.ci/run prints its own CPU time (user and system time of every finished
+child) as its last line. The table gives the CPU-minutes of each bench in the
+same CI run, summed over its run folders by `python3 -m tarcab.cputime
+build/signoff/tarcab/spec`, which times each run from the creation of its
+log to its newest file. The planted faults' reruns are read the same way
+from build/signoff/tarcab/faults/NAME/run/spec.
+
+| Bench | Runs | CPU-minutes |
+|---|---|---|
+| trim | 120 | 85.3 |
+| system | 4 | 15.6 |
+| drift | 90 | 13.0 |
+| idle | 41 | 10.4 |
+| model | 4 | 8.3 |
+| loop | 144 | 7.4 |
+| step | 4 | 6.5 |
+| sre_rest | 120 | 4.0 |
+| logic | 1 | 2.7 |
+| disabled | 4 | 2.6 |
+| nosre | 1 | 1.6 |
+| flow | 1 | 1.0 |
+| noise | 4 | 0.5 |
+| openloop | 12 | 0.4 |
+| fault sre_sink_at_half_tail (model) | 4 | 8.2 |
+| fault logic_judged_bit_left_set (logic) | 1 | 2.9 |
+| fault small_miller_cap (loop) | 12 | 0.4 |
+| all benches and faults | 567 | 170.7 |
+
+A clean-clone run of f08414d, before the benches were made cheaper, took
+about 220 CPU-minutes of user time. The whole .ci/run now took 171.7
+CPU-minutes, so it would take about 86 minutes on a 2-core machine, inside the 120 minutes allowed but above the
+130 CPU-minute aim. That aim stays on the open list (doc/design_notes.rst,
+"CPU time of the sign-off benches"). About half of every trim run is its four
+COMPARE transients, which no cheaper form tried left unchanged.
+
+Runs outside CI, each recorded in doc/ with its commit, all on the same
+netlists as the CI run: the crossings of process, supply and temperature
+(doc/crossings.rst at 85fd352, every gating row met, least gain 86.7 dB at
+ff, 105 C, 3.6 V, largest undershoot 92.8 mV there), the power-up orders
+(doc/power_up.rst at 2089b7a, the calibration waits for ready in every
+order), the system bench over ten mismatch seeds (doc/system_seeds.rst at
+85fd352, offset after trim -0.066 to +0.199 mV) and the SRE factor sweep
+(doc/m_sweep.rst, run with the earlier rectifier sinks).
 
 Planted faults, each a patch to a copy that `signoff run` applies and must
 see fail: a Miller capacitor drawn too small (phase margin), a substrate tie
@@ -163,8 +206,9 @@ without its pSD in the core's layout (DRC, in signoff/tarcab_core.toml),
 rectifier sinks drawn at half the SRE tail (model settling) and a decision
 that clears the new trial bit instead of the judged one (logic bench).
 
-signoff/pending lists what is not built or not met, which CI prints. It now
-holds only finds in the shared tool notes, which the project cannot edit.
+signoff/pending lists what is not built or not met, which CI prints: the
+specification's later work (load classes and background recalibration), the
+three figures above and the CPU aim.
 
 ## Use
 

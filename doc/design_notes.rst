@@ -581,6 +581,15 @@ entry, and its edge kicked fb_b 0.279 V below ground at ff_cold, against the
   about 36 s of CPU per run and the drift bench about 9 s (tt, sample 1).
   The four COMPARE transients remain about half of every trim run.
 
+The clean-clone CI run of 9d9b1ab took 171.7 CPU-minutes, against about 220
+at f08414d, and 24.9 minutes of wall time on 8 cores. The trim bench took
+85.3 of them, the system bench 15.6, drift 13.0 and idle 10.4 (its 1 ns steps
+cost 5.5 CPU-minutes more than the 10 ns steps that lost two samples). The
+three rounds above, the cheaper idle and model runs, the merged operating
+points, and the larger maximum steps that moved the decision transients,
+leave the 130 CPU-minute aim missed by about 40 CPU-minutes, and it stays
+on the open list.
+
 Model settled a ring lobe later
 -------------------------------
 

@@ -174,11 +174,12 @@ def measure_static(bench, temperature=None):
         solved_codes = bench.solve_codes("codes", plan, switched_nodesets(rest.get(LEVELS[0], start), images))
         rest = rest or dict(zip(others, solved_codes[RESET_CODE]))
     except DriftError:
+        solved_codes = None
         rest = rest or reset_code_rest()
-        bases = {**rest, first: start}
+    bases = {**rest, first: start}
+    if solved_codes is None:
         solved_codes = {code: solve_levels(bench, f"code_{code:02d}", code, LEVELS, bases, images, temperature)
                         for code in flips}
-    bases = {**rest, first: start}
 
     solutions = {(RESET_CODE, level): solution for level, solution in bases.items()}
     by_level = {level: {RESET_CODE: offset(bases[level])} for level in LEVELS}

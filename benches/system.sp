@@ -34,14 +34,12 @@ XCdone cal_done 0 cparasitic c=5f
 * calibration cycles, trimmed offset, settling and node extremes come from the written waveform, in system_post.py
 .control
 set num_threads=1
-save vsrc vin vout clk rst_n cal_done vdda xdut.bias_en xdut.vinn xdut.gp xdut.gn xdut.cpi xdut.cpo
-+ xdut.cni xdut.cno xdut.fold_l xdut.fold_r xdut.xslicer.s2 xdut.xslicer.d1 xdut.xslicer.d2
-+ xdut.xslicer.tail xdut.xsh_bias.a xdut.xsh_bias.b xdut.xsh_slicer.a xdut.xsh_slicer.b
-+ xdut.xsh_compare.a xdut.xsh_compare.b xdut.xsh_trim0.a xdut.xsh_trim0.b xdut.xsh_trim1.a
-+ xdut.xsh_trim1.b xdut.xsh_trim2.a xdut.xsh_trim2.b xdut.xsh_trim3.a xdut.xsh_trim3.b
-+ xdut.xsh_trim4.a xdut.xsh_trim4.b xdut.xsh_trim5.a xdut.xsh_trim5.b xdut.xswitch.fb
-+ xdut.xswitch.fb_b xdut.xswitch.sh xdut.xswitch.sh_b xdut.xswitch.mi xdut.xswitch.mi_b
+* every circuit node, for the stress figures over every device; the PSP
+* devices' own internal nodes are left out
+save all nointernals
 run
+set filetype=binary
+write system.raw
 set wr_singlescale
 set wr_vecnames
 wrdata system.txt v(vsrc) v(vin) v(vout) v(clk) v(rst_n) v(cal_done) v(vdda) v(xdut.bias_en)

@@ -31,7 +31,8 @@ XCdone cal_done 0 cparasitic c=5f
 .tran 1n {step_at+2.4u} uic
 
 * MEASURES
-* calibration cycles, trimmed offset, settling and node extremes come from the written waveform, in system_post.py
+* calibration cycles, trimmed offset, settling and the stress over every device come from
+* the written waveform, in system_post.py
 .control
 set num_threads=1
 * every circuit node, for the stress figures over every device; the PSP
@@ -40,16 +41,5 @@ save all nointernals
 run
 set filetype=binary
 write system.raw
-set wr_singlescale
-set wr_vecnames
-wrdata system.txt v(vsrc) v(vin) v(vout) v(clk) v(rst_n) v(cal_done) v(vdda) v(xdut.bias_en)
-+ v(xdut.vinn) v(xdut.gp) v(xdut.gn) v(xdut.cpi) v(xdut.cpo) v(xdut.cni) v(xdut.cno) v(xdut.fold_l)
-+ v(xdut.fold_r) v(xdut.xslicer.s2) v(xdut.xslicer.d1) v(xdut.xslicer.d2) v(xdut.xslicer.tail)
-+ v(xdut.xsh_bias.a) v(xdut.xsh_bias.b) v(xdut.xsh_slicer.a) v(xdut.xsh_slicer.b)
-+ v(xdut.xsh_compare.a) v(xdut.xsh_compare.b) v(xdut.xsh_trim0.a) v(xdut.xsh_trim0.b)
-+ v(xdut.xsh_trim1.a) v(xdut.xsh_trim1.b) v(xdut.xsh_trim2.a) v(xdut.xsh_trim2.b)
-+ v(xdut.xsh_trim3.a) v(xdut.xsh_trim3.b) v(xdut.xsh_trim4.a) v(xdut.xsh_trim4.b)
-+ v(xdut.xsh_trim5.a) v(xdut.xsh_trim5.b) v(xdut.xswitch.fb) v(xdut.xswitch.fb_b) v(xdut.xswitch.sh)
-+ v(xdut.xswitch.sh_b) v(xdut.xswitch.mi) v(xdut.xswitch.mi_b)
 .endc
 .end

@@ -5,40 +5,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from tarcab.stress import StressError, netlist_of, read_raw  # noqa: E402
 from tarcab.system import system_figures  # noqa: E402
-from tarcab.waveform import WaveformError, read_wrdata  # noqa: E402
+from tarcab.waveform import WaveformError  # noqa: E402
 
-INNER_NODES = ("v(xdut.vinn)", "v(xdut.gp)", "v(xdut.gn)", "v(xdut.cpi)", "v(xdut.cpo)",
-               "v(xdut.cni)", "v(xdut.cno)", "v(xdut.fold_l)", "v(xdut.fold_r)",
-               "v(xdut.xslicer.s2)", "v(xdut.xslicer.d1)", "v(xdut.xslicer.d2)", "v(xdut.xslicer.tail)")
-SHIFTERS = ("bias", "slicer", "compare", "trim0", "trim1", "trim2", "trim3", "trim4", "trim5")
-SHIFTER_NODES = tuple(f"v(xdut.xsh_{name}.{side})" for name in SHIFTERS for side in ("a", "b"))
-SWITCH_GATES = tuple(f"v(xdut.xswitch.{name})" for name in ("fb", "fb_b", "sh", "sh_b", "mi", "mi_b"))
-STRESS_NODES = ("v(vout)",) + INNER_NODES + SHIFTER_NODES + SWITCH_GATES
-COLUMNS = (("time", "v(vsrc)", "v(vin)", "v(vout)", "v(clk)", "v(rst_n)", "v(cal_done)", "v(vdda)",
-            "v(xdut.bias_en)") + INNER_NODES + SHIFTER_NODES + SWITCH_GATES)
-
-# gate, then the two channel nodes, of the output pair and every switch on the signal path
-DEVICES = {
-    "xclassab.xmop": ("xdut.gp", "vdda", "vout"),
-    "xclassab.xmon": ("xdut.gn", "vss", "vout"),
-    "xswitch.xmfbn": ("xdut.xswitch.fb", "vout", "xdut.vinn"),
-    "xswitch.xmfbp": ("xdut.xswitch.fb_b", "vout", "xdut.vinn"),
-    "xswitch.xmshn": ("xdut.xswitch.sh", "vin", "xdut.vinn"),
-    "xswitch.xmshp": ("xdut.xswitch.sh_b", "vin", "xdut.vinn"),
-    "xswitch.xmgpn": ("xdut.xswitch.mi", "xdut.gp", "xdut.cpi"),
-    "xswitch.xmgpp": ("xdut.xswitch.mi_b", "xdut.gp", "xdut.cpi"),
-    "xswitch.xmopn": ("xdut.xswitch.mi", "vout", "xdut.cpo"),
-    "xswitch.xmopp": ("xdut.xswitch.mi_b", "vout", "xdut.cpo"),
-    "xswitch.xmgnn": ("xdut.xswitch.mi", "xdut.gn", "xdut.cni"),
-    "xswitch.xmgnp": ("xdut.xswitch.mi_b", "xdut.gn", "xdut.cni"),
-    "xswitch.xmonn": ("xdut.xswitch.mi", "vout", "xdut.cno"),
-    "xswitch.xmonp": ("xdut.xswitch.mi_b", "vout", "xdut.cno"),
-    "xswitch.xmcpn": ("xdut.xswitch.sh", "xdut.cpi", "xdut.cpo"),
-    "xswitch.xmcpp": ("xdut.xswitch.sh_b", "xdut.cpi", "xdut.cpo"),
-    "xswitch.xmcnn": ("xdut.xswitch.sh", "xdut.cni", "xdut.cno"),
-    "xswitch.xmcnp": ("xdut.xswitch.sh_b", "xdut.cni", "xdut.cno"),
-}
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
@@ -47,11 +17,13 @@ def main():
         print("system_post: SIGNOFF_DIR and SIGNOFF_VDDD must be set", file=sys.stderr)
         return 2
     try:
-        trace = read_wrdata(Path(folder) / "system.txt", COLUMNS)
-        figures = system_figures(trace, float(vddd), STRESS_NODES, DEVICES)
-    except WaveformError as error:
+        devices, nets = netlist_of(folder, "tarcab_analog")
+        trace = read_raw(Path(folder) / "system.raw")
+        figures = system_figures(trace, float(vddd), devices, nets)
+    except (WaveformError, StressError) as error:
         print(f"system_post: {error}", file=sys.stderr)
         return 1
+    print(f"system_post: {len(devices)} MOS and {len(nets)} nets of tarcab_analog read", file=sys.stderr)
     for name, value in figures.items():
         if isinstance(value, str):
             print(f"system_post: {name} is {value}", file=sys.stderr)

@@ -1,8 +1,9 @@
-"""Figures of the system bench: calibration cycles, trimmed offset, settling and node extremes."""
+"""Figures of the system bench: calibration cycles, trimmed offset, settling, the bias enable and stress."""
 
 import numpy as np
 
 from tarcab.measure import find_edges, measure_step
+from tarcab.stress import stress_figures
 from tarcab.waveform import WaveformError, check_trace, crossings
 
 # The offset is averaged over the quiet time between cal_done and the first step,
@@ -78,56 +79,47 @@ def largest_gap(time, first, second, start, stop):
     return float(np.max(np.abs(first[window] - second[window])))
 
 
-def node(trace, name):
-    if name == "vss":
-        return np.zeros_like(trace["time"])
-    return trace[f"v({name})"]
-
-
-def gate_stress(trace, devices, start):
-    """Largest |Vg - Vs| or |Vg - Vd| in V over the listed devices from start on.
-
-    devices maps a device name to its gate node and its two channel nodes.
-    """
-    time = trace["time"]
+def enable_figures(time, iref, ready, start, logic_high):
+    """Lowest iref pin voltage in V and the time in ns that ready is low, from the rise of bias_en on."""
+    time, iref = check_trace(time, iref)
+    time, ready = check_trace(time, ready)
     window = time >= start
-    worst, where = 0.0, ""
-    for device, (gate, *channel) in devices.items():
-        for terminal in channel:
-            value = float(np.max(np.abs(node(trace, gate)[window] - node(trace, terminal)[window])))
-            if value > worst:
-                worst, where = value, device
-    return worst, where
+    if np.count_nonzero(window) < 2:
+        raise WaveformError(f"fewer than two samples after {start:.6g} s")
+    spans = np.diff(time[window])
+    low = ready[window][:-1] < 0.5 * logic_high
+    return float(np.min(iref[window])), float(np.sum(spans[low]) * 1e9)
 
 
-def system_figures(trace, logic_high, stress_nodes, devices):
+def system_figures(trace, logic_high, devices, nets):
+    """Figures of one system run from its vectors, keyed by node name, and the netlist's MOS and nets."""
     time = trace["time"]
-    cycles, done_at, release = calibration_cycles(time, trace["v(clk)"], trace["v(rst_n)"], trace["v(cal_done)"],
-                                                  logic_high)
-    offset = trimmed_offset(time, trace["v(vsrc)"], trace["v(vin)"], trace["v(vout)"], done_at)
+    cycles, done_at, release = calibration_cycles(time, trace["clk"], trace["rst_n"], trace["cal_done"], logic_high)
+    offset = trimmed_offset(time, trace["vsrc"], trace["vin"], trace["vout"], done_at)
 
     after = time > done_at
-    first_edge = find_edges(time[after], trace["v(vsrc)"][after])[0]
-    steps = measure_step(time[after], trace["v(vsrc)"][after], trace["v(vout)"][after])
+    first_edge = find_edges(time[after], trace["vsrc"][after])[0]
+    steps = measure_step(time[after], trace["vsrc"][after], trace["vout"][after])
 
-    supply = trace["v(vdda)"]
-    start = bias_rise(time, trace["v(xdut.bias_en)"], supply, done_at)
-    window = time >= start
-    stacked = np.vstack([trace[name][window] for name in stress_nodes])
-    gate, gate_device = gate_stress(trace, devices, start)
-    return {
+    start = bias_rise(time, trace["xdut.bias_en"], trace["vdda"], done_at)
+    stress = stress_figures(trace, devices, nets, "vdda", start)
+    iref_min, ready_low = enable_figures(time, trace["iref"], trace["ready_d"], start, logic_high)
+    figures = {
         "cal_cycles": cycles,
         "cal_done_us": done_at * 1e6,
         "offset_after_mv": offset * 1e3,
-        "done_error_mv": largest_gap(time, trace["v(vout)"], trace["v(vin)"], done_at, first_edge.start) * 1e3,
-        "vin_backdrive_mv": largest_gap(time, trace["v(vin)"], trace["v(vsrc)"], release, done_at) * 1e3,
+        "done_error_mv": largest_gap(time, trace["vout"], trace["vin"], done_at, first_edge.start) * 1e3,
+        "vin_backdrive_mv": largest_gap(time, trace["vin"], trace["vsrc"], release, done_at) * 1e3,
         "settle_rise_ns": steps["settle_rise_ns"],
         "settle_fall_ns": steps["settle_fall_ns"],
         "settle_ns": max(steps["settle_rise_ns"], steps["settle_fall_ns"]),
         "bias_on_us": start * 1e6,
-        "node_max_v": float(np.max(stacked)),
-        "node_min_v": float(np.min(stacked)),
-        "rail_excess_v": float(max(np.max(stacked - supply[window]), np.max(-stacked))),
-        "gate_max_v": gate,
-        "gate_max_device": gate_device,
+        "iref_min_v": iref_min,
+        "ready_low_ns": ready_low,
     }
+    for key, name in (("gate", "gate_max"), ("rail", "rail_excess"), ("junction", "junction_forward")):
+        worst = stress[key]
+        figures[f"{name}_v"] = worst.value
+        figures[f"{name}_at_us"] = worst.time * 1e6
+        figures[f"{name}_where"] = f"{worst.where} ({worst.how})"
+    return figures

@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
-from tarcab.system import bias_rise, calibration_cycles, gate_stress, largest_gap, system_figures, trimmed_offset
+from tarcab.stress import Device
+from tarcab.system import (bias_rise, calibration_cycles, enable_figures, largest_gap, system_figures,
+                           trimmed_offset)
 from tarcab.waveform import WaveformError
 
 PERIOD = 250e-9
@@ -81,19 +83,22 @@ def system_trace():
     falling = time >= 9.5e-6
     top = 1.7 - 1.5 * np.exp(-(9.5e-6 - 7e-6) / tau_rise)
     vout[falling] = 0.2 + (top - 0.2) * np.exp(-(time[falling] - 9.5e-6) / tau_fall)
-    trace = {"time": time, "v(clk)": clock, "v(rst_n)": reset_n, "v(cal_done)": cal_done,
-             "v(vsrc)": source, "v(vin)": vin, "v(vout)": vout, "v(x)": vout + 0.3,
-             "v(vdda)": np.full_like(time, 1.9),
-             "v(xdut.bias_en)": np.where(time >= 0.5e-6, 1.9, 0.0)}
+    # iref dips to 0.4 V and ready falls for 50 ns after bias_en rises at 0.5 us
+    enable = (time >= 0.5e-6) & (time < 0.55e-6)
+    trace = {"time": time, "clk": clock, "rst_n": reset_n, "cal_done": cal_done,
+             "vsrc": source, "vin": vin, "vout": vout, "x": vout + 0.3,
+             "vdda": np.full_like(time, 1.9),
+             "xdut.bias_en": np.where(time >= 0.5e-6, 1.9, 0.0),
+             "iref": np.where(enable, 0.4, 0.7), "ready_d": np.where(enable, 0.0, VDDD)}
     return trace
 
 
-DEVICES = {"output": ("x", "vdda", "vout")}
+DEVICES = [Device("output", "p", "vout", "x", "vdda", "vdda")]
 
 
 def test_system_figures_take_the_slower_edge():
     trace = system_trace()
-    figures = system_figures(trace, VDDD, ("v(vout)", "v(x)"), DEVICES)
+    figures = system_figures(trace, VDDD, DEVICES, {"vout", "x", "vdda"})
     assert figures["cal_cycles"] == 16
     assert figures["done_error_mv"] == pytest.approx(0.0, abs=1e-9)
     assert figures["vin_backdrive_mv"] == pytest.approx(0.0, abs=1e-9)
@@ -101,19 +106,31 @@ def test_system_figures_take_the_slower_edge():
     assert figures["settle_fall_ns"] > figures["settle_rise_ns"]
     assert figures["settle_ns"] == figures["settle_fall_ns"]
     assert figures["settle_fall_ns"] == pytest.approx(35 * np.log(1.5 / 1e-3), rel=0.02)
-    assert figures["node_max_v"] == pytest.approx(2.0, abs=1e-3)
     assert figures["rail_excess_v"] == pytest.approx(0.1, abs=1e-3)
+    assert figures["rail_excess_where"] == "x (above the supply)"
     # x = vout + 0.3 against vdda = 1.9 V and against vout
     assert figures["gate_max_v"] == pytest.approx(1.9 - 0.5, abs=1e-3)
-    assert figures["gate_max_device"] == "output"
+    assert figures["gate_max_where"] == "output (gate to source)"
+    assert figures["iref_min_v"] == pytest.approx(0.4)
+    assert figures["ready_low_ns"] == pytest.approx(50, abs=1.5)
+
+
+def test_enable_figures_start_at_the_rise_of_bias_en():
+    trace = system_trace()
+    time = trace["time"]
+    trace["ready_d"] = np.where(time < 0.45e-6, 0.0, VDDD)
+    trace["iref"] = np.where(time < 0.45e-6, 0.0, 0.7)
+    assert enable_figures(time, trace["iref"], trace["ready_d"], 0.5e-6, VDDD) == (pytest.approx(0.7), 0.0)
+    with pytest.raises(WaveformError, match="fewer than two samples"):
+        enable_figures(time, trace["iref"], trace["ready_d"], 20e-6, VDDD)
 
 
 def test_rail_excess_sees_a_node_below_ground():
     trace = system_trace()
     time = trace["time"]
-    trace["v(x)"] = np.where(time > 3e-6, -0.25, 0.5)
-    trace["v(vdda)"] = np.full_like(time, 3.0)
-    figures = system_figures(trace, VDDD, ("v(vout)", "v(x)"), DEVICES)
+    trace["x"] = np.where(time > 3e-6, -0.25, 0.5)
+    trace["vdda"] = np.full_like(time, 3.0)
+    figures = system_figures(trace, VDDD, DEVICES, {"vout", "x"})
     assert figures["rail_excess_v"] == pytest.approx(0.25, abs=1e-6)
     assert figures["gate_max_v"] == pytest.approx(3.25, abs=1e-6)
 
@@ -121,8 +138,8 @@ def test_rail_excess_sees_a_node_below_ground():
 def test_rail_excess_window_starts_at_bias_en():
     trace = system_trace()
     time = trace["time"]
-    trace["v(x)"] = np.where(time < 0.4e-6, -0.6, 0.5)
-    figures = system_figures(trace, VDDD, ("v(vout)", "v(x)"), DEVICES)
+    trace["x"] = np.where(time < 0.4e-6, -0.6, 0.5)
+    figures = system_figures(trace, VDDD, DEVICES, {"vout", "x"})
     assert figures["rail_excess_v"] < 0.0
 
 
@@ -144,12 +161,3 @@ def test_largest_gap_keeps_to_its_window():
     assert largest_gap(time, first, second, 0.4e-6, 1e-6) == pytest.approx(0.0)
     with pytest.raises(WaveformError):
         largest_gap(time, first, second, 2e-6, 3e-6)
-
-
-def test_gate_stress_names_the_worst_device():
-    time = np.arange(0.0, 1e-6, 1e-9)
-    trace = {"time": time, "v(g1)": np.full_like(time, 3.0), "v(g2)": np.full_like(time, 3.4),
-             "v(a)": np.full_like(time, 0.5), "v(b)": np.full_like(time, 3.3)}
-    worst, device = gate_stress(trace, {"one": ("g1", "a", "b"), "two": ("g2", "vss", "b")}, 0.0)
-    assert device == "two"
-    assert worst == pytest.approx(3.4)

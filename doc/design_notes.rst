@@ -639,3 +639,54 @@ failed the rows that needed them.
   10 ns stopped with 'timestep too small' at iref 0.4 us into the supply
   ramp. The run keeps its 1 ns step, which passed both samples, and the
   figure at tt is unchanged (357.57 uA).
+
+Stress figures missed most of the netlist
+-----------------------------------------
+
+The gate-voltage and rail-excess rows read a hand-made list of nodes and of
+the output pair and signal switches, and reported 3.607 V and 0.223 V at
+ff_cold. The system bench now saves every circuit node (``save all
+nointernals``) into a binary raw file, and tarcab/stress.py takes every MOS
+of tarcab_analog with its four terminals from the simulated netlist (run.sp
+and cells.spice of the run, the extracted core included). It reports the
+largest gate-to-source or gate-to-drain voltage, the largest excursion of any
+net beyond either rail, and the largest forward bias of a source or drain
+junction to its body or of an n-well to the substrate, each with its device
+or node and its moment, from the rise of bias_en to the end of the run.
+
+On the netlists of 138db48 (signoff sim of the system bench, core extracted)
+the wider reading gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gate
+     - Rail excess
+     - Junction
+   * - tt
+     - 3.738 V, xswitch.xma2n
+     - 0.438 V, xswitch.cd1_n
+     - 0.550 V, xslicer.xminn
+   * - ss_hot
+     - 3.344 V, xswitch.xma2n
+     - 0.344 V, xswitch.cd1_n
+     - 0.344 V, xswitch.xma1p
+   * - ss_cold
+     - 3.388 V, at bias enable
+     - 0.390 V, at bias enable
+     - 0.419 V, xslicer.xminn
+   * - ff_cold
+     - 4.145 V, xswitch.xma2n at 14.629 us
+     - 0.545 V, xswitch.cd1_n at 14.629 us
+     - 0.701 V, xslicer.xminn at 19.144 us
+
+The worst events at ff_cold were the switch's first delay stage at each
+COMPARE entry (cd1_n, cd2_n and cd3_n 0.41 to 0.55 V above vdda), the ready
+detector at bias enable (XMr1 and XMr3 at 3.95 V, isense 0.35 V below
+ground), the class-AB control nodes after their release (vbp_ab 0.24 V above
+vdda, vbn_ab 0.23 V below ground, XMfp at 3.82 V), the level shifters' PMOS
+at 3.80 V with node a 0.2 V below ground, and the slicer's input device with
+its drain junction forward-biased by 0.70 V. The same runs put the iref pin
+at 0.058 to 0.065 V after bias enable and ready low for 51 to 122 ns, so the
+bias enable is mended with them.

@@ -1,22 +1,32 @@
 .subckt tarcab_switch c vin vinn vout gp gn cpi cpo cni cno vdda vss
 
 * INTERLOCK DELAYS
-* three slow stages, about 5 ns each, order the gates inside the vdda domain
-XMa1n cd1_n c vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMa1p cd1_n c vdda vdda sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCa1 cd1_n vss cap_cmim w=5u l=5u
-XMa2n cd1 cd1_n vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMa2p cd1 cd1_n vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMb1n cd2_n cd1 vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMb1p cd2_n cd1 vdda vdda sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCb1 cd2_n vss cap_cmim w=5u l=5u
-XMb2n cd2 cd2_n vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMb2p cd2 cd2_n vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMc1n cd3_n cd2 vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMc1p cd3_n cd2 vdda vdda sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCc1 cd3_n vss cap_cmim w=5u l=5u
-XMc2n cd3 cd3_n vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMc2p cd3 cd3_n vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Three RC stages order the gates inside the vdda domain, about 3.5 ns a stage
+* entering COMPARE and 5.5 ns leaving it (tt). Each rated-length inverter drives
+* a MIM through a kit resistor, so no switching channel lands its charge on a
+* weakly held node. Long-channel inverters here kicked cd1_n to 4.15 V at every
+* entry (ff_cold).
+XMa1n cd1_d c vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMa1p cd1_d c vdda vdda sg13_hv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u       ; weak, so cd1_n rises more slowly than it falls and exits stay the slower edges
+XCa0 cd1_d vss cap_cmim w=4u l=4u                                                              ; holds the inverter's own edge kick
+XRa1 cd1_d cd1_n vss rhigh w=0.5u l=10u                                                        ; about 30 kOhm, so cd1_n crosses mid-rail 2.9 ns after c rises (tt)
+XCa1 cd1_n vss cap_cmim w=8u l=8u
+XMa2n cd1 cd1_n vss vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u           ; holds cd1 low against the NOR gates' coupling
+XMa2p cd1 cd1_n vdda vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMb1n cd2_d cd1 vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMb1p cd2_d cd1 vdda vdda sg13_hv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCb0 cd2_d vss cap_cmim w=4u l=4u
+XRb1 cd2_d cd2_n vss rhigh w=0.5u l=10u
+XCb1 cd2_n vss cap_cmim w=8u l=8u
+XMb2n cd2 cd2_n vss vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb2p cd2 cd2_n vdda vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMc1n cd3_d cd2 vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMc1p cd3_d cd2 vdda vdda sg13_hv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCc0 cd3_d vss cap_cmim w=4u l=4u
+XRc1 cd3_d cd3_n vss rhigh w=0.5u l=10u
+XCc1 cd3_n vss cap_cmim w=8u l=8u
+XMc2n cd3 cd3_n vss vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMc2p cd3 cd3_n vdda vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * SHORT = c AND cd2
 * closes last on entry and opens first on exit
@@ -34,22 +44,33 @@ XMs3p sh sh_b vdda vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8
 * Weak pull-ups ramp fb over about 50 ns, so the switch closes as a follower
 * and the tail current absorbs the coupled charge.
 * fb is released by cd3, one stage after the Miller plates reconnect, so vout
-* has left the rail before fb can be kicked below ground. Its driver sees only
-* fb_open, which stays high through the exit's first edge.
+* has left the rail before fb is released. In COMPARE fb is held low only by
+* XMf7n, so the exit's first edge still reaches it. The input short's opening
+* couples into fb through XMfbn and the dummies on vinn.
 XMf1n fb_close c vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMf2n fb_close cd3 vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMf1p fb_cx c vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMf2p fb_close cd3 fb_cx vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMf4n fb_open fb_close vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMf4p fb_open fb_close vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* The long pull-ups have their gates on vss, so no edge reaches fb through their
-* large gate area. Their channel stays formed from vdda, and the small switch on
-* the fb side hands fb a little of its charge upward when it closes.
-XMf5p fb_x vss vdda vdda sg13_hv_pmos w=1.2u l=10u as=0.408p ad=0.408p ps=3.08u pd=3.08u      ; with the next, about 4 uA into 80 fF
-XMf6p fb_y vss fb_x vdda sg13_hv_pmos w=1.2u l=10u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMf7p fb fb_open fb_y vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The long pull-up has its gate on vss and sits on the vdda side of two small
+* switches. XMf8p keeps fb_y tied to fb until fb has fallen on entry, so
+* XMf7p's channel charge goes into fb, which XMf7n is pulling down, and fb_y
+* stays within the supply. Two long pull-ups in series kicked the node between
+* them to 3.77 V (ff_cold) when fb_y fell at each exit.
+XMf5p fb_y vss vdda vdda sg13_hv_pmos w=0.7u l=10u as=0.238p ad=0.238p ps=2.08u pd=2.08u       ; about 4 uA into 80 fF, fb at mid-rail about 15 ns after fb_open falls (tt)
+XMf7p fb fb_open fb_y vdda sg13_hv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMf8p fb fb_b fb_y vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMf7n fb fb_open vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; fb falls in about 3 ns, so its edge kicks fb_b less far below ground
-XMf3n fb_b fb vss vss sg13_hv_nmos w=0.6u l=10u as=0.204p ad=0.204p ps=1.88u pd=1.88u       ; slow fall of fb_b, the PMOS half closes last
+
+* DUMMIES ON FB
+* Both are driven from fb_close, one inverter ahead of fb_open. On exit the NMOS
+* forms its channel as XMf7n releases fb, and takes back the charge that took fb
+* to -0.15 V (ff_cold). On entry the PMOS forms its channel while fb is still
+* high, and takes back what fb_open's rise couples into fb and fb_y.
+XMf7dn fb fb_close fb vss sg13_hv_nmos w=0.8u l=2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMf7dp fb fb_close fb vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMf3n fb_b fb vss vss sg13_hv_nmos w=0.3u l=5u as=0.102p ad=0.102p ps=1.28u pd=1.28u        ; slow fall of fb_b, the PMOS half closes last. Narrow and short for its strength, so fb's fall at entry couples little into fb_b
 XMf3p fb_b fb vdda vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * the weak drivers leave fb and fb_b soft, and the Miller plates' reconnection
 * and fb's own fast fall kicked them 0.2 to 0.45 V below ground
@@ -60,7 +81,7 @@ XCfb_b fb_b vss cap_cmim w=5u l=5u
 XMm1p mi_x cd1 vdda vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMm2p mi cd2 mi_x vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMm1n mi cd1 vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMm2n mi cd2 vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMm2n mi cd2 vss vss sg13_hv_nmos w=3u l=0.6u as=1.02p ad=1.02p ps=6.68u pd=6.68u         ; holds mi alone while cd1 falls at exit, against XMm1n's released charge
 XMm3n mi_b mi vss vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMm3p mi_b mi vdda vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

@@ -4,6 +4,7 @@
 .nodeset v(iref)=0.72 v(xdut.vbn)=0.72 v(xdut.vbp)={vdd-0.92} v(xdut.vbcp)={vdd-1.12} v(xdut.vbcn)=1.1 v(xdut.vdac)={vdd-0.8}
 .nodeset v(xdut.xswitch.cd1_n)={vdd} v(xdut.xswitch.cd1)=0 v(xdut.xswitch.cd2_n)={vdd} v(xdut.xswitch.cd2)=0
 .nodeset v(xdut.xswitch.cd3_n)={vdd} v(xdut.xswitch.cd3)=0 v(xdut.xswitch.fb_close)={vdd} v(xdut.xswitch.fb_open)=0
+.nodeset v(xdut.xswitch.cd1_d)={vdd} v(xdut.xswitch.cd2_d)={vdd} v(xdut.xswitch.cd3_d)={vdd} v(xdut.xswitch.fb_y)={vdd}
 .nodeset v(xdut.xswitch.fb)={vdd} v(xdut.xswitch.fb_b)=0 v(xdut.xswitch.mi)={vdd} v(xdut.xswitch.mi_b)=0
 .nodeset v(xdut.xswitch.sh_b)={vdd} v(xdut.xswitch.sh)=0
 .nodeset v(vout)={vcm} v(xdut.vinn)={vcm} v(xdut.gp)={vdd-0.8} v(xdut.gn)=0.78 v(xdut.fold_l)=0.3 v(xdut.fold_r)=0.3

@@ -1,18 +1,20 @@
 .subckt tarcab_bias iref bias_en bias_enb vbp vbn vbcp vbcn vdac ready vdda vddd vss
 
 * REFERENCE
-* iref diode stays on when disabled, so ready can still see the bench current
+* vbn stays on the iref diode while disabled, so bias enable shares no charge
+* with the iref pin. The power-down opens the drains of the vbn mirrors instead.
 XMref iref iref vss vss sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u  ; 0.5 uA/um, moderate inversion
-XMpass vbn bias_en iref vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; gate sees vdda
-XMoffn vbn bias_enb vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpass vbn vdda iref vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; always on, gate sees vdda
 
 * PMOS SOURCE BIAS
-XMnp vbp vbn vss vss sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u  ; 10 uA
+XMnp np vbn vss vss sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u  ; 10 uA
+XMenp np bias_enb vbp vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; about 50 mV at 10 uA
 XMbp vbp vbp vdda vdda sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u  ; 0.5 uA/um keeps the tail out of triode at vin 1.7 V
 XMoffp vbp bias_en vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * CASCODE BIAS
-XMncp vbcp vbn vss vss sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+XMncp ncp vbn vss vss sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+XMencp ncp bias_enb vbcp vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMbcp vbcp vbcp vdda vdda sg13_hv_pmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; about 0.3 V across the fold top mirror
 XMoffcp vbcp bias_en vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMpcn vbcn vbp vdda vdda sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
@@ -21,7 +23,8 @@ XMoffcn vbcn bias_enb vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68
 
 * TRIM DAC BIAS
 * 64 fingers of the DAC unit, so each unit carries 1/64 of the 1.6 uA
-XMndac vdac vbn vss vss sg13_hv_nmos w=3.2u l=2u as=1.09p ad=1.09p ps=7.08u pd=7.08u  ; 1.6 uA
+XMndac ndac vbn vss vss sg13_hv_nmos w=3.2u l=2u as=1.09p ad=1.09p ps=7.08u pd=7.08u  ; 1.6 uA
+XMendac ndac bias_enb vdac vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMdac vdac vdac vdda vdda sg13_hv_pmos w=32u l=8u ng=64 as=6.23p ad=6.08p ps=57.9u pd=56.3u
 XMoffdac vdac bias_en vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -14,7 +14,8 @@ XMfn gp vbn_ab gn vss sg13_hv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.6
 * Vsg(Mop) + Vsg(Mfp) = Vsg(Mdp1) + Vsg(Mdp2), Mdp1 is Mop / 15
 XMdp1 loop_p loop_p vdda vdda sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 XMdp2 vbp_ab vbp_ab loop_p vdda sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMsp vbp_ab vbn vss vss sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u  ; 10 uA
+XMsp sp vbn vss vss sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u  ; 10 uA
+XMensp vbp_ab release sp vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; open while disabled, as vbn stays biased
 
 * NMOS TRANSLINEAR LOOP
 XMsn vbn_ab vbp vdda vdda sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u  ; 10 uA
@@ -35,9 +36,26 @@ XMpkp park_p bias_enb vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.
 XMgpdm gp bias_enb gp vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMgndm gn bias_en gn vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * the loop diodes still hold the floating pair's gates two thresholds off the
-* rails, which would pass about 15 uA from gp to gn through both switches above
-XMabpoff vbp_ab park_p vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMabnoff vbn_ab bias_enb vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* rails, which would pass about 15 uA from gp to gn through both switches above.
+* These two let go only once vbp is up.
+XMabpoff vbp_ab release vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMabnoff vbn_ab hold vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* LOOP RELEASE
+* Released on the bias_en edge, vbp_ab and vbn_ab floated until vbp and vbn
+* started and were coupled 0.24 V past the rails. A tenth of the vbp diode's
+* current against a twentieth of the iref diode's trips once vbp is within
+* about 40 mV of its final value.
+XMupp vbp_up vbp vdda vdda sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 1 uA
+XMupn vbp_up vbn vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 0.5 uA
+* XMupoff holds vbp_up with iref missing. Its channel charge took the weak node
+* below ground at bias enable, and the dummy takes it back.
+XMupoff vbp_up bias_enb vss vss sg13_hv_nmos w=0.3u l=0.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMupdm vbp_up bias_en vbp_up vss sg13_hv_nmos w=0.6u l=0.6u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMhn hold vbp_up vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMhp hold vbp_up vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrn release hold vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMrp release hold vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * MILLER CAPACITORS
 * 0.6 pF each, 1.2 pF in all; the plates reach gp, gn and vout through tarcab_switch

@@ -33,6 +33,9 @@ XMgnoff gn bias_enb vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u 
 * so the vdda-side switches are driven from bias_enb through their own inverter.
 XMpkn park_p bias_enb vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMpkp park_p bias_enb vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the falling bias_enb coupled park_p 80 mV below ground through the inverter,
+* and the rising bias_en takes it back through this dummy
+XMpkdm park_p bias_en park_p vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMgpdm gp bias_enb gp vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMgndm gn bias_en gn vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * the loop diodes still hold the floating pair's gates two thresholds off the

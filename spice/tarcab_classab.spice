@@ -15,7 +15,7 @@ XMfn gp vbn_ab gn vss sg13_hv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.6
 XMdp1 loop_p loop_p vdda vdda sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 XMdp2 vbp_ab vbp_ab loop_p vdda sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.7u pd=10.7u
 XMsp sp vbn vss vss sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u  ; 10 uA
-XMensp vbp_ab release sp vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; open while disabled, as vbn stays biased
+XMensp vbp_ab release sp vss sg13_hv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; open while disabled, as vbn stays biased
 
 * NMOS TRANSLINEAR LOOP
 XMsn vbn_ab vbp vdda vdda sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u  ; 10 uA
@@ -42,7 +42,7 @@ XMgndm gn bias_en gn vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=
 * rails, which would pass about 15 uA from gp to gn through both switches above.
 * These two let go only once vbp is up.
 XMabpoff vbp_ab release vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMabnoff vbn_ab hold vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMabnoff vbn_ab hold vss vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * LOOP RELEASE
 * Released on the bias_en edge, vbp_ab and vbn_ab floated until vbp and vbn

@@ -430,8 +430,12 @@ Miller plates reconnected. fb_x, between the two pull-ups, reached -7.5 V,
 which the figure did not count because neither pull-up is on the signal path.
 
 - fb is now released from a third 5 ns stage (cd3), after vout has left the
-  rail, and is driven from the OR of c and cd3, so the exit's first edge never
-  reaches it.
+  rail, and is driven from the OR of c and cd3. We took this to keep the
+  exit's first edge away from fb, which does not hold. In COMPARE fb is held
+  low only by XMf7n, and the input short's opening couples into it through
+  the feedback NMOS and the dummies on vinn (fb 7.6 mV below ground at
+  13.135 us, ff_cold). The note "Feedback gate pull-ups kicked above vdda"
+  below gives the mend.
 - The long pull-ups have their gates on vss and sit on the vdda side of a
   small 1/0.5 um switch, so their channel stays formed.
 - At bias enable the parking switches left gp 7.5 mV above vdda and gn 19 mV
@@ -690,3 +694,98 @@ at 3.80 V with node a 0.2 V below ground, and the slicer's input device with
 its drain junction forward-biased by 0.70 V. The same runs put the iref pin
 at 0.058 to 0.065 V after bias enable and ready low for 51 to 122 ns, so the
 bias enable is mended with them.
+
+Interlock delays kicked above vdda
+----------------------------------
+
+Each delay stage of the switch's interlock was a long-channel inverter (0.5/4
+and 1/4 um) whose output was held only by itself and a 5x5 um MIM. At every
+COMPARE entry the 0.4 ns edge of compare and the inverter's own channel
+charge took cd1_n to 4.145 V, and cd2_n and cd3_n to 4.03 and 4.01 V (system
+bench, ff_cold). Each stage is now a rated-length inverter that drives an
+8x8 um MIM through a 0.5/10 um rhigh resistor, with a 4x4 um MIM on the
+inverter's output for its own edge. The first inverter's PMOS is 0.3/0.5 um,
+so the capacitor charges more slowly than it discharges and the exit stays
+the slower edge, as before. cd1_n, cd2_n and cd3_n now stay within 1 mV of
+the rails at ff_cold.
+
+The stage delays, from the compare edge to each node's mid-rail crossing in a
+deck of the level shifter and the switch alone, moved by under 0.7 ns at tt
+and ff_cold (entry 3.6 ns a stage, exit 5.7 ns at tt). Entry at ss_hot is
+about 27 % faster (4.2 against 5.8 ns a stage), because the resistor does not
+slow down with the hot, slow devices. The order of the edges holds at every
+corner.
+
+A first set of RC stages with a 1/0.5 um PMOS gave nearly equal edges (entry
+4.9 ns and exit 4.3 ns a stage at tt). That lengthens the time vinn floats on
+entry and shortens the time between the plates' reconnection and fb's release
+on exit. A stronger output inverter did not make the edges unequal enough,
+and the weak first PMOS did.
+
+Feedback gate pull-ups kicked above vdda
+----------------------------------------
+
+The two long pull-ups of fb sat in series, and the node between them was held
+only by their long channels. When fb_y fell at each COMPARE exit, XMf6p's
+channel charge took fb_x to 3.774 V, and at each entry XMf7p's charge and the
+rise of fb_open took fb_y to 3.738 V. When fb_open fell on exit, XMf7n's
+channel charge took fb to -0.148 V (system bench, ff_cold).
+
+- One long pull-up (0.7/10 um, gate on vss) sits on the vdda side.
+- A second small switch, gated by fb_b, ties fb_y to fb until fb has fallen on
+  entry, so fb_y follows fb down rather than taking XMf7p's charge alone.
+- Two dummies on fb are driven from fb_close, one inverter ahead of fb_open.
+  The NMOS takes back XMf7n's charge on exit, and the PMOS what the rise of
+  fb_open couples into fb and fb_y on entry.
+
+fb_x is gone, fb_y stays within the supply at every entry and exit, and fb
+dips by at most 9.5 mV after its release from the rail exits.
+
+Three further changes came from the first system run with these parts. With
+compare at the foot of the short's NAND stack, sh_x no longer dipped, but the
+rise of sh_b kicked cd2 58 mV above vdda, so the old order was restored. The
+PMOS dummy starts fb's fall earlier, and XMf3n's long channel coupled it into
+fb_b (-0.228 V), so XMf3n is now 0.3/5 um, the same strength with a quarter of
+the gate area (fb_b -0.095 V). The stronger delay inverters sharpen cd1's fall
+on exit, and XMm1n's released charge took mi to -9.7 mV, so XMm2n, which holds
+mi alone at that moment, is now 3/0.6 um (mi -4.5 mV).
+
+Bias enable collapsed the iref pin
+----------------------------------
+
+Raising bias_en connected vbn to the iref diode through XMpass, and the diode
+shared its charge with every gate on vbn, the two fold sinks among them. The
+iref pin fell from 0.69 to 0.058 V at ff_cold (0.065 V at ss_hot), ready_d was
+low for 122 ns (51 ns at ss_hot), and the ready detector's XMr1 and XMr3 saw
+3.95 V while isense fell 0.35 V below ground.
+
+vbn now stays on the iref diode while the bias is off, and the power-down
+opens the drains of the vbn mirrors instead (XMenp, XMencp, XMendac and
+XMensp). The fold and SRE sinks draw nothing while disabled, because their
+tails and cascodes are off, and the disabled current is unchanged at 5.83 uA
+(ff_cold). The iref pin now stays above 0.686 V at ff_cold and 0.706 V at
+ss_hot after bias enable, and ready_d does not drop (system bench).
+
+The enable switches were 2 um wide at first and dropped 35 to 40 mV at
+ff_cold and up to 116 mV at ss_hot, which moved vbp and took up to 0.9 % of
+the slew. XMenp is now 10/0.5 um and XMencp 4/0.5 um, and the slew is within
+0.65 % of its earlier value. The wider switch shares the charge of XMnp's
+drain with vbp, which steps 175 mV down on the enable edge. That step couples
+into the core's sre_enb (9.8 mV below ground).
+
+Class-AB loops floated until vbp started
+----------------------------------------
+
+Released on the bias_en edge, vbp_ab and vbn_ab floated until vbp and vbn
+came up. XMabpoff's channel charge took vbp_ab 0.24 V above vdda and XMsn
+coupled vbn_ab 0.23 V below ground, so XMfp saw 3.82 V (ff_cold). The two
+nodes are now released by a detector that compares a tenth of the vbp diode's
+current with a twentieth of the iref diode's, and trips about 90 ns after the
+edge, once vbp is within about 40 mV of its final value. Both nodes stay
+within 14 mV of the rails.
+
+Two smaller kicks followed. The detector's 0.5/0.6 um pull-down, which holds
+it with iref missing, took its weak node to -0.116 V as bias_enb fell, so it
+is now 0.3/0.6 um with a dummy on bias_en. With XMabpoff moved to the
+detector, park_p carried less capacitance and dipped 80 mV below ground, so
+XMgpoff saw 3.68 V. A 1/0.6 um dummy on bias_en now takes that charge back.

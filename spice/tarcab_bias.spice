@@ -7,8 +7,11 @@ XMref iref iref vss vss sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd
 XMpass vbn vdda iref vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; always on, gate sees vdda
 
 * PMOS SOURCE BIAS
-XMnp np vbn vss vss sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u  ; 10 uA
-XMenp np bias_enb vbp vdda sg13_hv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u  ; under 20 mV at 10 uA, so vbp barely moves
+* XMnp is switched at its source, so its drain stays on vbp. A drain switch
+* shared XMnp's grounded drain with vbp, which stepped 175 mV down on the
+* enable edge and kicked the core's sre_enb 10 mV below ground (ff_cold).
+XMnp vbp vbn np vss sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u  ; 10 uA
+XMenp np bias_en vss vss sg13_hv_nmos w=20u l=0.6u ng=2 as=3.4p ad=6.8p ps=21.4u pd=41.4u  ; about 0.5 mV at 10 uA, under 1 % of the bias current
 XMbp vbp vbp vdda vdda sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u  ; 0.5 uA/um keeps the tail out of triode at vin 1.7 V
 XMoffp vbp bias_en vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -20,6 +23,7 @@ XMoffcp vbcp bias_en vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.6
 XMpcn vbcn vbp vdda vdda sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
 XMbcn vbcn vbcn vss vss sg13_hv_nmos w=1.7u l=2u as=0.578p ad=0.578p ps=4.08u pd=4.08u  ; about 0.3 V across the fold sinks
 XMoffcn vbcn bias_enb vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMdmcn vbcn bias_en vbcn vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; takes back XMoffcn's charge, which took vbcn 60 mV below ground
 
 * TRIM DAC BIAS
 * 64 fingers of the DAC unit, so each unit carries 1/64 of the 1.6 uA

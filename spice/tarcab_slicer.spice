@@ -6,8 +6,12 @@ XMpark bias en vdda vdda sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u p
 
 * INPUT PAIR
 XMtail tail bias vdda vdda sg13_hv_pmos w=10u l=3u as=3.4p ad=3.4p ps=20.7u pd=20.7u      ; about 3.3 uA from the 10 uA w=20u l=2u bias diode
-XMinp d1 inp tail tail sg13_hv_pmos w=4u l=1.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; 6 um2 keeps inn below 11 fF, body on the tail for headroom at inn = 1.7 V
-XMinn d2 inn tail tail sg13_hv_pmos w=4u l=1.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; same as the inp device
+* The pair's wells are on vdda. With the wells on the tail, vout's fall at
+* COMPARE exit coupled the tail to 7 mV through XMinp's accumulated gate, and
+* d2 forward-biased XMinn's drain junction by 0.7 V. The body effect costs
+* little headroom at inn = 1.7 V, where the well is only 0.3 V above the tail.
+XMinp d1 inp tail vdda sg13_hv_pmos w=4u l=1.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; 6 um2 keeps inn below 11 fF, tail 2.73 V at inn = 1.7 V (ss, 0 C)
+XMinn d2 inn tail vdda sg13_hv_pmos w=4u l=1.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; same as the inp device
 
 * MIRROR LOAD
 XMload2 d2 d2 vss vss sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u             ; 16 um2 in moderate inversion for low offset, Vgs below 0.85 V for the pair at inn = 0.2 V

@@ -789,3 +789,34 @@ it with iref missing, took its weak node to -0.116 V as bias_enb fell, so it
 is now 0.3/0.6 um with a dummy on bias_en. With XMabpoff moved to the
 detector, park_p carried less capacitance and dipped 80 mV below ground, so
 XMgpoff saw 3.68 V. A 1/0.6 um dummy on bias_en now takes that charge back.
+
+Slicer tail coupled below its drains
+------------------------------------
+
+At each COMPARE exit vout falls about 1.7 V within a nanosecond. The slicer
+pair's wells were on its tail, so XMinp's accumulated gate coupled the tail
+from 1.1 V to 7 mV while d2 held 0.70 V, which forward-biased XMinn's drain
+junction by 0.70 V (system bench, ff_cold, 19.144 us). That junction is the
+emitter of a vertical PNP into the substrate beside the input pair. The
+pair's wells are now on vdda, so the gate-to-well capacitance goes to the
+supply and the drains face a well that is always above them. At inn = 1.7 V
+the well is only 0.3 V above the tail, so the body effect costs little: the
+tail sits at 2.73 V at ss_cold and its current falls by 1 %. The tail now
+stays above 1.17 V through the whole system run at ff_cold and ss_cold.
+
+Level shifter latch nodes dipped below ground
+---------------------------------------------
+
+The 40 fF latch capacitors held the dips on the shifters' a and b nodes near
+0.2 V, which still put 3.80 V on the PMOS of every shifter at ff_cold. The
+pull-down that lets go dumps its channel charge into its node, and the
+falling opposite node couples through the pull-up gates, the 0.3/6 um b
+pull-up most of all. Keepers now hold each low node while the opposite node
+is high (XMkeepa on a, XMkeepb on b), and XMlateb holds b until outb falls,
+two inverters after a. With the keepers setting the state on vdda alone, the
+b pull-up shrank to 0.3/2 um. The keepers alone still left 0.17 V at ff, so
+the capacitors stay, and XCb grew to 7x7 um because out does not wait for b.
+The worst shifter gate fell to 3.66 V at ff_cold (system bench). The shifter
+still settles with a high, b low and out low with vddd absent, at nine corner
+and temperature cases with vdda ramps of 10 ns to 100 us, and its delay into
+100 fF is 6.60 ns at ff_cold and 17.3 ns at ss_hot (6.64 and 16.0 ns before).

@@ -11,7 +11,7 @@ XMpass vbn vdda iref vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=
 * shared XMnp's grounded drain with vbp, which stepped 175 mV down on the
 * enable edge and kicked the core's sre_enb 10 mV below ground (ff_cold).
 XMnp vbp vbn np vss sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u  ; 10 uA
-XMenp np bias_en vss vss sg13_hv_nmos w=20u l=0.6u ng=2 as=3.4p ad=6.8p ps=21.4u pd=41.4u  ; about 0.5 mV at 10 uA, under 1 % of the bias current
+XMenp np bias_en vss vss sg13_hv_nmos w=80u l=0.6u ng=8 as=15.2p ad=13.6p ps=103u pd=88u  ; about 0.3 mV at 10 uA (ss, 0 C), so the bias current moves by under 1 %
 XMbp vbp vbp vdda vdda sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u  ; 0.5 uA/um keeps the tail out of triode at vin 1.7 V
 XMoffp vbp bias_en vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

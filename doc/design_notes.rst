@@ -820,3 +820,17 @@ The worst shifter gate fell to 3.66 V at ff_cold (system bench). The shifter
 still settles with a high, b low and out low with vddd absent, at nine corner
 and temperature cases with vdda ramps of 10 ns to 100 us, and its delay into
 100 fF is 6.60 ns at ff_cold and 17.3 ns at ss_hot (6.64 and 16.0 ns before).
+
+vbp stepped down at bias enable
+-------------------------------
+
+With a drain switch between XMnp and vbp, XMnp's drain sat at ground while
+the bias was off, and the enable edge shared its charge with vbp, which
+stepped 175 mV down at once. The step coupled into the core's sre_enb, 9.8 mV
+below ground, and the devices beside it saw 3.61 V (system bench, ff_cold).
+XMnp is now switched at its source, so its drain stays on vbp and vbp falls
+at the mirror's own current. sre_enb stays within 0.5 mV of ground. A 20 um
+source switch dropped about 1.5 mV at ss_cold, which took 1.5 % of the bias
+current and 4 % of the slew (step bench at ss_cold, 39.7 V/us both ways
+against 41.2 and 40.9 V/us with the drain switch). At 80 um the slew is 40.8
+and 40.7 V/us.

@@ -20,11 +20,25 @@ XMload1 d1 d2 vss vss sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * GAIN STAGE
 XMgainp s2 bias vdda vdda sg13_hv_pmos w=5u l=3u as=1.7p ad=1.7p ps=10.7u pd=10.7u         ; half the tail, as one side of the mirror carries at balance
 XMgainn s2 d1 vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u             ; mirror W/L at a sixteenth of its gate area to keep d1 light
-XMclear s2 enb vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; holds cmp low when disabled
+XMclear s2 clear vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; holds cmp low when disabled
+
+* SLOW CLEAR
+* The clear gate ramps over about 20 ns instead of following enb. Released at
+* the shifter's edge, XMclear's channel charge took s2 to -0.13 V (ff, 0 C),
+* and switched on at that edge it pulled s2 from 3 V to 0 in 0.2 ns.
+XMclrn clear_d en vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMclrp clear_d en vdda vdda sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCclear_d clear_d vss cap_cmim w=4u l=4u                                                   ; holds the inverter's own edge kick
+XRclear clear_d clear vss rhigh w=0.5u l=60u                                                ; about 170 kOhm
+XCclear clear vss cap_cmim w=8u l=8u
 
 * DOWN SHIFTER
-XMdownp s3 s2 vddd vddd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; wide because it has only 1.08 V of gate drive at ss
-XMdownn s3 s2 vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; sees the whole vdda swing on its gate
+* s2 reaches the shifter through an RC of about 3 ns. A decision's edge on s2
+* (2.5 V/ns at ff) coupled through XMdownp's overlap and took s3 below ground.
+XRfilter s2 s2f vss rhigh w=0.5u l=30u                                                      ; about 80 kOhm
+XCfilter s2f vss cap_cmim w=5u l=5u
+XMdownp s3 s2f vddd vddd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; wide because it has only 1.08 V of gate drive at ss
+XMdownn s3 s2f vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; sees the whole vdda swing on its gate
 XMoutn cmp s3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; drives one standard-cell input
 XMoutp cmp s3 vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

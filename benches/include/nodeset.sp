@@ -13,7 +13,7 @@
 .nodeset v(xdut.xsh_slicer.a)={vdd} v(xdut.xsh_slicer.b)=0 v(xdut.slicer_en)=0 v(xdut.slicer_enb)={vdd}
 * the parked slicer's inner nodes carry only leakage, and left unhinted they
 * sent mismatch samples at ff_cold into the transient fallback
-.nodeset v(xdut.xslicer.s2)=0 v(xdut.xslicer.s3)={vddd}
+.nodeset v(xdut.xslicer.s2)=0 v(xdut.xslicer.s2f)=0 v(xdut.xslicer.s3)={vddd} v(xdut.xslicer.clear)={vdd}
 .nodeset v(xdut.xsh_compare.a)={vdd} v(xdut.xsh_compare.b)=0 v(xdut.compare)=0 v(xdut.compareb)={vdd}
 .nodeset v(xdut.xsh_trim0.a)={vdd} v(xdut.xsh_trim0.b)=0 v(xdut.trim0)=0 v(xdut.trimb0)={vdd}
 .nodeset v(xdut.xsh_trim1.a)={vdd} v(xdut.xsh_trim1.b)=0 v(xdut.trim1)=0 v(xdut.trimb1)={vdd}

@@ -834,3 +834,37 @@ source switch dropped about 1.5 mV at ss_cold, which took 1.5 % of the bias
 current and 4 % of the slew (step bench at ss_cold, 39.7 V/us both ways
 against 41.2 and 40.9 V/us with the drain switch). At 80 um the slew is 40.8
 and 40.7 V/us.
+
+Slicer clear released on the shifter's edge
+-------------------------------------------
+
+XMclear's gate followed slicer_enb, so at enable its channel charge went onto
+a floating s2, which reached -0.128 V, and XMgainp saw 3.72 V (system bench,
+ff_cold). At disable the same device pulled s2 from 3 V to ground in 0.2 ns,
+which coupled s3 0.34 V below ground at ss_cold and forward-biased
+XMdownn's drain junction. XMclear is now driven from a local inverter on en
+through about 170 kOhm of rhigh into an 8x8 um MIM, so its gate ramps over
+about 20 ns. The first COMPARE is more than 5 us after enable and cal_done
+rises 2 us after disable, so the slow ramp costs nothing. XMgainp fell to
+3.613 V, and the rest is the slicer's bias node riding 13 mV above vdda on
+the slicer_enb edge. The local inverter's output first kicked 39 mV above
+vdda, and a 4x4 um MIM on it holds it to 6 mV.
+
+A decision pulls s2 down at about 2.5 V/ns at ff, and the edge coupled
+through the down shifter's 2 um PMOS and took s3 to -0.085 V before the
+shifter switched. The down shifter now sees s2 through about 80 kOhm of rhigh
+and a 5x5 um MIM, a filter of about 3 ns, and s3 stays within 7 mV of ground.
+Neither the cycle count nor the trimmed offset moved (system bench, ff_cold).
+
+Series resistors in the shifter's pull-downs
+--------------------------------------------
+
+To slow the shifters' fast edge we put 30 kOhm of rhigh in each pull-down's
+drain, with a 1 um output PMOS, a 0.5 um complement NMOS and a 5x5 um XCb. In
+a one-shifter deck at ff_cold the dips fell from -50 to -16 mV on b and the
+overshoot of outb from +42 to +8 mV, and bias_enb's overshoot at bias enable
+fell from 35 to 6 mV in the system bench. But the node between each resistor
+and its pull-down has almost no capacitance, and the gate edge kicked it
+0.43 V beyond either rail, with the drain junction forward by 0.43 V. The
+weaker output devices also held bias_en less firmly against its loads
+(3.657 V at 13.145 us). The change was taken back.

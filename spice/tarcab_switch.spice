@@ -25,6 +25,7 @@ XMc1p cd3_d cd2 vdda vdda sg13_hv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28
 XCc0 cd3_d vss cap_cmim w=4u l=4u
 XRc1 cd3_d cd3_n vss rhigh w=0.5u l=10u
 XCc1 cd3_n vss cap_cmim w=8u l=8u
+XCc2 cd3 vss cap_cmim w=5u l=5u                                                                ; fb_close's fall at entry kicked cd3 0.07 V below ground (ff_cold)
 XMc2n cd3 cd3_n vss vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMc2p cd3 cd3_n vdda vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
@@ -32,6 +33,10 @@ XMc2p cd3 cd3_n vdda vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd
 * closes last on entry and opens first on exit
 XMs1n sh_b c sh_x vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMs2n sh_x cd2 vss vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* sh_x floats once cd2 falls at exit. The dummy is driven from mi, which rises
+* with cd2's fall, and takes back the charge XMs2n leaves on sh_x (0.26 V below
+* ground without it, ff_cold).
+XMs2dn sh_x mi sh_x vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs1p sh_b c vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMs2p sh_b cd2 vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMs3n sh sh_b vss vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -44,15 +49,13 @@ XMs3p sh sh_b vdda vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8
 * Weak pull-ups ramp fb over about 50 ns, so the switch closes as a follower
 * and the tail current absorbs the coupled charge.
 * fb is released by cd3, one stage after the Miller plates reconnect, so vout
-* has left the rail before fb is released. In COMPARE fb is held low only by
-* XMf7n, so the exit's first edge still reaches it. The input short's opening
-* couples into fb through XMfbn and the dummies on vinn.
+* has left the rail before fb is released.
 XMf1n fb_close c vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMf2n fb_close cd3 vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMf1p fb_cx c vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMf2p fb_close cd3 fb_cx vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMf4n fb_open fb_close vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMf4p fb_open fb_close vdda vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMf4n fb_open fb_close vss vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMf4p fb_open fb_close vdda vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u       ; holds fb_open against XMhdn's kick as hold_b rises
 * The long pull-up has its gate on vss and sits on the vdda side of two small
 * switches. XMf8p keeps fb_y tied to fb until fb has fallen on entry, so
 * XMf7p's channel charge goes into fb, which XMf7n is pulling down, and fb_y
@@ -62,6 +65,32 @@ XMf5p fb_y vss vdda vdda sg13_hv_pmos w=0.7u l=10u as=0.238p ad=0.238p ps=2.08u 
 XMf7p fb fb_open fb_y vdda sg13_hv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMf8p fb fb_b fb_y vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMf7n fb fb_open vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; fb falls in about 3 ns, so its edge kicks fb_b less far below ground
+
+* TRACK HOLD
+* fb held only by XMf5p floated 0.09 V above vdda as vinn slewed under XMfbn on
+* the rising step (ff_cold). hold_b is fb inverted at a high threshold, so
+* XMf9p joins in only near the end of the exit ramp and leaves the 50 ns close
+* as it was. XMf10p opens the path on fb_open before XMf7n pulls fb down. It
+* sits on the vdda side, so its edge lands on fb_h while XMf9p still ties fb_h
+* to fb, and fb_h is left inside the rails in COMPARE.
+XMf10p fb_h fb_open vdda vdda sg13_hv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMf9p fb hold_b fb_h vdda sg13_hv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMf10dp fb_h fb_close fb_h vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; takes back fb_open's kick into fb_h
+XMhn hold_b fb vss vss sg13_hv_nmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u          ; weak against XMhp, so hold_b falls only with fb above about 2.5 V
+XChold_b hold_b vss cap_cmim w=6u l=6u
+* XMf9p's channel follows fb down at entry before hold_b rises, and took hold_b
+* 0.5 V below ground (ff_cold). The MIM and a dummy driven from fb_open, which
+* rises just ahead of fb's fall, take that charge back.
+XMhdn hold_b fb_open hold_b vss sg13_hv_nmos w=1.2u l=0.6u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMhp hold_b fb vdda vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* COMPARE HOLD
+* With vout on the rail, XMfbn has exactly the supply from vout to fb, so fb must
+* not go below ground when the input short opens at exit (it dipped 7.6 mV with
+* XMf7n alone). cd3 adds a wide pull-down only after the entry edge and drops it
+* just before fb_open falls, and the dummy from fb_close takes back its charge.
+XMf11n fb cd3 vss vss sg13_hv_nmos w=6u l=0.6u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XMf11dn fb fb_close fb vss sg13_hv_nmos w=3u l=0.6u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * DUMMIES ON FB
 * Both are driven from fb_close, one inverter ahead of fb_open. On exit the NMOS
@@ -84,6 +113,12 @@ XMm1n mi cd1 vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68
 XMm2n mi cd2 vss vss sg13_hv_nmos w=3u l=0.6u as=1.02p ad=1.02p ps=6.68u pd=6.68u         ; holds mi alone while cd1 falls at exit, against XMm1n's released charge
 XMm3n mi_b mi vss vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMm3p mi_b mi vdda vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The MIMs slow mi and mi_b to about 2 ns, so the plates reconnect and vout
+* leaves its rail while the gates are still moving. With fast edges the
+* plate switches' channels pushed mi 0.14 V above vdda and mi_b 0.15 V below
+* ground (ff_cold).
+XCmi mi vss cap_cmim w=10u l=10u
+XCmi_b mi_b vss cap_cmim w=10u l=10u
 
 * FEEDBACK GATE AND DUMMY
 * the dummy is half size with both ends on vinn, so it takes back the charge the gate leaves there
@@ -95,6 +130,9 @@ XMdmp vinn fb vinn vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8
 * INPUT SHORT
 XMshn vin sh vinn vss sg13_hv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMshp vin sh_b vinn vdda sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+* the NMOS dummy takes back XMshn's charge as the short opens, which pulled vinn
+* down 0.16 V and fb below ground through XMfbn and XMdmp
+XMshdn vinn sh_b vinn vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * MILLER PLATE GATES
 * about 1 kOhm each, in series with the capacitor like a nulling resistor

@@ -6,7 +6,7 @@
 .nodeset v(xdut.xswitch.cd3_n)={vdd} v(xdut.xswitch.cd3)=0 v(xdut.xswitch.fb_close)={vdd} v(xdut.xswitch.fb_open)=0
 .nodeset v(xdut.xswitch.cd1_d)={vdd} v(xdut.xswitch.cd2_d)={vdd} v(xdut.xswitch.cd3_d)={vdd} v(xdut.xswitch.fb_y)={vdd}
 .nodeset v(xdut.xswitch.fb)={vdd} v(xdut.xswitch.fb_b)=0 v(xdut.xswitch.mi)={vdd} v(xdut.xswitch.mi_b)=0
-.nodeset v(xdut.xswitch.sh_b)={vdd} v(xdut.xswitch.sh)=0
+.nodeset v(xdut.xswitch.sh_b)={vdd} v(xdut.xswitch.sh)=0 v(xdut.xswitch.fb_h)={vdd} v(xdut.xswitch.hold_b)=0
 .nodeset v(vout)={vcm} v(xdut.vinn)={vcm} v(xdut.gp)={vdd-0.8} v(xdut.gn)=0.78 v(xdut.fold_l)=0.3 v(xdut.fold_r)=0.3
 .nodeset v(xdut.xfold.pm)={vdd-0.9} v(xdut.sre_l)=0.1 v(xdut.sre_r)=0.1
 .nodeset v(xdut.xsh_bias.a)=0 v(xdut.xsh_bias.b)={vdd} v(xdut.bias_en)={vdd} v(xdut.bias_enb)=0 v(xdut.xclassab.park_p)={vdd}

@@ -61,7 +61,7 @@ XMf4p fb_open fb_close vdda vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8
 * XMf7p's channel charge goes into fb, which XMf7n is pulling down, and fb_y
 * stays within the supply. Two long pull-ups in series kicked the node between
 * them to 3.77 V (ff_cold) when fb_y fell at each exit.
-XMf5p fb_y vss vdda vdda sg13_hv_pmos w=0.7u l=10u as=0.238p ad=0.238p ps=2.08u pd=2.08u       ; about 4 uA into 80 fF, fb at mid-rail about 15 ns after fb_open falls (tt)
+XMf5p fb_y vss vdda vdda sg13_hv_pmos w=0.9u l=10u as=0.306p ad=0.306p ps=2.48u pd=2.48u       ; about 5 uA into 100 fF, fb at mid-rail about 15 ns after fb_open falls (tt)
 XMf7p fb fb_open fb_y vdda sg13_hv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMf8p fb fb_b fb_y vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMf7n fb fb_open vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; fb falls in about 3 ns, so its edge kicks fb_b less far below ground

@@ -868,3 +868,47 @@ and its pull-down has almost no capacitance, and the gate edge kicked it
 0.43 V beyond either rail, with the drain junction forward by 0.43 V. The
 weaker output devices also held bias_en less firmly against its loads
 (3.657 V at 13.145 us). The change was taken back.
+
+Miller gates and the feedback gate kicked at COMPARE edges
+----------------------------------------------------------
+
+With the interlock mended, the switch's worst events at ff_cold were mi 0.142 V
+above vdda at the first COMPARE exit (XMm3n at 3.742 V), mi_b 0.147 V below
+ground, fb 0.089 V above vdda on the rising step while only the long pull-up
+held it, fb 7.6 mV below ground as the input short opened with vout on the
+rail, and sh_x 0.262 V below ground (system bench).
+
+- MIMs of 10x10 um on mi and mi_b spread their edges over about 2 ns, so the
+  plate switches reconnect, and vout leaves its rail, while the gates are
+  still moving. mi now stays within 11 mV of vdda. A wider XMm3n (4 um) let
+  mi_b fall before vout had settled and still dipped 67 mV, so it stays 2 um.
+- A 6/0.6 um pull-down gated by cd3 holds fb from just after the entry edge
+  until just before fb_open falls, with a dummy driven from fb_close for its
+  release. With an NMOS dummy on vinn driven from sh_b, which takes back the
+  short's charge (vinn had dropped 0.16 V), fb stays within 0.3 mV of ground
+  as the short opens. The same dummy cut the back-drive into the source
+  during calibration from 171 to 105 mV.
+- In TRACK, two PMOS in series hold fb at vdda once the exit ramp is nearly
+  done: XMf10p gated by fb_open and XMf9p by hold_b, which is fb inverted at
+  a high threshold, so the 50 ns close keeps its shape. fb now stays within
+  2.4 mV of vdda on the rising step. XMf5p grew from 0.7 to 0.9 um to bring
+  fb's mid-rail crossing back from 30 to 26 ns after c falls.
+- A dummy on sh_x driven from mi takes back XMs2n's charge, and sh_x dips
+  0.10 V.
+
+Five ways of gating the TRACK pull-up failed before hold_b was taken from fb
+itself. A PMOS gated by fb_b on the vdda side left its middle node floating
+in COMPARE, and fb_b's rise kicked it to 3.92 V. With the order swapped, its
+channel followed fb down and took fb_b 0.16 V below ground. Two inverters
+from fb_b put the first inverter at 3.68 V on fb_b's own dip. A NOR of c and
+fb_b took fb_b to -0.25 V, and a NAND of fb_close and fb left its inner node
+0.47 V below ground. hold_b first dipped 0.50 V at entry, and a 6x6 um MIM
+and a dummy driven from fb_open hold it to 0.03 V.
+
+The switch's worst gate fell from 3.742 to 3.653 V at ff_cold. What remains
+over 3.6 V comes from sh_b 53 mV above vdda at entry, cd3 47 mV below ground,
+fb_open's dip at entry and fb_b's 33 mV dip on the falling step, which now
+shows because fb no longer droops. The interlock keeps its order: at ff_cold
+fb opens 1.35 ns, mi 3.6 ns and mi_b 4.3 ns after the entry edge and the
+short closes at 5.7 ns, and on exit the short opens at 0.5 ns, mi at 8.9 ns
+and fb crosses mid-rail at 26 ns.

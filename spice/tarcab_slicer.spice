@@ -2,7 +2,7 @@
 
 * BIAS SWITCH
 XMpass bias enb vbp vdda sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; carries no DC current, so minimum size
-XMpark bias en vdda vdda sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; parks both current sources off when disabled
+XMpark bias en vdda vdda sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u      ; parks both current sources off when disabled, slowly, so the bias edge does not kick s2 above vdda through XMgainp
 
 * INPUT PAIR
 XMtail tail bias vdda vdda sg13_hv_pmos w=10u l=3u as=3.4p ad=3.4p ps=20.7u pd=20.7u      ; about 3.3 uA from the 10 uA w=20u l=2u bias diode
@@ -28,6 +28,7 @@ XMclear s2 clear vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u p
 * and switched on at that edge it pulled s2 from 3 V to 0 in 0.2 ns.
 XMclrn clear_d en vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMclrp clear_d en vdda vdda sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMclrf clear en vdda vdda sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; raises clear within a few ns at disable, before the parked bias can kick s2 above vdda
 XCclear_d clear_d vss cap_cmim w=4u l=4u                                                   ; holds the inverter's own edge kick
 XRclear clear_d clear vss rhigh w=0.5u l=60u                                                ; about 170 kOhm
 XCclear clear vss cap_cmim w=8u l=8u

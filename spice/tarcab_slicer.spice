@@ -22,10 +22,12 @@ XMgainp s2 bias vdda vdda sg13_hv_pmos w=5u l=3u as=1.7p ad=1.7p ps=10.7u pd=10.
 XMgainn s2 d1 vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u             ; mirror W/L at a sixteenth of its gate area to keep d1 light
 XMclear s2 clear vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; holds cmp low when disabled
 
-* SLOW CLEAR
-* The clear gate ramps over about 20 ns instead of following enb. Released at
-* the shifter's edge, XMclear's channel charge took s2 to -0.13 V (ff, 0 C),
-* and switched on at that edge it pulled s2 from 3 V to 0 in 0.2 ns.
+* CLEAR
+* At enable the clear gate falls over about 20 ns through the RC, because
+* released at the shifter's edge XMclear's channel charge took s2 to -0.13 V
+* (ff, 0 C). At disable XMclrf raises it at once, since a slow clear let the
+* parking bias kick s2 0.33 V above vdda (ss, 0 C). The fast fall of s2 then
+* reaches the down shifter only through its filter.
 XMclrn clear_d en vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMclrp clear_d en vdda vdda sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMclrf clear en vdda vdda sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; raises clear within a few ns at disable, before the parked bias can kick s2 above vdda

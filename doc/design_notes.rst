@@ -912,3 +912,42 @@ shows because fb no longer droops. The interlock keeps its order: at ff_cold
 fb opens 1.35 ns, mi 3.6 ns and mi_b 4.3 ns after the entry edge and the
 short closes at 5.7 ns, and on exit the short opens at 0.5 ns, mi at 8.9 ns
 and fb crosses mid-rail at 26 ns.
+
+Gate voltage over every device
+------------------------------
+
+Read over every MOS, the system bench at ff_cold first put 4.145 V on a gate,
+with 157 devices above 3.6 V and 55 above 3.7 V. The notes above mend each
+event. What is left at ff_cold, where the supply itself is 3.6 V, are dips of
+a few tens of millivolts on logic nodes next to a gate at a rail: 181 devices
+between 3.6 and 3.7 V and none above. The worst is 3.662 V on the shifters'
+XMlateb, where the latch node b dips 57 mV below ground as a passes its
+threshold and XMkeepb lets go, and outb falls before a reaches ground
+because the trim shifters drive light loads. The switch's worst is 3.653 V
+(sh_b 53 mV above vdda at entry). At tt, ss_hot and ss_cold every gate is
+within the supply. The row stays printed, with the figure on the open list.
+
+=======  ===============================================  ==============  ============================
+Attempt  Change                                           gate_max_v      Result
+=======  ===============================================  ==============  ============================
+1        RC interlock, one long fb pull-up, dummies on    3.742 V         kept; the Miller gates'
+         fb, drain switches for the vbn mirrors and a                     kicks were next
+         detector for the class-AB loops, slicer wells
+         on vdda, shifter keepers
+2        MIMs on mi and mi_b, holds on fb in COMPARE and  3.662 V         kept; the shifters' latch
+         TRACK, dummies on vinn and sh_x, slicer clear                    node b is the worst
+         through an RC, filtered down shifter
+3        shifter pull-downs through 30 kOhm of rhigh,     3.657 V         rejected: the drain nodes
+         weaker output devices                                            went 0.43 V beyond the rails
+4        narrow a pull-down (1.2 um), RC into the output  3.627 V         not kept: 8 ns more delay
+         inverter, dummies on the pull-down gates                         and 2.3 uA at rest at ss_hot
+                                                                          in a one-shifter deck
+=======  ===============================================  ==============  ============================
+
+Attempts 1 and 2 are system runs of the committed netlists. Attempts 3 and 4
+ran on the system bench at ff_cold with the shifter alone changed, and
+attempt 4's delay and rest current come from a deck of one shifter into
+100 fF. The dip on out scales with the input slew times the overlap
+capacitance times the holding device's resistance, which sizing does not
+change, so a figure within 3.6 V at ff_cold needs another output stage or a
+cancellation on out rather than slower edges alone.

@@ -311,8 +311,9 @@ Review of the built specification
 
 The landed buffer was reviewed netlist by netlist, with the step bench run at
 ss_hot with its inner nodes saved. Cases B3, B5 and B6 are mended here. B1,
-B2, B4 and B7 go with the background recalibration, which changes the ready
-flag, the COMPARE entry and the trim over temperature.
+B4 and B7 go with the background recalibration, which changes the ready
+flag, the COMPARE entry and the trim over temperature. B2 was mended with the
+stress work below, since its bias enable put gates past the supply.
 
 .. list-table::
    :header-rows: 1
@@ -333,8 +334,12 @@ flag, the COMPARE entry and the trim over temperature.
      - Raising bias_en pulls the iref pin to 0.065 V and drops ready for
        about 50 ns at ss_hot.
      - serious
-     - vbn kept precharged, or ready sensed from its own copy of iref.
-     - background recalibration, not built yet
+     - vbn stays on the iref diode while the bias is off, and the power-down
+       opens the vbn mirrors instead (the vbp sink at its source). The iref
+       pin stays at 0.686 V or above after bias enable and ready does not
+       drop, at every corner (system bench, signoff sim at 6053f09 and after).
+     - rows iref_pin_after_enable (at least 0.6 V) and ready_after_enable
+       (0 ns)
    * - B3
      - A gate sees 3.74 V at ff_cold on every calibration.
      - serious
@@ -378,3 +383,77 @@ flag, the COMPARE entry and the trim over temperature.
      - minor
      - Background recalibration.
      - background recalibration, not built yet
+
+Review of room and margin
+-------------------------
+
+The buffer after the room-and-margin work was reviewed cell by cell, and a
+second run read every device of the system bench at ff_cold. M1 and M2 go
+with the load classes. M3 to M6 are mended here, and every figure below comes
+from the system bench with the core extracted and the other cells schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A 20 pF class built by narrowing the translinear diodes gets gm only
+       as I^0.6 and overshoots 130 mV at ff_cold.
+     - serious
+     - Switched output fingers at today's current density.
+     - load classes, not built yet
+   * - M2
+     - The falling-step repair is tuned for 5 pF, and fold_l has no drain
+       for the rising edge.
+     - serious
+     - Rectifier sinks and fold drains that switch with the SRE legs.
+     - load classes, not built yet
+   * - M3
+     - vbp_ab reaches 3.842 V and vbn_ab -0.232 V after park_p releases them
+       at bias enable.
+     - serious
+     - The class-AB loops are released by a detector once vbp is within
+       about 40 mV of its final value. Both nodes stay within 14 mV of the
+       rails at ff_cold.
+     - rows gate_voltage, rail_excess and junction_forward, over every
+       device and net
+   * - M4
+     - fb_x reaches 3.774 V and fb_y 3.738 V at every COMPARE exit, and fb
+       dips to -0.147 V.
+     - serious
+     - One long pull-up on the vdda side with a second small switch, dummies
+       on fb, a hold on fb in COMPARE and in TRACK, and an NMOS dummy on
+       vinn. fb_x is gone, fb stays within 2.4 mV of vdda and 0.3 mV of
+       ground where it was kicked, and the back-drive into the source fell
+       from 171 to 105 mV. The design note on the exit's first edge is
+       corrected.
+     - rows gate_voltage, rail_excess and junction_forward
+   * - M5
+     - The stress figures read a hand-made list of nodes and devices.
+     - serious
+     - tarcab/stress.py reads every MOS of tarcab_analog with its terminals
+       from the simulated netlist and every net from the raw file, from the
+       rise of bias_en to the end of the run, and names the device or node
+       and the moment of each worst. A junction figure is added.
+     - rows gate_voltage, rail_excess and junction_forward, with tests of
+       the reading code
+   * - M6
+     - 157 gates above 3.6 V at ff_cold, the worst 4.145 V: the interlock's
+       long-channel delays, the bias enable, the slicer's tail (junction
+       forward by 0.70 V) and the level shifters (3.80 V).
+     - serious
+     - RC interlock stages from rated-length inverters, the bias enable of
+       B2, the slicer's wells on vdda with a slow clear and a filtered down
+       shifter, and keepers in the shifters. Rail excess fell from 0.545 to
+       0.101 V and the junction figure from 0.701 to 0.101 V at ff_cold, and
+       every gate is within the supply at tt, ss_hot and ss_cold. At ff_cold
+       181 devices sit between 3.6 and 3.662 V, on dips of the shifters' and
+       the switch's logic nodes, after four recorded attempts (design notes).
+     - rows rail_excess and junction_forward (gating), and gate_voltage,
+       printed and on the open list with its best figure; make crossings
+       and make power-up

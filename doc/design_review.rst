@@ -348,7 +348,8 @@ stress work below, since its bias enable put gates past the supply.
        and dummies take back the parking switches' charge on gp and gn. The
        largest gate voltage fell from 3.74 to 3.607 V at ff_cold. Dips of 2
        to 8 mV at the first COMPARE exit, with vout on the rail, remain over
-       3.6 V after three recorded attempts (design notes).
+       3.6 V after three recorded attempts (design notes). Read later over
+       every device rather than a list, the figure was 4.145 V (M5 and M6).
      - row gate_voltage, at most 3.6 V, printed as a stretch row and on the
        open list with its best figure
    * - B4

@@ -286,16 +286,18 @@ def main(argv=None):
     try:
         devices, nets = netlist_of(args.folder, args.cell)
         vectors = read_raw(args.folder / "system.raw")
-        figures = stress_figures(vectors, devices, nets, args.supply, args.start)
         window = vectors["time"] >= args.start
         time = vectors["time"][window]
         print(f"{len(devices)} MOS and {len(nets)} nets from {args.start * 1e6:.3f} us")
-        for name, finder in (("gate", lambda: gate_candidates(vectors, devices, window)),
-                             ("rail", lambda: rail_candidates(vectors, nets, args.supply, window)),
-                             ("junction", lambda: junction_candidates(vectors, devices, window))):
-            print(f"{name}: {describe(figures[name])}")
-            for worst in ranking(finder(), time, args.top):
-                print(f"  {describe(worst)}")
+        for name, candidates in (("gate", gate_candidates(vectors, devices, window)),
+                                 ("rail", rail_candidates(vectors, nets, args.supply, window)),
+                                 ("junction", junction_candidates(vectors, devices, window))):
+            worst = ranking(candidates, time, args.top)
+            if not worst:
+                raise StressError(f"nothing to judge for {name}")
+            print(f"{name}: {describe(worst[0])}")
+            for entry in worst[1:]:
+                print(f"  {describe(entry)}")
     except StressError as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1

@@ -10,7 +10,7 @@ Vsrc_a vsrc_a 0 0.95
 Rsrc_a vsrc_a vin_a 10k
 Rsre_a vdda_a sre_en_a 1k
 Rlow_a low_a 0 1k
-Xoff vin_a vout_a iref_a sre_en_a low_a low_a low_a
+Xoff vin_a vout_a iref_a sre_en_a low_a low_a low_a low_a low_a
 + low_a low_a low_a low_a low_a low_a ready_a cmp_a vdda_a vddd_a 0 tarcab_analog
 XCload_a vout_a 0 cap_cmim w=57.7u l=57.7u
 
@@ -24,7 +24,7 @@ Vsrc_b vsrc_b 0 0.95
 Rsrc_b vsrc_b vin_b 10k
 Rsre_b vdda_b sre_en_b 1k
 Rlow_b low_b 0 1k
-Xnologic vin_b vout_b iref_b sre_en_b low_b low_b low_b
+Xnologic vin_b vout_b iref_b sre_en_b low_b low_b low_b low_b low_b
 + low_b low_b low_b low_b low_b low_b ready_b cmp_b vdda_b vddd_b 0 tarcab_analog
 XCload_b vout_b 0 cap_cmim w=57.7u l=57.7u
 

@@ -23,6 +23,8 @@ Rsre vdda sre_en 1k
 .include $ROOT/benches/include/cal_logic.sp
 Xcal clk rst_n en ready_d cmp_d bias_en_d slicer_en_d compare_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d
 + cal_done vddd tarcab_cal_logic
+Rclass10 class10_d 0 1k
+Rclass20 class20_d 0 1k
 
 .include $ROOT/benches/include/dut.sp
 XCdone cal_done 0 cparasitic c=5f

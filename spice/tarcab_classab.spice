@@ -1,4 +1,5 @@
-.subckt tarcab_classab gp gn vout cpi cpo cni cno vbp vbn bias_en bias_enb vdda vss
+.subckt tarcab_classab gp gn vout cpi cpo cni cno vbp vbn bias_en bias_enb
++ class10 class10b class20 class20b sh sh_b vdda vss
 
 * OUTPUT PAIR
 * 150 uA by the loop ratio (214 uA simulated at tt); gm near 4 mS keeps the second

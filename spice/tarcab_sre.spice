@@ -1,4 +1,4 @@
-.subckt tarcab_sre sre_l sre_r fold_l fold_r vbn vss
+.subckt tarcab_sre sre_l sre_r fold_l fold_r vbn class10 class10b class20 class20b vdda vss
 
 * DEAD-ZONE RECTIFIERS
 * the rising sink takes 12 uA, so its diode passes only SRE drain current above I_1/2 + 2 uA

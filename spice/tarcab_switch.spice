@@ -1,4 +1,4 @@
-.subckt tarcab_switch c vin vinn vout gp gn cpi cpo cni cno vdda vss
+.subckt tarcab_switch c vin vinn vout gp gn cpi cpo cni cno sh sh_b vdda vss
 
 * INTERLOCK DELAYS
 * Three RC stages order the gates inside the vdda domain, about 3.5 ns a stage

@@ -89,6 +89,7 @@ class Bench:
                 lines.append(f"R{name} {name}_d 0 1k")
         for bit in range(BITS):
             lines.append(f"Rtrim{bit} vddd trim{bit}_d 1k" if code >> bit & 1 else f"Rtrim{bit} trim{bit}_d 0 1k")
+        lines += ["Rclass10 class10_d 0 1k", "Rclass20 class20_d 0 1k"]
         lines += ["XCready ready_d 0 cparasitic c=5f", "XCcmp cmp_d 0 cparasitic c=5f"]
         return lines
 

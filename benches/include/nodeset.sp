@@ -6,7 +6,7 @@
 .nodeset v(xdut.xswitch.cd3_n)={vdd} v(xdut.xswitch.cd3)=0 v(xdut.xswitch.fb_close)={vdd} v(xdut.xswitch.fb_open)=0
 .nodeset v(xdut.xswitch.cd1_d)={vdd} v(xdut.xswitch.cd2_d)={vdd} v(xdut.xswitch.cd3_d)={vdd} v(xdut.xswitch.fb_y)={vdd}
 .nodeset v(xdut.xswitch.fb)={vdd} v(xdut.xswitch.fb_b)=0 v(xdut.xswitch.mi)={vdd} v(xdut.xswitch.mi_b)=0
-.nodeset v(xdut.xswitch.sh_b)={vdd} v(xdut.xswitch.sh)=0 v(xdut.xswitch.fb_h)={vdd} v(xdut.xswitch.hold_b)=0
+.nodeset v(xdut.sh_b)={vdd} v(xdut.sh)=0 v(xdut.xswitch.fb_h)={vdd} v(xdut.xswitch.hold_b)=0
 .nodeset v(vout)={vcm} v(xdut.vinn)={vcm} v(xdut.gp)={vdd-0.8} v(xdut.gn)=0.78 v(xdut.fold_l)=0.3 v(xdut.fold_r)=0.3
 .nodeset v(xdut.xfold.pm)={vdd-0.9} v(xdut.sre_l)=0.1 v(xdut.sre_r)=0.1
 .nodeset v(xdut.xsh_bias.a)=0 v(xdut.xsh_bias.b)={vdd} v(xdut.bias_en)={vdd} v(xdut.bias_enb)=0 v(xdut.xclassab.park_p)={vdd}
@@ -15,6 +15,8 @@
 * sent mismatch samples at ff_cold into the transient fallback
 .nodeset v(xdut.xslicer.s2)=0 v(xdut.xslicer.s2f)=0 v(xdut.xslicer.s3)={vddd} v(xdut.xslicer.clear)={vdd}
 .nodeset v(xdut.xsh_compare.a)={vdd} v(xdut.xsh_compare.b)=0 v(xdut.compare)=0 v(xdut.compareb)={vdd}
+.nodeset v(xdut.xsh_class10.a)={vdd} v(xdut.xsh_class10.b)=0 v(xdut.class10)=0 v(xdut.class10b)={vdd}
+.nodeset v(xdut.xsh_class20.a)={vdd} v(xdut.xsh_class20.b)=0 v(xdut.class20)=0 v(xdut.class20b)={vdd}
 .nodeset v(xdut.xsh_trim0.a)={vdd} v(xdut.xsh_trim0.b)=0 v(xdut.trim0)=0 v(xdut.trimb0)={vdd}
 .nodeset v(xdut.xsh_trim1.a)={vdd} v(xdut.xsh_trim1.b)=0 v(xdut.trim1)=0 v(xdut.trimb1)={vdd}
 .nodeset v(xdut.xsh_trim2.a)={vdd} v(xdut.xsh_trim2.b)=0 v(xdut.trim2)=0 v(xdut.trimb2)={vdd}

@@ -26,11 +26,13 @@ HOLD = 2.0e-6  # s, length of every planned drop
 AFTER_DONE = 2.0e-6  # s, run time kept after cal_done for the residual
 CALIBRATION = (5 + DONE_AT) * PERIOD  # s, from an enable to cal_done at most
 
-# edges from an enable that falls half a cycle before an edge to the rise of bias_en
-START_LATENCY = {"rst_n": 4, "en": 2, "ready": 2}
+# edges from an enable that falls half a cycle before an edge to the rise of bias_en; for load, from a change
+START_LATENCY = {"rst_n": 4, "en": 2, "ready": 2, "load": 3}
+# load codes of successive changes: 10 pF, 11 read as 10 pF, 20 pF, 5 pF
+LOAD_SEQUENCE = (0b01, 0b11, 0b10, 0b00)
 
-COLUMNS = ("time", "v(clk)", "v(rst_n)", "v(en)", "v(ready)", "v(cmp)") + tuple(f"v({name})" for name in OUTPUTS) + (
-    "v(vin)", "v(vout)")
+COLUMNS = ("time", "v(clk)", "v(rst_n)", "v(en)", "v(ready)", "v(load1)", "v(load0)", "v(cmp)") + tuple(
+    f"v({name})" for name in OUTPUTS) + ("v(vin)", "v(vout)")
 
 
 @dataclass
@@ -64,6 +66,12 @@ def first_edge_after(time):
 def mid_cycle(number):
     """Half a cycle after a rising edge, clear of both edges."""
     return edge(number) + PERIOD / 2
+
+
+def load_inputs(codes):
+    """load1 and load0 steps from (time, code) pairs, the first at time 0."""
+    return {"load1": [(time, code >> 1 & 1) for time, code in codes],
+            "load0": [(time, code & 1) for time, code in codes]}
 
 
 def drop_targets():
@@ -132,6 +140,80 @@ def drop_chain(signal):
     return Scenario(f"{signal}_drops", stop, Buffer(2.1e-3), inputs=inputs, drops=drops)
 
 
+def load_chain():
+    """A load change in the middle of every state, each followed by a new calibration.
+
+    The codes step through LOAD_SEQUENCE, so 01 to 11 restarts with no class
+    change, and the last change lands in DONE with cal_done high.
+    """
+    inputs = {"rst_n": [(0, 0), (RELEASE, 1)], "en": [(0, 0), (RELEASE, 1)], "ready": [(0, 1)]}
+    codes = [(0, 0)]
+    drops = []
+    rise = first_edge_after(RELEASE) + START_LATENCY["rst_n"]
+    for number, target in enumerate(drop_targets()):
+        change = mid_cycle(rise + target)
+        codes.append((change, LOAD_SEQUENCE[number % len(LOAD_SEQUENCE)]))
+        drops.append((change, phase(target)))
+        rise = first_edge_after(change) + START_LATENCY["load"]
+    stop = edge(rise + DONE_AT) + AFTER_DONE
+    inputs.update(load_inputs(codes))
+    return Scenario("load_changes", stop, Buffer(2.1e-3), inputs=inputs, drops=drops)
+
+
+def load_held(code):
+    """A code held from power-up, a reset in DONE and an en drop in DONE, each calibrating again.
+
+    The classes must read 0 through each reset and take the code on the next
+    entry into WAIT, and hold it while en is low.
+    """
+    rise = first_edge_after(RELEASE) + START_LATENCY["rst_n"]
+    reset = mid_cycle(rise + DONE_AT + 4)
+    rise = first_edge_after(reset + HOLD) + START_LATENCY["rst_n"]
+    drop = mid_cycle(rise + DONE_AT + 4)
+    rise = first_edge_after(drop + HOLD) + START_LATENCY["en"]
+    inputs = {"rst_n": [(0, 0), (RELEASE, 1), (reset, 0), (reset + HOLD, 1)],
+              "en": [(0, 0), (RELEASE, 1), (drop, 0), (drop + HOLD, 1)], "ready": [(0, 1)]}
+    inputs.update(load_inputs([(0, code)]))
+    stop = edge(rise + DONE_AT) + AFTER_DONE
+    return Scenario(f"load_{code:02b}_held", stop, Buffer(-3.4e-3), inputs=inputs,
+                    drops=[(reset, "DONE"), (drop, "DONE")])
+
+
+def load_glitches():
+    """Load glitches after a calibration at 20 pF.
+
+    A pulse between two edges is never sampled and changes nothing. A pulse
+    across one edge is sampled once, so it restarts the calibration with the
+    code held before it. A change of both bits whose edges straddle a clock
+    edge passes through 11 for one edge and restarts once, on the code it ends on.
+    """
+    between = 100e-9
+    across = 150e-9
+    rise = first_edge_after(RELEASE) + START_LATENCY["rst_n"]
+    load1 = [(0, 1)]
+    load0 = [(0, 0)]
+    drops = []
+
+    start = edge(rise + DONE_AT + 4) + 50e-9
+    load0 += [(start, 1), (start + between, 0)]
+
+    start = edge(rise + DONE_AT + 8) - across / 2
+    load1 += [(start, 0), (start + across, 1)]
+    drops.append((start, "DONE"))
+    rise = rise + DONE_AT + 8 + START_LATENCY["load"]
+
+    skewed = mid_cycle(rise + DONE_AT + 4)
+    load0.append((skewed, 1))
+    load1.append((skewed + PERIOD, 0))
+    drops.append((skewed, "DONE"))
+    rise = first_edge_after(skewed) + START_LATENCY["load"]
+
+    stop = edge(rise + DONE_AT) + AFTER_DONE
+    inputs = {"rst_n": [(0, 0), (RELEASE, 1)], "en": [(0, 0), (RELEASE, 1)], "ready": [(0, 1)],
+              "load1": load1, "load0": load0}
+    return Scenario("load_glitches", stop, Buffer(2.1e-3), inputs=inputs, drops=drops)
+
+
 def clock_pauses():
     """The clock stops low in TRACK4 and high in COMPARE2, then runs on."""
     rise = first_edge_after(RELEASE) + START_LATENCY["rst_n"]
@@ -182,6 +264,7 @@ def en_pulses():
 def scenarios():
     found = offsets() + stuck_slicer() + [clock_pauses(), en_pulses()]
     found += [drop_chain(signal) for signal in ("en", "rst_n", "ready")]
+    found += [load_chain(), load_held(0b10), load_glitches()]
     for scenario in found:
         check_margin(scenario)
     return found
@@ -193,7 +276,8 @@ def deck(scenario, logic, header, vdd, vddd, pdk_root):
     parameters = " ".join(f"{name}={value:.6g}" for name, value in scenario.buffer.parameters().items())
     slicer = "cmp" if scenario.stuck is None else "slicer"
     controls = []
-    for name, steps in scenario.inputs.items():
+    inputs = {"load1": [(0, 0)], "load0": [(0, 0)], **scenario.inputs}
+    for name, steps in inputs.items():
         controls += [f"V{name} {name}_src 0 {pwl_text(steps_pwl(steps, vddd))}",
                      f"R{name} {name}_src {name} 1k",
                      f"XC{name} {name} 0 cparasitic c=5f"]
@@ -220,8 +304,8 @@ def deck(scenario, logic, header, vdd, vddd, pdk_root):
         "Rsre vdda sre_en 1k",
         "",
         "* FSM AND BUFFER MODEL",
-        "Xcal clk rst_n en ready cmp bias_en slicer_en compare trim5 trim4 trim3 trim2 trim1 trim0 cal_done vddd"
-        " tarcab_cal_logic",
+        "Xcal clk rst_n en ready cmp load1 load0 bias_en slicer_en compare trim5 trim4 trim3 trim2 trim1 trim0"
+        " cal_done class10 class20 vddd tarcab_cal_logic",
         f"Nbuf vin vout {slicer} bias_en slicer_en compare sre_en trim5 trim4 trim3 trim2 trim1 trim0"
         " vdda vddd 0 tarcab_model",
         f".model tarcab_model tarcab_buffer {parameters}",

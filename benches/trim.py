@@ -83,13 +83,15 @@ def model_deck(bench, parameters, level):
         f"Ven en_src 0 pwl(0 0 1u 0 1.001u {vddd:g})",
         "Ren en_src en 1k",
         "Rready vddd ready 1k",
+        f"Rload1 {'vddd' if bench.load >> 1 & 1 else '0'} load1 1k",
+        f"Rload0 {'vddd' if bench.load & 1 else '0'} load0 1k",
         f"Vsrc vsrc 0 dc {level:g}",
         "Rsrc vsrc vin 10k",
         "Rsre vdda sre_en 1k",
         "",
         "* FSM AND BUFFER MODEL",
-        "Xcal clk rst_n en ready cmp bias_en slicer_en compare trim5 trim4 trim3 trim2 trim1 trim0 cal_done vddd"
-        " tarcab_cal_logic",
+        "Xcal clk rst_n en ready cmp load1 load0 bias_en slicer_en compare trim5 trim4 trim3 trim2 trim1 trim0"
+        " cal_done class10 class20 vddd tarcab_cal_logic",
         "Nbuffer vin vout cmp bias_en slicer_en compare sre_en trim5 trim4 trim3 trim2 trim1 trim0 vdda vddd 0"
         " buffer",
         f".model buffer tarcab_buffer {model_card}",

@@ -19,9 +19,9 @@ set_output_delay {*}$outside -max 50 [all_outputs]
 set_output_delay {*}$outside -min 0 [all_outputs]
 
 # ASYNCHRONOUS INPUTS
-# rst_n, en, ready and cmp keep no clock of their own and each enters a
-# two-stage synchroniser, so only the wire to the first stage is bounded and
+# rst_n, en, ready, cmp and load keep no clock of their own and each bit enters
+# a two-stage synchroniser, so only the wire to the first stage is bounded and
 # its hold and removal checks are dropped.
-set asynchronous [get_ports {rst_n en ready cmp}]
+set asynchronous [get_ports {rst_n en ready cmp load*}]
 set_max_delay 20 -ignore_clock_latency -from $asynchronous
 set_false_path -hold -from $asynchronous

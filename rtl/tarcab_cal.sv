@@ -8,11 +8,14 @@ module tarcab_cal (
   input  logic       en,
   input  logic       ready,
   input  logic       cmp,
+  input  logic [1:0] load,       // 00 5 pF, 01 10 pF, 10 20 pF, 11 as 01
   output logic       bias_en,
   output logic       slicer_en,
   output logic       compare,
   output logic [5:0] trim,
-  output logic       cal_done
+  output logic       cal_done,
+  output logic       class10,    // 10 pF and 20 pF classes
+  output logic       class20     // 20 pF class
 );
 
   // SEQUENCE TIMING
@@ -47,25 +50,40 @@ module tarcab_cal (
   logic [1:0] en_pipe;
   logic [1:0] ready_pipe;
   logic [1:0] cmp_pipe;
+  logic [1:0] load_meta;
+  logic [1:0] load_sync;
+  logic [1:0] load_last;  // synchronised code one edge earlier
   logic       en_sync;
   logic       ready_sync;
   logic       cmp_sync;
+  logic       load_changed;
 
   always_ff @(posedge clk or negedge reset_sync_n) begin
     if (!reset_sync_n) begin
       en_pipe    <= 2'b00;
       ready_pipe <= 2'b00;
       cmp_pipe   <= 2'b00;
+      load_meta  <= 2'b00;
+      load_sync  <= 2'b00;
+      load_last  <= 2'b00;
     end else begin
       en_pipe    <= {en_pipe[0], en};
       ready_pipe <= {ready_pipe[0], ready};
       cmp_pipe   <= {cmp_pipe[0], cmp};
+      load_meta  <= load;
+      load_sync  <= load_meta;
+      load_last  <= load_sync;
     end
   end
 
   assign en_sync    = en_pipe[1];
   assign ready_sync = ready_pipe[1];
   assign cmp_sync   = cmp_pipe[1];
+
+  // Each bit of load is synchronised on its own, so a change of both bits can
+  // pass through a third code for one edge. That is only a further restart,
+  // and the class is taken from the code that holds on the entry into WAIT.
+  assign load_changed = load_sync != load_last;
 
   // SEQUENCER STATE
   state_t     state, state_next;
@@ -77,6 +95,8 @@ module tarcab_cal (
   logic       compare_next;
   logic [5:0] trim_next;
   logic       cal_done_next;
+  logic       class10_next;
+  logic       class20_next;
 
   // NEXT STATE
   always_comb begin
@@ -89,8 +109,13 @@ module tarcab_cal (
     compare_next   = compare;
     trim_next      = trim;
     cal_done_next  = cal_done;
+    class10_next   = class10;
+    class20_next   = class20;
 
-    if (!en_sync) begin
+    // A new load code acts as a drop of en, so the class changes only on the
+    // next entry into WAIT, with cal_done low and a full calibration to follow.
+    // In OFF the code is simply taken on that entry.
+    if (!en_sync || (load_changed && state != OFF)) begin
       state_next     = OFF;
       count_next     = 4'd0;
       trial_next     = RESET_CODE;
@@ -104,7 +129,11 @@ module tarcab_cal (
       // missing supply or bench current. The FSM waits in OFF meanwhile, so
       // that WAIT counts its cycles from the rise of bias_en.
       state_next     = OFF;
-      if (ready_sync) state_next = WAIT;
+      if (ready_sync) begin
+        state_next   = WAIT;
+        class10_next = load_sync != 2'b00;
+        class20_next = load_sync == 2'b10;
+      end
       count_next     = 4'd0;
       trial_next     = RESET_CODE;
       bias_en_next   = ready_sync;
@@ -189,6 +218,8 @@ module tarcab_cal (
       compare   <= 1'b0;
       trim      <= RESET_CODE;
       cal_done  <= 1'b0;
+      class10   <= 1'b0;
+      class20   <= 1'b0;
     end else begin
       state     <= state_next;
       count     <= count_next;
@@ -199,6 +230,8 @@ module tarcab_cal (
       compare   <= compare_next;
       trim      <= trim_next;
       cal_done  <= cal_done_next;
+      class10   <= class10_next;
+      class20   <= class20_next;
     end
   end
 

@@ -39,8 +39,9 @@ INPUT_GUARD = 20e-9  # s, kept between an input change and a clock edge
 
 CONTROLS = ("bias_en", "slicer_en", "compare", "cal_done")
 TRIM = tuple(f"trim{bit}" for bit in range(BITS))
-OUTPUTS = CONTROLS + TRIM
-INPUTS = ("rst_n", "en", "ready")
+CLASSES = ("class10", "class20")
+OUTPUTS = CONTROLS + TRIM + CLASSES
+INPUTS = ("rst_n", "en", "ready", "load1", "load0")
 DECISION_MARGIN = 40e-6  # V, least |vout - vin| at a trial code for a clear decision
 RESIDUAL_TOLERANCE = 0.1e-3  # V, measured against predicted vout - vin after cal_done
 
@@ -108,6 +109,11 @@ def phase(cycle):
         if cycle < start + COMPARE_CYCLES:
             return f"COMPARE{bit}"
     return "FINAL" if cycle < DONE_AT else "DONE"
+
+
+def decoded_classes(load):
+    """class10 and class20 for a load code: 00 is 5 pF, 01 and 11 are 10 pF, 10 is 20 pF."""
+    return load != 0, load == 2
 
 
 def expected_controls(cycle):
@@ -219,6 +225,9 @@ class Trace:
         self.sample_times = after
         self.outputs = {name: self.high(name, after) for name in OUTPUTS}
         self.inputs = {name: self.high(name, self.edges) for name in INPUTS}
+        self.load = 2 * self.inputs["load1"].astype(int) + self.inputs["load0"].astype(int)
+        # edges that sample a load code other than the edge before
+        self.load_changed = np.append(False, self.load[1:] != self.load[:-1])
 
     def node(self, name):
         key = f"v({name})"
@@ -238,6 +247,9 @@ class Trace:
     def controls(self, index):
         return {name: bool(self.outputs[name][index]) for name in CONTROLS}
 
+    def classes(self, index):
+        return tuple(bool(self.outputs[name][index]) for name in CLASSES)
+
     def reset_between(self, first, second):
         """The first fall of rst_n after edge first and up to edge second, or None."""
         start = self.edges[first] if first >= 0 else -1.0
@@ -246,8 +258,12 @@ class Trace:
 
 
 def episodes(trace):
-    """Runs of edges that see en, ready and rst_n high with no fall of rst_n between them."""
-    enabled = trace.inputs["en"] & trace.inputs["ready"] & trace.inputs["rst_n"]
+    """Runs of edges that see en, ready and rst_n high with no fall of rst_n between them.
+
+    An edge that samples a new load code ends a run as a low en would, since
+    the FSM drops and restarts on it after the same two synchroniser stages.
+    """
+    enabled = trace.inputs["en"] & trace.inputs["ready"] & trace.inputs["rst_n"] & ~trace.load_changed
     found = []
     for index, on in enumerate(enabled):
         if not on:
@@ -402,9 +418,9 @@ def judge_disabled(trace, found, checks, label):
         if after > trace.time[-1]:
             checks.add(f"{label}: reset at {when * 1e6:.3f} us", False, "the run ends before the outputs were read")
             continue
-        raised = [name for name in CONTROLS if trace.high(name, [after])[0]]
+        raised = [name for name in CONTROLS + CLASSES if trace.high(name, [after])[0]]
         code = trace.code_at(after)
-        checks.add(f"{label}: reset at {when * 1e6:.3f} us clears the outputs and the code",
+        checks.add(f"{label}: reset at {when * 1e6:.3f} us clears the outputs, the classes and the code",
                    not raised and code == RESET_CODE, f"high {raised}, code {code:06b}")
 
 
@@ -418,6 +434,92 @@ def judge_drops(trace, runs, drops, checks, label):
                 state = phase(before - rise)
         checks.add(f"{label}: drop at {when * 1e6:.3f} us lands in {intended}", state == intended,
                    f"state {state}")
+
+
+def wait_entries(trace):
+    """Samples where bias_en has just risen, each on the edge that enters WAIT."""
+    bias = trace.outputs["bias_en"]
+    return [index for index in range(1, len(bias)) if bias[index] and not bias[index - 1]]
+
+
+def judge_classes(trace, checks, label):
+    """The class outputs take the synchronised load code on each entry into WAIT, hold it, and clear on reset.
+
+    On the edge that enters WAIT the FSM reads the code sampled two edges
+    earlier. A change anywhere else fails, as does one within half a cycle of
+    cal_done high, except on a reset, which clears both at once.
+    """
+    entries = wait_entries(trace)
+    events = [(index, "entry", decoded_classes(int(trace.load[index - 2])) if index >= 2 else None)
+              for index in entries]
+    unclear = set()
+    for when in trace.resets:
+        first = int(np.searchsorted(trace.sample_times, when + RESET_DELAY))
+        unclear.update(range(int(np.searchsorted(trace.sample_times, when)), first))
+        events.append((first, "reset", (False, False)))
+    events.sort()
+
+    for number, (start, kind, expected) in enumerate(events):
+        if start >= len(trace.sample_times):
+            continue
+        stop = events[number + 1][0] if number + 1 < len(events) else len(trace.sample_times)
+        held = [trace.classes(index) for index in range(start, stop) if index not in unclear]
+        at = trace.sample_times[start] * 1e6
+        if kind == "entry":
+            code = int(trace.load[start - 2])
+            name = (f"{label}: WAIT entry at {at:.3f} us takes load {code:02b} as class10 {int(expected[0])} "
+                    f"class20 {int(expected[1])}")
+        else:
+            name = f"{label}: classes low from the reset read at {at:.3f} us to the next WAIT entry"
+        wrong = sorted(set(found for found in held if found != expected))
+        checks.add(name, expected is not None and not wrong,
+                   f"found {[tuple(int(bit) for bit in found) for found in wrong]}" if wrong else "")
+
+    causes = np.sort(np.concatenate([trace.edges[entries], trace.resets]))
+    stray = []
+    during_done = []
+    for name in CLASSES:
+        for direction in (+1, -1):
+            for when in crossings(trace.time, trace.node(name), trace.threshold, direction):
+                before = causes[causes <= when]
+                if len(before) == 0 or when - before[-1] > OUTPUT_DELAY:
+                    stray.append(f"{name} at {when * 1e6:.4f} us")
+                # a reset clears cal_done and the classes together
+                if np.any((trace.resets <= when) & (when - trace.resets <= RESET_DELAY)):
+                    continue
+                window = (trace.time >= when - PERIOD / 2) & (trace.time <= when + PERIOD / 2)
+                if np.any(trace.node("cal_done")[window] > trace.threshold):
+                    during_done.append(f"{name} at {when * 1e6:.4f} us")
+    checks.add(f"{label}: classes change only on the edge that enters WAIT or on a reset", not stray,
+               ", ".join(stray[:5]))
+    checks.add(f"{label}: classes never change within half a cycle of cal_done high", not during_done,
+               ", ".join(during_done[:5]))
+
+
+def judge_load_changes(trace, checks, label):
+    """A new load code sampled during a calibration or after it drops the outputs two edges later.
+
+    The outputs hold for one more edge while the code passes the second stage,
+    then every control, cal_done included, is low on the next. Changes sampled
+    near another drop, a reset or a second change are left to the episode checks.
+    """
+    enabled = trace.inputs["en"] & trace.inputs["ready"] & trace.inputs["rst_n"]
+    for edge in np.flatnonzero(trace.load_changed):
+        if edge < 2 or trace.load_changed[edge - 1] or edge + DROP_EDGES - 1 >= len(trace.sample_times):
+            continue
+        if not enabled[edge - 2:edge + 2].all() or trace.reset_between(edge - 2, edge + 2) is not None:
+            continue
+        if not trace.outputs["bias_en"][edge - 1]:
+            continue
+        held = trace.controls(edge + 1)
+        dropped = trace.controls(edge + 2)
+        old, new = int(trace.load[edge - 1]), int(trace.load[edge])
+        done = held["cal_done"]
+        name = (f"{label}: load {old:02b} to {new:02b} sampled at {trace.edges[edge] * 1e6:.3f} us drops the outputs "
+                f"on the second edge after{', cal_done included' if done else ''}")
+        high = [[key for key, value in controls.items() if value] for controls in (held, dropped)]
+        checks.add(name, held["bias_en"] and not any(dropped.values()),
+                   f"high one edge after {high[0]}, two edges after {high[1]}")
 
 
 def judge_residual(trace, rise, buffer, checks, label):
@@ -451,6 +553,8 @@ def judge(trace, checks, label, drive, buffer=None, drops=(), pauses=()):
         quiet_from = tail_end(trace, episode)
     judge_disabled(trace, found, checks, label)
     judge_drops(trace, runs, drops, checks, label)
+    judge_classes(trace, checks, label)
+    judge_load_changes(trace, checks, label)
 
     for number, duration, level in pauses:
         start = trace.edges[number] + OUTPUT_DELAY

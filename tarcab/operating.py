@@ -28,6 +28,19 @@ def cal_logic(folder):
     return text.replace("$ROOT/build/rtl/tarcab_cal.vvp", f"./{COSIM_COPY}")
 
 
+def load_code(text):
+    """The 2-bit load code from a bench parameter (0 is 5 pF, 1 and 3 are 10 pF, 2 is 20 pF)."""
+    value = float(text)
+    if value not in (0, 1, 2, 3):
+        raise ValueError(f"load must be 0, 1, 2 or 3, not {text}")
+    return int(value)
+
+
+def load_classes(load):
+    """class10 and class20 as the FSM decodes a load code."""
+    return load != 0, load == 2
+
+
 def write_spiceinit(folder, pdk_root):
     """The kit's own start-up file beside a deck, which loads its OSDI models through PDK_ROOT and PDK."""
     kit_init = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
@@ -56,8 +69,9 @@ def run_deck(folder, name, text, pdk_root):
 class Bench:
     """Decks of the whole buffer with its logic held by resistors, run one ngspice process each."""
 
-    def __init__(self, folder, header, netlist, vdd, vddd, pdk_root, temperature=None):
+    def __init__(self, folder, header, netlist, vdd, vddd, pdk_root, temperature=None, load=0):
         self.folder = Path(folder)
+        self.load = load
         self.temperature = temperature
         self.header = header
         self.netlist = netlist
@@ -75,7 +89,7 @@ class Bench:
         return cls(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
                    os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]),
                    float(os.environ["SIGNOFF_VDDD"]), os.environ.get("PDK_ROOT", "/opt/pdk"),
-                   float(os.environ["SIGNOFF_TEMP"]))
+                   float(os.environ["SIGNOFF_TEMP"]), load_code(os.environ.get("SIGNOFF_LOAD", "0")))
 
     def logic(self, code, slicer_at=None, compare_at=None):
         """Control levels through 1 kOhm; slicer_at and compare_at raise those inputs during a transient."""
@@ -89,7 +103,9 @@ class Bench:
                 lines.append(f"R{name} {name}_d 0 1k")
         for bit in range(BITS):
             lines.append(f"Rtrim{bit} vddd trim{bit}_d 1k" if code >> bit & 1 else f"Rtrim{bit} trim{bit}_d 0 1k")
-        lines += ["Rclass10 class10_d 0 1k", "Rclass20 class20_d 0 1k"]
+        class10, class20 = load_classes(self.load)
+        lines += [f"Rclass10 {'vddd' if class10 else '0'} class10_d 1k",
+                  f"Rclass20 {'vddd' if class20 else '0'} class20_d 1k"]
         lines += ["XCready ready_d 0 cparasitic c=5f", "XCcmp cmp_d 0 cparasitic c=5f"]
         return lines
 

@@ -78,7 +78,7 @@ def test_steps_refuse_overlapping_edges():
 # the first enabled edge, COMPARE for six cycles every twelve from cycle 22, the
 # slicer off at 88, cal_done at 96, and each code change one edge after a COMPARE.
 
-def synthetic(decide, wait=16, invert=False, done=True, stop=30e-6):
+def synthetic(decide, wait=16, invert=False, done=True, stop=30e-6, load=0, classes=None):
     time = np.arange(0.0, stop, STEP)
     edges = np.arange(125e-9, stop, PERIOD)
     first = int(np.argmax(edges > RELEASE))
@@ -87,8 +87,10 @@ def synthetic(decide, wait=16, invert=False, done=True, stop=30e-6):
     code = 0b100000
     for index in range(len(edges)):
         cycle = index - rise
-        state = {"bias_en": 0, "slicer_en": 0, "compare": 0, "cal_done": 0, "code": 0b100000, "cmp": 0}
+        state = {"bias_en": 0, "slicer_en": 0, "compare": 0, "cal_done": 0, "code": 0b100000, "cmp": 0,
+                 "class10": 0, "class20": 0}
         if cycle >= 0:
+            state["class10"], state["class20"] = classes(cycle) if classes else (int(load != 0), int(load == 2))
             starts = [wait + 6 + 12 * number for number in range(6)]
             state["bias_en"] = 1
             state["slicer_en"] = int(cycle < starts[-1] + 6)
@@ -108,13 +110,15 @@ def synthetic(decide, wait=16, invert=False, done=True, stop=30e-6):
     last = np.searchsorted(edges, time - 2e-9, side="right") - 1
     columns = {"time": time, "v(clk)": VDDD * (((time - 125e-9) % PERIOD) < PERIOD / 2) * (time >= 125e-9)}
     inputs = VDDD * (time >= RELEASE)
-    columns.update({"v(rst_n)": inputs, "v(en)": inputs, "v(ready)": np.full_like(time, VDDD)})
+    columns.update({"v(rst_n)": inputs, "v(en)": inputs, "v(ready)": np.full_like(time, VDDD),
+                    "v(load1)": np.full_like(time, VDDD * (load >> 1 & 1)),
+                    "v(load0)": np.full_like(time, VDDD * (load & 1))})
 
     def level(key):
         values = np.array([states[index][key] if index >= 0 else 0 for index in last], dtype=float)
         return VDDD * values
 
-    for name in ("bias_en", "slicer_en", "compare", "cal_done"):
+    for name in ("bias_en", "slicer_en", "compare", "cal_done", "class10", "class20"):
         columns[f"v({name})"] = level(name)
     codes = np.array([states[index]["code"] if index >= 0 else 0b100000 for index in last])
     for bit in range(6):
@@ -164,6 +168,30 @@ def test_stuck_slicer_expects_the_rail_code():
     assert high.failures == 0, high.lines()
     wrong = failures(synthetic(lambda code: True), lambda code: False)
     assert wrong.failures > 0
+
+
+@pytest.mark.parametrize("load", [0b00, 0b01, 0b10, 0b11])
+def test_classes_taken_on_the_entry_into_wait_pass(load):
+    drive = Buffer(2.1e-3).decides_high
+    checks = failures(synthetic(drive, load=load), drive)
+    assert checks.failures == 0, checks.lines()
+    assert any(f"takes load {load:02b}" in name for name, _, _ in checks.entries)
+
+
+def test_eleven_read_as_twenty_fails():
+    drive = Buffer(2.1e-3).decides_high
+    checks = failures(synthetic(drive, load=0b11, classes=lambda cycle: (1, 1)), drive)
+    failed = [name for name, passed, _ in checks.entries if not passed]
+    assert any("takes load 11" in name for name in failed)
+
+
+def test_class_change_while_done_fails():
+    drive = Buffer(2.1e-3).decides_high
+    columns = synthetic(drive, load=0b10, classes=lambda cycle: (1, int(cycle >= 100)))
+    checks = failures(columns, drive)
+    failed = [name for name, passed, _ in checks.entries if not passed]
+    assert any("within half a cycle of cal_done high" in name for name in failed)
+    assert any("only on the edge that enters WAIT" in name for name in failed)
 
 
 def test_trace_without_a_column_fails():

@@ -14,13 +14,17 @@ vrst rst_n 0 pwl(0 0 1u 0 1.002u {vlogic})
 ven en 0 {vlogic}
 vready ready 0 {vlogic}
 vcmp cmp 0 {cmp_level}
+vload1 load1 0 0
+vload0 load0 0 0
 
 * CALIBRATION FSM
-ain [clk rst_n en ready cmp] [clk_d rst_n_d en_d ready_d cmp_d] cal_adc
-acal [clk_d rst_n_d en_d ready_d cmp_d]
-+ [bias_en_d slicer_en_d compare_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_done_d] cal_fsm
-aout [bias_en_d slicer_en_d compare_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_done_d]
-+ [bias_en_b slicer_en_b compare_b trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b cal_done_b] cal_dac
+ain [clk rst_n en ready cmp load1 load0] [clk_d rst_n_d en_d ready_d cmp_d load1_d load0_d] cal_adc
+acal [clk_d rst_n_d en_d ready_d cmp_d load1_d load0_d]
++ [bias_en_d slicer_en_d compare_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_done_d class10_d class20_d]
++ cal_fsm
+aout [bias_en_d slicer_en_d compare_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_done_d class10_d class20_d]
++ [bias_en_b slicer_en_b compare_b trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b cal_done_b class10_b class20_b]
++ cal_dac
 
 .model cal_adc adc_bridge(in_low=0.6 in_high=0.6)
 .model cal_fsm d_cosim(simulation="ivlng" sim_args=["build/rtl/tarcab_cal.vvp"])
@@ -37,6 +41,8 @@ xtrim2      trim2      trim2_b      vddd 0 sg13g2_buf_1
 xtrim1      trim1      trim1_b      vddd 0 sg13g2_buf_1
 xtrim0      trim0      trim0_b      vddd 0 sg13g2_buf_1
 xcal_done   cal_done   cal_done_b   vddd 0 sg13g2_buf_1
+xclass10    class10    class10_b    vddd 0 sg13g2_buf_1
+xclass20    class20    class20_b    vddd 0 sg13g2_buf_1
 
 .control
 set num_threads=1

@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from tarcab.drift import BITS, RESET_CODE, search_code
+from tarcab.operating import decoded_classes
 from tarcab.trim import trim_offset
 from tarcab.waveform import WaveformError, check_trace, crossings
 
@@ -109,11 +110,6 @@ def phase(cycle):
         if cycle < start + COMPARE_CYCLES:
             return f"COMPARE{bit}"
     return "FINAL" if cycle < DONE_AT else "DONE"
-
-
-def decoded_classes(load):
-    """class10 and class20 for a load code: 00 is 5 pF, 01 and 11 are 10 pF, 10 is 20 pF."""
-    return load != 0, load == 2
 
 
 def expected_controls(cycle):

@@ -36,8 +36,8 @@ def load_code(text):
     return int(value)
 
 
-def load_classes(load):
-    """class10 and class20 as the FSM decodes a load code."""
+def decoded_classes(load):
+    """class10 and class20 as the FSM decodes a load code: 00 is 5 pF, 01 and 11 are 10 pF, 10 is 20 pF."""
     return load != 0, load == 2
 
 
@@ -103,7 +103,7 @@ class Bench:
                 lines.append(f"R{name} {name}_d 0 1k")
         for bit in range(BITS):
             lines.append(f"Rtrim{bit} vddd trim{bit}_d 1k" if code >> bit & 1 else f"Rtrim{bit} trim{bit}_d 0 1k")
-        class10, class20 = load_classes(self.load)
+        class10, class20 = decoded_classes(self.load)
         lines += [f"Rclass10 {'vddd' if class10 else '0'} class10_d 1k",
                   f"Rclass20 {'vddd' if class20 else '0'} class20_d 1k"]
         lines += ["XCready ready_d 0 cparasitic c=5f", "XCcmp cmp_d 0 cparasitic c=5f"]

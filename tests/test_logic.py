@@ -4,6 +4,7 @@ import pytest
 from tarcab.flow import FlowError, derate_pct, read_timing, route_violations, worst
 from tarcab.logic import (Buffer, Checks, LogicError, Trace, applied, clock_edges, expected_walk, highest_low_code,
                           judge, phase, read_reset_log, steps_pwl)
+from tarcab.operating import Bench, load_code
 from tarcab.waveform import WaveformError
 
 VDDD = 1.2
@@ -192,6 +193,24 @@ def test_class_change_while_done_fails():
     failed = [name for name, passed, _ in checks.entries if not passed]
     assert any("within half a cycle of cal_done high" in name for name in failed)
     assert any("only on the edge that enters WAIT" in name for name in failed)
+
+
+@pytest.mark.parametrize("text, code", [("0", 0), ("2", 2), ("3.0", 3)])
+def test_load_code_from_a_parameter(text, code):
+    assert load_code(text) == code
+
+
+@pytest.mark.parametrize("text", ["4", "1.5", "-1"])
+def test_load_code_refuses_other_values(text):
+    with pytest.raises(ValueError):
+        load_code(text)
+
+
+def test_static_bench_drives_the_classes_as_decoded(tmp_path):
+    bench = Bench(tmp_path, "header.spice", "netlist.spice", 3.3, 1.2, "/opt/pdk", load=3)
+    lines = bench.logic(0b100000)
+    assert "Rclass10 vddd class10_d 1k" in lines
+    assert "Rclass20 0 class20_d 1k" in lines
 
 
 def test_trace_without_a_column_fails():

@@ -30,6 +30,7 @@ CALIBRATION = (5 + DONE_AT) * PERIOD  # s, from an enable to cal_done at most
 START_LATENCY = {"rst_n": 4, "en": 2, "ready": 2, "load": 3}
 # load codes of successive changes: 10 pF, 11 read as 10 pF, 20 pF, 5 pF
 LOAD_SEQUENCE = (0b01, 0b11, 0b10, 0b00)
+LOAD_STATES = ("WAIT", "TRACK5", "COMPARE4", "COMPARE2", "TRACK0", "FINAL", "DONE")
 
 COLUMNS = ("time", "v(clk)", "v(rst_n)", "v(en)", "v(ready)", "v(load1)", "v(load0)", "v(cmp)") + tuple(
     f"v({name})" for name in OUTPUTS) + ("v(vin)", "v(vout)")
@@ -141,16 +142,19 @@ def drop_chain(signal):
 
 
 def load_chain():
-    """A load change in the middle of every state, each followed by a new calibration.
+    """A load change in some of the states, each followed by a new calibration.
 
-    The codes step through LOAD_SEQUENCE, so 01 to 11 restarts with no class
-    change, and the last change lands in DONE with cal_done high.
+    A new code takes the FSM's en drop path, which en_drops covers in every
+    state, so only LOAD_STATES are visited here, to keep the run short. The
+    codes step through LOAD_SEQUENCE, so 01 to 11 restarts with no class
+    change, and the last change, 11 to 10, lands in DONE with cal_done high.
     """
     inputs = {"rst_n": [(0, 0), (RELEASE, 1)], "en": [(0, 0), (RELEASE, 1)], "ready": [(0, 1)]}
     codes = [(0, 0)]
     drops = []
     rise = first_edge_after(RELEASE) + START_LATENCY["rst_n"]
-    for number, target in enumerate(drop_targets()):
+    targets = [target for target in drop_targets() if phase(target) in LOAD_STATES]
+    for number, target in enumerate(targets):
         change = mid_cycle(rise + target)
         codes.append((change, LOAD_SEQUENCE[number % len(LOAD_SEQUENCE)]))
         drops.append((change, phase(target)))

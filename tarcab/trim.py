@@ -83,14 +83,14 @@ def trim_offset(offset, weights, code):
     return total
 
 
-def cold_start(bench, temperature=None):
+def cold_start(bench, temperature=None, levels=LEVELS):
     """The reset code's operating point from the shared hints, trying each level in turn.
 
     The hints were made at 27 C. Where none converges at the corner's own
     temperature, the point is solved at 27 C first and taken from there.
     """
     failures = []
-    for level in LEVELS:
+    for level in levels:
         try:
             [solution] = bench.solve(f"start_{level_name(level)}", RESET_CODE, bench.cold_hints(level),
                                      [(level, temperature)])
@@ -99,7 +99,7 @@ def cold_start(bench, temperature=None):
             failures.append(str(error))
     corner = bench.temperature if temperature is None else temperature
     if corner is not None and corner != HINT_TEMPERATURE:
-        for level in LEVELS:
+        for level in levels:
             try:
                 [warm] = bench.solve(f"start_{level_name(level)}_warm", RESET_CODE, bench.cold_hints(level),
                                      [(level, HINT_TEMPERATURE)])

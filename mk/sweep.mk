@@ -6,7 +6,26 @@ SWEEP_FACTOR_POINTS := design m0 m2 m3 m5 m8
 SWEEP_TAIL_POINTS := i10 i20 i30
 SWEEP_RECORD = $(PYTHON) -m tarcab.sweep record --runs $(SWEEP_DIR)/runs \
   --factors $(SWEEP_FACTOR_POINTS) --tails $(SWEEP_TAIL_POINTS) --commit $(SWEEP_DIR)/commit \
-  --head doc/m_sweep.head --out doc/m_sweep.rst --figure doc/figures/slew_vs_m.png
+  --head doc/m_sweep.head --out doc/m_sweep.rst --figure doc/figures/slew_vs_m.png \
+  && $(PYTHON) -m tarcab.plots slew $(SWEEP_DIR)/runs --factors $(SWEEP_FACTOR_POINTS) \
+  --commit $(SWEEP_DIR)/commit --out doc/figures/slew_vs_m.png
+
+# the points of one sweep: $(1) folder, $(2) benches, $(3) points, $(4) --table FILE or nothing
+# Each point's exit status is kept for the record, so a failed point is listed
+# there and the record target fails. Its corners, its class and whether it
+# runs the core's schematic come from tarcab.sweep options.
+define sweep_runs
+rm -rf $(1)
+mkdir -p $(1)/runs
+echo "$(RUN_COMMIT)" > $(1)/commit
+$(PYTHON) -m tarcab.sweep variants $(4) --out $(1)/variants $(3)
+for point in $(3); do \
+  options=$$($(PYTHON) -m tarcab.sweep options $(4) $$point) || exit 1; \
+  signoff sim mk/sweep.toml $(2) -D variant=$$point -D folder=$(1)/variants $$options --samples 0 -j 2 \
+    --out $(1)/runs/$$point > $(1)/runs/$$point.log 2>&1; \
+  echo $$? > $(1)/runs/$$point.status; \
+done
+endef
 
 .PHONY: m-sweep m-sweep-runs m-sweep-record
 
@@ -16,24 +35,29 @@ m-sweep: m-sweep-runs
 m-sweep-record:
 	$(SWEEP_RECORD)
 
-# Each point's exit status is kept for the record, so a failed point is listed
-# there and the record target fails. The tail points change the drawn core, so
-# they run its schematic.
 m-sweep-runs: layout
-	rm -rf $(SWEEP_DIR)
-	mkdir -p $(SWEEP_DIR)/runs
-	echo "$(RUN_COMMIT)" > $(SWEEP_DIR)/commit
-	$(PYTHON) -m tarcab.sweep variants --out $(SWEEP_DIR)/variants $(SWEEP_FACTOR_POINTS) $(SWEEP_TAIL_POINTS)
-	for point in $(SWEEP_FACTOR_POINTS); do \
-	  signoff sim mk/sweep.toml step idle -D variant=$$point --corner tt,ss_cold --samples 0 -j 2 \
-	    --out $(SWEEP_DIR)/runs/$$point > $(SWEEP_DIR)/runs/$$point.log 2>&1; \
-	  echo $$? > $(SWEEP_DIR)/runs/$$point.status; \
-	done
-	for point in $(SWEEP_TAIL_POINTS); do \
-	  signoff sim mk/sweep.toml step idle -D variant=$$point --corner tt --schematic --samples 0 -j 2 \
-	    --out $(SWEEP_DIR)/runs/$$point > $(SWEEP_DIR)/runs/$$point.log 2>&1; \
-	  echo $$? > $(SWEEP_DIR)/runs/$$point.status; \
-	done
+	$(call sweep_runs,$(SWEEP_DIR),step idle,$(SWEEP_FACTOR_POINTS) $(SWEEP_TAIL_POINTS),)
+
+# LOAD-CLASS SWEEP
+# Outside CI: make load-sweep writes doc/load_sweep.rst from the points of
+# mk/load_points.toml, each a class with its M and its scaled widths.
+
+LOAD_SWEEP_DIR := build/load_sweep
+LOAD_TABLE := mk/load_points.toml
+LOAD_POINTS = $$($(PYTHON) -m tarcab.sweep points $(LOAD_TABLE))
+LOAD_RECORD = $(PYTHON) -m tarcab.sweep load-record --runs $(LOAD_SWEEP_DIR)/runs --table $(LOAD_TABLE) \
+  --commit $(LOAD_SWEEP_DIR)/commit --head doc/load_sweep.head --out doc/load_sweep.rst
+
+.PHONY: load-sweep load-sweep-runs load-sweep-record
+
+load-sweep: load-sweep-runs
+	$(LOAD_RECORD)
+
+load-sweep-record:
+	$(LOAD_RECORD)
+
+load-sweep-runs: layout
+	$(call sweep_runs,$(LOAD_SWEEP_DIR),step idle loop,$(LOAD_POINTS),--table $(LOAD_TABLE))
 
 # DATASHEET FIGURES
 # Each run covers the signoff corners, and the plots pick the worst of them.

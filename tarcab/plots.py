@@ -11,7 +11,8 @@ import numpy as np  # noqa: E402
 
 from tarcab.drift import read_figures, sample_folders  # noqa: E402
 from tarcab.measure import final_value, find_edges, settling_time  # noqa: E402
-from tarcab.sweep import CORE_CELL, DESIGN_TAIL_UA, SweepError, core_netlist  # noqa: E402
+from tarcab.sweep import (CORE_CELL, DESIGN_TAIL_UA, SRE_CELL, SweepError, core_netlist,  # noqa: E402
+                          design_factor, read_sweep)
 from tarcab.waveform import WaveformError, read_wrdata  # noqa: E402
 
 STEP_COLUMNS = ("time", "v(vsrc)", "v(vout)", "v(vin)")
@@ -343,7 +344,11 @@ def main(argv=None):
     trim.add_argument("--samples", type=int, required=True, help="samples expected at each corner")
     layout = commands.add_parser("layout", help="caption of the rendered core")
     layout.add_argument("image", help="the rendered PNG, relative to doc/")
-    for command in (step, loop, trim, layout):
+    slew = commands.add_parser("slew", help="slew rate and settling against M from make m-sweep's runs")
+    slew.add_argument("runs", help="folder of the sweep points' runs")
+    slew.add_argument("--factors", nargs="+", required=True, help="points of the M sweep")
+    slew.add_argument("--spice", default="spice")
+    for command in (step, loop, trim, layout, slew):
         command.add_argument("--commit", required=True, help="file holding the commit of the runs")
         command.add_argument("--out", required=True, help="PNG to write, with its caption beside it, "
                                                           "or for layout the caption")
@@ -356,6 +361,11 @@ def main(argv=None):
                 raise PlotError(f"{args.image}: no such image beside the document")
             layout_caption(args.image, commit, args.out)
             return 0
+        if args.command == "slew":
+            design = design_factor((Path(args.spice) / f"{SRE_CELL}.spice").read_text())
+            points, _ = read_sweep(args.runs, args.factors, [], design)
+            slew_figure(points, design, commit, args.out)
+            return 0
         if args.command == "offset":
             failures = offset_figure(args.runs, commit, args.out, args.samples)
             for failure in failures:
@@ -365,7 +375,7 @@ def main(argv=None):
             corner = step_figure(args.runs, commit, args.out)
         else:
             corner = loop_figure(args.runs, commit, args.out, args.vcm)
-    except (PlotError, OSError) as error:
+    except (PlotError, SweepError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     print(f"{args.out}: worst corner {corner}")

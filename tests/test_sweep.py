@@ -104,8 +104,84 @@ def test_bad_point_name_fails(name):
 
 def test_design_variant_is_the_drawn_cell(tmp_path):
     folder = sweep.write_variant("design", ROOT / "spice", tmp_path)
+    for cell in sweep.CELLS:
+        assert (folder / f"{cell}.spice").read_text() == (ROOT / "spice" / f"{cell}.spice").read_text()
+
+
+@pytest.mark.parametrize("name, options", [("design", "--corner tt,ss_cold"), ("m3", "--corner tt,ss_cold"),
+                                           ("i20", "--corner tt --schematic"), ("i10", "--corner tt --schematic")])
+def test_named_point_options(name, options):
+    assert " ".join(sweep.named_setting(name).options()) == options
+
+
+# POINT TABLES
+
+CLASSAB = (ROOT / "spice" / "tarcab_classab.spice").read_text()
+
+TABLE = """corners = ["tt", "ss_hot"]
+
+[[point]]
+name = "c5"
+
+[[point]]
+name = "c20_m12"
+load = 2
+factor = 12
+corners = ["ff_cold"]
+scale = { tarcab_classab = { XCp = 1.5, XMop = 1.7 } }
+
+[[point]]
+name = "c10_tail"
+load = 1
+cload = "12p"
+tail_ua = 10
+"""
+
+
+def test_table_settings():
+    c5, c20, c10 = sweep.table_settings(TABLE)
+    assert (c5.load, c5.cload, c5.factor, c5.corners, c5.scales) == (0, None, None, ("tt", "ss_hot"), {})
+    assert c5.options() == ["--corner", "tt,ss_hot"]
+    assert c20.options() == ["--corner", "ff_cold", "--at", "load=2", "--at", "cload=20p"]
+    assert c10.options() == ["--corner", "tt,ss_hot", "--schematic", "--at", "load=1", "--at", "cload=12p"]
+
+
+@pytest.mark.parametrize("text", [
+    TABLE + '\n[[point]]\nname = "c5"\n',
+    '[[point]]\nname = "x"\nload = 3\n',
+    '[[point]]\nname = "x"\nscale = { tarcab_analog = { XCload = 2 } }\n',
+    '[[point]]\nname = "x"\nscale = { tarcab_classab = { XCp = -1 } }\n',
+    '[[point]]\nname = "x"\nwidth = 2\n',
+    '[[point]]\nname = "Big Name"\n',
+    'corners = ["tt"]\n',
+])
+def test_bad_table_fails(text):
+    with pytest.raises(sweep.SweepError):
+        sweep.table_settings(text)
+
+
+def test_scaled_variant(tmp_path):
+    setting = sweep.table_settings(TABLE)[1]
+    folder = sweep.write_variant(setting, ROOT / "spice", tmp_path)
+    classab = (folder / "tarcab_classab.spice").read_text()
+    capacitor = sweep.find_device(classab, "XCp")
+    assert capacitor.params == {"w": "30u", "l": "20u"} and capacitor.nodes == ["cpi", "cpo"]
+    output = sweep.find_device(classab, "XMop")
+    assert (output.params["w"], output.params["ng"], output.params["l"]) == ("255u", "17", "0.5u")
+    assert sweep.find_device(classab, "XCn").line() == sweep.find_device(CLASSAB, "XCn").line()
+    assert len(instances((folder / "tarcab_sre.spice").read_text(), "XMml")) == 12
     assert (folder / "tarcab_core.spice").read_text() == CORE
-    assert (folder / "tarcab_sre.spice").read_text() == SRE
+
+
+def test_scaling_a_missing_instance_fails(tmp_path):
+    setting = sweep.Setting("x", scales={"tarcab_classab": {"XMop10": 2}})
+    with pytest.raises(sweep.SweepError, match="XMop10"):
+        sweep.write_variant(setting, ROOT / "spice", tmp_path)
+
+
+def test_capacitor_line_round_trip():
+    line = "XCp cpi cpo cap_cmim w=20u l=20u"
+    assert sweep.Device.parse(line).line() == line
 
 
 # RUN RESULTS
@@ -129,7 +205,7 @@ def fake_run(runs, name, status="0", corners=("tt", "ss_cold"), extracted=True, 
         if idle:
             folder = run / "spec" / "idle" / corner
             folder.mkdir(parents=True)
-            (folder / "run.log").write_text(f"idd_ua = {350 + number}\n")
+            (folder / "command.log").write_text(f"idd_ua = {350 + number}\n")
     (runs / f"{name}.status").write_text(status + "\n")
     (runs / f"{name}.log").write_text(
         "row slew_rise_stretch, missed on the schematic: 33.6 V/us (at least 40) at tt\n"
@@ -172,3 +248,31 @@ def test_missing_run_is_recorded(tmp_path):
     assert point.figures == {}
     assert point.failures[0] == "signoff sim exit status missing"
     assert point.netlist == "unknown"
+
+
+def test_loop_takes_the_lowest_level_and_folders_carry_the_class(tmp_path):
+    fake_run(tmp_path, "c20", corners=())
+    run = tmp_path / "c20"
+    for name, log, text in (("step", "post.log", STEP_LOG.format(rise=40, fall=50)),
+                            ("idle", "command.log", "idd_ua = 420\n")):
+        folder = run / "spec" / name / "tt_load_2_cload_20p"
+        folder.mkdir(parents=True)
+        (folder / log).write_text(text)
+    for vcm, ugb, pm in ((0.2, 11.0, 62.0), (0.95, 13.0, 58.0)):
+        folder = run / "spec" / "loop" / f"tt_vcm_{vcm}_load_2_cload_20p"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"ugb_mhz = {ugb}\npm_deg = {pm}\n")
+    setting = sweep.Setting("c20", 12, load=2, cload="20p")
+    point = sweep.read_point(tmp_path, "c20", "tt", 7, setting, ("step", "idle", "loop"))
+    assert point.failures == []
+    assert (point.figures["ugb_mhz"], point.figures["pm_deg"], point.figures["idd_ua"]) == (11.0, 58.0, 420)
+    assert (point.factor, point.cload) == (12, "20p")
+    text, failed = sweep.load_record([setting], [point], "abc1234", "Head\n====\n")
+    assert not failed and "make load-sweep" in text and "11.0" in text and "58.0" in text
+
+
+def test_two_folders_of_one_step_corner_fail(tmp_path):
+    fake_run(tmp_path, "m3", corners=("tt",))
+    (tmp_path / "m3" / "spec" / "step" / "tt_load_1").mkdir()
+    point = sweep.read_point(tmp_path, "m3", "tt", 7)
+    assert any("2 run folders" in failure for failure in point.failures)

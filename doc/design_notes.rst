@@ -493,6 +493,23 @@ tarcab/cputime.py starts each run at the creation of its log instead.
 - A 50 ns maximum step in the COMPARE transients of the trim bench was tried
   and rejected, because it moved vout - vin at the decision by about 15 uV,
   enough to flip a marginal decision.
+- The idle bench now takes the supply current from a 200 ns transient after
+  the reset code's operating point at 0.95 V (benches/idle.py), in place of
+  the 3 us power-up. The logic nodes (bias, slicer, COMPARE, ready, every trim
+  and class shifter) are checked at the start and at the end of the
+  transient, the log is searched for the transient fallback, and the current
+  must not move by more than 50 nA between the two halves of its window, so a
+  wrong latch state gives no figure. A start that fails at the corner is
+  solved at 27 C first, as in the trim bench. Over tt, ff_cold and ss_cold
+  with 10 samples each (33 runs) every figure matched the power-up's to
+  0.0001 uA. The runs took 7.3 CPU-minutes against 16.4: 1.1 against 5.3 at
+  tt and 1.0 against 5.9 at ss_cold, but 5.2 against 5.1 at ff_cold, where
+  every operating point passes through gmin stepping (about 30 s a run) and
+  one sample needed the 27 C start (129 s).
+- A deck with the operating point and the same transient failed one ss_cold
+  sample in 33 (NaN at iref, every stepping fallback failed), because a deck
+  cannot start again from 27 C. ``.option rshunt=1e12`` converged that sample
+  but made 18 of 30 tt and ff_cold runs fail, so it was dropped.
 
 Falling step ran past its target
 --------------------------------

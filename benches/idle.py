@@ -17,7 +17,6 @@ from tarcab.waveform import WaveformError, read_wrdata  # noqa: E402
 def main():
     try:
         bench = Bench.from_environment()
-        load = int(os.environ.get("SIGNOFF_LOAD", "0"))
         cload = os.environ.get("SIGNOFF_CLOAD")
     except (KeyError, ValueError) as error:
         print(f"idle: signoff settings missing or unreadable: {error}", file=sys.stderr)
@@ -29,7 +28,7 @@ def main():
         # the reset code's point at the idle level, from 27 C where the corner's own start fails
         _, solution = cold_start(bench, levels=(LEVEL,))
         hints = nodesets(solution, RESET_CODE, shifter_images(solution, RESET_CODE))
-        text = bench.deck("Tarcab supply current at rest", rest_logic(bench.logic(RESET_CODE), load, bench.vddd),
+        text = bench.deck("Tarcab supply current at rest", rest_logic(bench.logic(RESET_CODE), bench.load, bench.vddd),
                           LEVEL, hints, rest_control())
         check_run_log(bench.run("idle", text))
         trace = read_wrdata(bench.folder / "idle.txt", COLUMNS)

@@ -7,6 +7,30 @@
 XMop vout gp vdda vdda sg13_hv_pmos w=150u l=0.5u ng=10 as=33p ad=28.5p ps=184u pd=154u
 XMon vout gn vss vss sg13_hv_nmos w=90u l=0.6u ng=10 as=19.8p ad=17.1p ps=112u pd=93.8u  ; moderate inversion, saturated at vout 0.2 V
 
+* SWITCHED OUTPUT FINGERS
+* Group A (class10) and group B (class20) run at the pair's own current density,
+* since the translinear loops set the same gate voltage, so gm grows with the
+* current. Narrowing the loop diodes instead gave gm only as about I^0.6.
+* A finger that is out has its gate held at its own rail and carries nothing.
+XMopa vout gpa vdda vdda sg13_hv_pmos w=45u l=0.5u ng=3 as=10.8p ad=10.8p ps=62.9u pd=62.9u     ; 3 of XMop's 15 um fingers, 1.3 x in the 10 pF class
+XMona vout gna vss vss sg13_hv_nmos w=27u l=0.6u ng=3 as=6.48p ad=6.48p ps=38.9u pd=38.9u
+XMopb vout gpb vdda vdda sg13_hv_pmos w=60u l=0.5u ng=4 as=15.9p ad=11.4p ps=93.2u pd=61.5u     ; 4 more, 1.7 x in the 20 pF class
+XMonb vout gnb vss vss sg13_hv_nmos w=36u l=0.6u ng=4 as=9.54p ad=6.84p ps=57.2u pd=37.5u
+
+* FINGER GATE SWITCHES
+XMgpan gp class10 gpa vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMgpap gp class10b gpa vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMgpaoff gpa class10 vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMgnan gn class10 gna vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMgnap gn class10b gna vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMgnaoff gna class10b vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMgpbn gp class20 gpb vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMgpbp gp class20b gpb vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMgpboff gpb class20 vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMgnbn gn class20 gnb vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMgnbp gn class20b gnb vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMgnboff gnb class20b vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * FLOATING CLASS-AB CONTROL
 XMfp gn vbp_ab gp vdda sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.7u pd=10.7u
 XMfn gp vbn_ab gn vss sg13_hv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -65,4 +89,51 @@ XMrp release hold vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u 
 * 0.6 pF each, 1.2 pF in all; the plates reach gp, gn and vout through tarcab_switch
 XCp cpi cpo cap_cmim w=20u l=20u
 XCn cni cno cap_cmim w=20u l=20u
+
+* SWITCHED MILLER CAPACITORS
+* 0.1 pF each, so Cc is 1.4 pF in the 10 pF class and 1.6 pF in the 20 pF class.
+* Each reaches the main plates through its own class gates, so it floats with
+* the main capacitors in COMPARE, and its own discharge gate closes with the
+* input short. Out of its class both plates are held on vss, because a floating
+* capacitor kept its charge and kicked gp above vdda on reconnection.
+XCpa xpa ypa cap_cmim w=8.2u l=8.2u
+XCna xna yna cap_cmim w=8.2u l=8.2u
+XCpb xpb ypb cap_cmim w=8.2u l=8.2u
+XCnb xnb ynb cap_cmim w=8.2u l=8.2u
+
+* PLATE, DISCHARGE AND PARKING GATES, GROUP A
+XMipan cpi class10 xpa vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMipap cpi class10b xpa vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMopan cpo class10 ypa vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMopap cpo class10b ypa vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMdpan xpa sh ypa vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMdpap xpa sh_b ypa vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMxpaoff xpa class10b vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMypaoff ypa class10b vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMinan cni class10 xna vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMinap cni class10b xna vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMonan cno class10 yna vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMonap cno class10b yna vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMdnan xna sh yna vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMdnap xna sh_b yna vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMxnaoff xna class10b vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMynaoff yna class10b vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* PLATE, DISCHARGE AND PARKING GATES, GROUP B
+XMipbn cpi class20 xpb vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMipbp cpi class20b xpb vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMopbn cpo class20 ypb vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMopbp cpo class20b ypb vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMdpbn xpb sh ypb vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMdpbp xpb sh_b ypb vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMxpboff xpb class20b vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMypboff ypb class20b vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMinbn cni class20 xnb vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMinbp cni class20b xnb vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMonbn cno class20 ynb vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMonbp cno class20b ynb vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMdnbn xnb sh ynb vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMdnbp xnb sh_b ynb vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMxnboff xnb class20b vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMynboff ynb class20b vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends tarcab_classab

@@ -15,8 +15,8 @@
 * sent mismatch samples at ff_cold into the transient fallback
 .nodeset v(xdut.xslicer.s2)=0 v(xdut.xslicer.s2f)=0 v(xdut.xslicer.s3)={vddd} v(xdut.xslicer.clear)={vdd}
 .nodeset v(xdut.xsh_compare.a)={vdd} v(xdut.xsh_compare.b)=0 v(xdut.compare)=0 v(xdut.compareb)={vdd}
-.nodeset v(xdut.xsh_class10.a)={vdd} v(xdut.xsh_class10.b)=0 v(xdut.class10)=0 v(xdut.class10b)={vdd}
-.nodeset v(xdut.xsh_class20.a)={vdd} v(xdut.xsh_class20.b)=0 v(xdut.class20)=0 v(xdut.class20b)={vdd}
+.nodeset v(xdut.xsh_class10.a)={load > 0 ? 0 : vdd} v(xdut.xsh_class10.b)={load > 0 ? vdd : 0} v(xdut.class10)={load > 0 ? vdd : 0} v(xdut.class10b)={load > 0 ? 0 : vdd}
+.nodeset v(xdut.xsh_class20.a)={load == 2 ? 0 : vdd} v(xdut.xsh_class20.b)={load == 2 ? vdd : 0} v(xdut.class20)={load == 2 ? vdd : 0} v(xdut.class20b)={load == 2 ? 0 : vdd}
 .nodeset v(xdut.xsh_trim0.a)={vdd} v(xdut.xsh_trim0.b)=0 v(xdut.trim0)=0 v(xdut.trimb0)={vdd}
 .nodeset v(xdut.xsh_trim1.a)={vdd} v(xdut.xsh_trim1.b)=0 v(xdut.trim1)=0 v(xdut.trimb1)={vdd}
 .nodeset v(xdut.xsh_trim2.a)={vdd} v(xdut.xsh_trim2.b)=0 v(xdut.trim2)=0 v(xdut.trimb2)={vdd}

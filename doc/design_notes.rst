@@ -951,3 +951,107 @@ attempt 4's delay and rest current come from a deck of one shifter into
 capacitance times the holding device's resistance, which sizing does not
 change, so a figure within 3.6 V at ff_cold needs another output stage or a
 cancellation on out rather than slower edges alone.
+
+Load classes on paper
+---------------------
+
+The 10 pF and 20 pF classes keep the Miller capacitance near today's value and
+raise the output transconductance with the load, so that UGB = gm1/Cc holds
+and the second pole follows C_L. The inputs below are operating points of the
+loop bench deck on the netlists of 3e1424b (core extracted, the other cells
+schematic): gm1 at vcm 0.2 V, the output pair at vcm 0.95 V. C1 is the output
+pair's gate capacitance (Cgg of XMop and XMon, 0.34 pF at tt) plus about
+0.1 pF of switch junctions and wiring, scaled with the fingers that are in.
+
+=========  ==========  ==========  ==========  ==========
+Corner     gm1 (mS)    gm_out      I_out (uA)  vdda (uA)
+                       (mS)                    5 pF class
+=========  ==========  ==========  ==========  ==========
+tt         0.164       4.10        210         357
+ss_hot     0.134       3.23        187         331
+ss_cold    0.169       3.98        191         334
+ff_cold    0.181       4.74        237         388
+=========  ==========  ==========  ==========  ==========
+
+The second pole is p2 = gm_out Cc / (C1 C2 + Cc (C1 + C2)) with C2 = C_L plus
+40 fF of wiring. At ff_cold, where the crossover is highest:
+
+=====  =======  ==========  ==========  ==========  ==========  =========
+Class  Cc (pF)  gm_out      C1 (pF)     UGB (MHz)   p2 (MHz)    p2 / UGB
+                (mS)
+=====  =======  ==========  ==========  ==========  ==========  =========
+5 pF   1.2      4.74        0.45        24.0        102         4.3
+10 pF  1.4      6.16        0.59        20.5        66          3.2
+20 pF  1.6      8.06        0.78        18.0        42          2.3
+=====  =======  ==========  ==========  ==========  ==========  =========
+
+Today's 60.6 degrees at ff_cold leaves about 16 degrees to the poles other
+than p2 at a 24 MHz crossover. Scaling that with the crossover, the two-pole
+margins of 72.6 and 66.8 degrees come to about 59 and 55 degrees for the 10 and
+20 pF classes. The 20 pF class is therefore the one to watch, and its output
+fingers cannot shrink. At ss_hot the nominal-MIM UGB is 17.8, 15.2 and
+13.3 MHz. Today's bench reads 14.2 MHz where this arithmetic says 17.8, so the
+same ratio puts the 20 pF class near 10.6 MHz, with little room under 1.6 pF.
+
+The slew rate is SR = (I_tail + M (I_1/2 - I_dz)) / Cc with I_tail = 30 uA and
+I_1 = 20 uA. The dead zones are 2 uA rising (12 uA sink) and 4.5 uA falling
+(14.5 uA sink), so the ideal rates are 72 and 57 V/us at 5 pF, 73 and 57 V/us
+at 10 pF, and 71 and 45 V/us at 20 pF with its own sinks (dead zones 3 and
+6.5 uA). The landed core gives much less at ss_cold, because the SRE pair's
+tail leaves saturation: about 26 uA plus 3.3 uA per unit of M rising and
+3.35 uA falling with today's sinks, read from the 5 pF class's 41.3 and
+41.2 V/us. With the 20 pF class's sinks the peak SRE current above the sink
+falls to about 2.3 uA rising and 1.35 uA falling per unit of M.
+
+=====  ===  ====================  ====================
+Class  M    Rising at ss_cold     Falling at ss_cold
+=====  ===  ====================  ====================
+5 pF   7    41 V/us               41 V/us
+10 pF  9    40 V/us               40 V/us
+20 pF  12   34 V/us               26 V/us
+=====  ===  ====================  ====================
+
+The output stage must deliver C_L SR, 0.8 mA at 20 pF and 40 V/us, which the
+1.7 times wider pair gives with about 0.1 V of extra gate drive.
+
+Settling at ss_hot is the input RC (about 40 ns), the slew (1.5 V at 28 to
+40 V/us, 38 to 54 ns) and the linear part ln(1500) / (2 pi UGB), 82 ns at
+14.2 MHz, 97 ns at 12 MHz and 116 ns at 10 MHz. The 20 pF class thus comes to
+about 210 ns against 250 ns, the 10 pF class to about 175 ns. These terms
+overlap in practice, and the 5 pF class settles in 89 ns where they add to
+160 ns.
+
+Load classes, first runs
+------------------------
+
+The classes are built as planned. Group A (class10) and group B (class20) add
+3 and 4 fingers of the output pair's 15 um PMOS and 9 um NMOS beside XMop and
+XMon, each group's gates reaching gp and gn through its own transmission gate
+and held at its rail when out. The translinear loops are unchanged, so the
+added fingers run at the pair's density, and the pair carries 1.3 and 1.7
+times today's current. Each side gets a 0.1 pF MIM in group A and a 0.08 pF
+MIM in group B, each behind its own class gates, discharge gate (sh) and two
+parking devices to vss. The SRE gets two and three more mirror legs a side
+(M = 9 and 12), switched at their gates with the gates on vss when out, and
+fold drains of one diode copy per seven legs on both fold nodes, switched with
+the legs. The 5 pF class is the netlist of main with every added device out.
+
+Into 20 pF before any tuning (Cc 1.6 pF, today's sinks), the loop bench gave
+57.8 to 58.8 degrees at ff_cold and 79.3 degrees into 0.2 pF, so the second
+pole is where the arithmetic above put it. The UGB at ss_hot and vcm 0.2 V was
+9.92 MHz, just under its 10 MHz row, and group B's capacitors were cut from
+0.1 to 0.08 pF for it.
+
+The step bench at ff_cold then undershot the falling step by 151.8 mV (120 mV
+row) and overshot the rising one by 108.9 mV (110 mV row). The waveforms show
+the same cause as case B5 of the 5 pF class, stronger. sre_r stays above
+0.5 V until vout is within 40 mV of its target, and falls to 0.25 V only
+5 ns after the crossing, because the falling sink's 14.5 uA must now pull down
+the gates of 12 legs and their drains instead of 7. vout reaches 0.052 V. The
+20 pF class therefore gets sinks of its own behind series switches on class20,
+2 uA falling and 1 uA rising, so the SRE lets go earlier and its gates are
+pulled off faster. A 3 uA falling sink took the undershoot to 53 mV at
+ff_cold but would cost more falling slew, and 2 uA gave 77.5 mV with the slew
+at 42.0 V/us (ff_cold) and 28.3 V/us (ss_cold). The falling slew of the
+20 pF class stays under the 40 V/us aim at the slow corners because of these
+sinks.

@@ -91,15 +91,17 @@ XCp cpi cpo cap_cmim w=20u l=20u
 XCn cni cno cap_cmim w=20u l=20u
 
 * SWITCHED MILLER CAPACITORS
-* 0.1 pF each, so Cc is 1.4 pF in the 10 pF class and 1.6 pF in the 20 pF class.
+* 0.1 pF (group A) and 0.08 pF (group B) a side, so Cc is 1.4 pF in the 10 pF
+* class and 1.56 pF in the 20 pF class, where 1.6 pF put the UGB at 9.92 MHz
+* (ss_hot, vcm 0.2 V).
 * Each reaches the main plates through its own class gates, so it floats with
 * the main capacitors in COMPARE, and its own discharge gate closes with the
 * input short. Out of its class both plates are held on vss, because a floating
 * capacitor kept its charge and kicked gp above vdda on reconnection.
 XCpa xpa ypa cap_cmim w=8.2u l=8.2u
 XCna xna yna cap_cmim w=8.2u l=8.2u
-XCpb xpb ypb cap_cmim w=8.2u l=8.2u
-XCnb xnb ynb cap_cmim w=8.2u l=8.2u
+XCpb xpb ypb cap_cmim w=7.3u l=7.3u
+XCnb xnb ynb cap_cmim w=7.3u l=7.3u
 
 * PLATE, DISCHARGE AND PARKING GATES, GROUP A
 XMipan cpi class10 xpa vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u

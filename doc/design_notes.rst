@@ -1055,3 +1055,49 @@ ff_cold but would cost more falling slew, and 2 uA gave 77.5 mV with the slew
 at 42.0 V/us (ff_cold) and 28.3 V/us (ss_cold). The falling slew of the
 20 pF class stays under the 40 V/us aim at the slow corners because of these
 sinks.
+
+The figures below are from ``signoff sim`` runs of one bench at one corner
+with no mismatch samples, the core extracted and the other cells schematic.
+Runs marked (a) used bc470bb (group B at 0.1 pF a side, Cc 1.6 pF), the rest
+the committed netlists. Only the 20 pF class's loop at ss_hot and ff_cold
+moves with group B's capacitors, and both were run again.
+
+===========================  ===========  =============  ============================
+Figure                       Row          10 pF class    20 pF class
+===========================  ===========  =============  ============================
+UGB, ss_hot, vcm 0.2 V       >= 10 MHz    11.8 MHz       10.13 MHz
+PM into C_L, worst           >= 55 deg    60.0 ff_cold   56.9 ff_cold
+PM into C_L, tt              >= 55 deg    62.5           60.1 (a)
+PM into C_L, ss_hot          >= 55 deg    65.8           62.1
+PM into C_L, ss_cold         >= 55 deg    63.6           60.9 (a)
+PM into 0.2 pF, ff_cold      >= 55 deg    76.4           79.3 (a, before the sinks)
+DC gain, worst               >= 80 dB     98.7 ff_cold   98.7 ff_cold
+Slew rising, ss_cold         >= 20 V/us   35.1           33.0 (a)
+Slew falling, ss_cold        >= 20 V/us   36.4           28.3 (a)
+Slew rising, falling, tt                  not run        40.5, 35.3
+Settling, worst              <= 250 ns    109.2 ss_hot   139.9 ss_hot (a)
+Overshoot rising, ff_cold    <= 110 mV    73.3           88.8
+Undershoot falling, ff_cold  <= 120 mV    98.0           82.8
+vin kick, worst              <= 140 mV    108.5 ff_cold  108.5 ff_cold
+Idle current, tt             450, 550 uA  419.8 uA (a)   504.0 uA (a, before the sinks)
+===========================  ===========  =============  ============================
+
+The 5 pF class, run the same way against the figures of main: PM worst
+60.0 degrees at ff_cold (60.6), UGB 14.13 MHz at ss_hot (14.2), slew 40.85 and
+40.51 V/us at ss_cold (40.85 and 40.73), settling 80.7 ns at ff_cold and
+85.3 ns at ss_cold, overshoot 73.9 mV, undershoot 68.8 mV and kick 97.3 mV at
+ff_cold (74.0, 68.1 and 100.1), idle 356.7 uA at tt (356.7). The added
+fingers' drains on vout and the parked switches on gp, gn and the plates cost
+the 5 pF class 0.6 degrees at ff_cold.
+
+The system bench at ff_cold gave 101 calibration cycles, an offset of
+0.121 mV after trim and a rail excess of 0.101 V (sh_x) in both classes run.
+The 5 pF class settles in 81.2 ns and keeps the gate figure of main
+(3.662 V, the trim shifters' XMlateb). In the 20 pF class (bc470bb, a copy
+of the deck with class10_d and class20_d on vddd and 20 pF) it settles in
+114.1 ns, and the gate figure rises to 3.683 V at 16.14 us on
+xsh_class10.xmoutbn, gate to source. outb of the class10 shifter now drives
+the PMOS gates of every group-A transmission gate, whose channels carry the
+swings of gp, gn and the plates in COMPARE, so outb is kicked about 80 mV below
+ground. Decoupling the class lines inside the cells or using NMOS-only gates
+where the node stays low (gn, the SRE legs) are the next things to try.

@@ -1074,7 +1074,7 @@ PM into 0.2 pF, ff_cold      >= 55 deg    76.4           79.3 (a, before the sin
 DC gain, worst               >= 80 dB     98.7 ff_cold   98.7 ff_cold
 Slew rising, ss_cold         >= 20 V/us   35.1           33.0 (a)
 Slew falling, ss_cold        >= 20 V/us   36.4           28.3 (a)
-Slew rising, falling, tt                  not run        40.5, 35.3
+Slew rising, falling, tt                  41.8, 43.2     40.5, 35.3
 Settling, worst              <= 250 ns    109.2 ss_hot   139.9 ss_hot (a)
 Overshoot rising, ff_cold    <= 110 mV    73.3           88.8
 Undershoot falling, ff_cold  <= 120 mV    98.0           82.8

@@ -1118,3 +1118,28 @@ the PMOS gates of every group-A transmission gate, whose channels carry the
 swings of gp, gn and the plates in COMPARE, so outb is kicked about 80 mV below
 ground. Decoupling the class lines inside the cells or using NMOS-only gates
 where the node stays low (gn, the SRE legs) are the next things to try.
+
+Noise summary lines of the kit's resistors
+------------------------------------------
+
+The first CI run after the slicer's clear gained its RC filter lost both
+noise rows at every corner. The kit's rhigh is a three-terminal resistor,
+and ngspice lists its sources under names with words in them
+("..._body 1/f noise", "..._end 1 resistance thermal noise"), which the noise
+reader refused as unparsed lines. The reader now takes a name of several
+words, counts those sources under their resistor, and still fails on a line
+without a value. The per-device budget of that run's tt summary then adds up
+to its total (203 uV rms at the output).
+
+Operating point lost on one mismatch sample
+-------------------------------------------
+
+The same CI run lost sample 7 at ss_cold in the loop and sre_rest benches
+(and the idle bench's operating point met the same sample): every stepping
+fallback ended with NaN at iref. The bias enable's source switch XMenp had
+added a node, np, with no hint, which the first Newton steps left far from
+its few-millivolt solution. A hint of 0 V on np converges that sample. Hints
+on every inner node of the bias and the class-AB loops converged it too, but
+lost the 20 pF class's point at ff_cold and vcm 0.2 V, since a PSP device
+has no Newton limiting and a far hint is worse than none, so only np is
+hinted.

@@ -254,9 +254,11 @@ mended in the plan, and each is covered by the work that builds its mode.
      - A Miller capacitance of 2.4 pF in the 20 pF class halves the UGB to
        about 7 MHz at ss_hot.
      - serious
-     - Cc stays at or under about 1.6 pF, and the output transconductance
-       and M rise with the load instead.
-     - load classes, not built yet (per-class loop rows)
+     - Cc stays at or under about 1.6 pF (1.4 pF at 10 pF, 1.56 pF at
+       20 pF), and the output transconductance and M rise with the load
+       instead.
+     - rows ugb_10p, ugb_20p, phase_margin_10p and phase_margin_20p at every
+       corner and vcm
    * - L2
      - One grace cycle before the first update COMPARE leaves an acquisition
        started on the last edge about 5 ns.
@@ -268,9 +270,9 @@ mended in the plan, and each is covered by the work that builds its mode.
      - A floating extra Miller capacitor pushes gp 0.7 to 1.1 V above vdda on
        COMPARE exit.
      - serious
-     - A discharge gate on every switched capacitor, and both plates held at
-       a defined node outside the selected class.
-     - load classes, not built yet (per-class rail_excess)
+     - A discharge gate on every switched capacitor, driven with the input
+       short, and both plates held on vss outside the selected class.
+     - rows rail_excess_10p and rail_excess_20p (system run at ff_cold)
    * - L4
      - Comparator noise makes a code at a decision edge dither by one step
        between updates.
@@ -281,18 +283,21 @@ mended in the plan, and each is covered by the work that builds its mode.
    * - L5
      - M of 14 on 2.4 pF gives only 30 to 35 V/us.
      - minor
-     - Resolved by L1.
-     - load classes, not built yet
+     - Resolved by L1, with M = 9 and 12.
+     - rows slew_rise_10p to slew_fall_stretch_20p at every corner
    * - L6
      - Switching translinear diode legs in lowers the output current.
      - minor
-     - Legs are switched out, and an off PMOS leg is pulled up to vdda.
-     - load classes, not built yet
+     - No translinear leg is switched. Output fingers are switched in beside
+       the pair, and an off PMOS finger has its gate on vdda.
+     - rows supply_current_10p and supply_current_20p
    * - L7
      - A load change while cal_done is high leaves a mismatched class.
      - minor
-     - A synchronised change of load acts as a drop and return of en.
-     - load classes, not built yet (logic bench case)
+     - A synchronised change of load acts as a drop and return of en, and
+       the class outputs change only on the entry into WAIT.
+     - the logic bench's load cases and the reset test over every load
+       level
    * - L8
      - Top-level wire loads would go with the drawn leaves.
      - minor
@@ -304,7 +309,8 @@ mended in the plan, and each is covered by the work that builds its mode.
      - Benches made cheaper first, the update started by recal, class rows in
        the short benches, and the CPU-minutes of every bench recorded.
      - .ci/run prints its CPU time, and the README records the CPU-minutes
-       of every bench; the classes and the update are not built yet
+       of every bench; the idle bench now starts from a checked operating
+       point; the update is not built yet
 
 Review of the built specification
 ---------------------------------
@@ -389,8 +395,8 @@ Review of room and margin
 -------------------------
 
 The buffer after the room-and-margin work was reviewed cell by cell, and a
-second run read every device of the system bench at ff_cold. M1 and M2 go
-with the load classes. M3 to M6 are mended here, and every figure below comes
+second run read every device of the system bench at ff_cold. M1 and M2 are
+mended with the load classes. M3 to M6 are mended here, and every figure below comes
 from the system bench with the core extracted and the other cells schematic.
 
 .. list-table::
@@ -406,14 +412,17 @@ from the system bench with the core extracted and the other cells schematic.
      - A 20 pF class built by narrowing the translinear diodes gets gm only
        as I^0.6 and overshoots 130 mV at ff_cold.
      - serious
-     - Switched output fingers at today's current density.
-     - load classes, not built yet
+     - Switched output fingers at today's current density, 1.3 and 1.7
+       times the pair, each gate switched and parked at its rail.
+     - rows phase_margin_20p, overshoot_rise_20p and supply_current_20p,
+       and the planted fault class20_fingers_inverted
    * - M2
      - The falling-step repair is tuned for 5 pF, and fold_l has no drain
        for the rising edge.
      - serious
-     - Rectifier sinks and fold drains that switch with the SRE legs.
-     - load classes, not built yet
+     - Fold drains on both fold nodes that switch with the SRE legs, and
+       sinks of its own for the 20 pF class.
+     - rows overshoot_fall_10p, overshoot_fall_20p and the class slew rows
    * - M3
      - vbp_ab reaches 3.842 V and vbn_ab -0.232 V after park_p releases them
        at bias enable.

@@ -23,7 +23,9 @@ PATH_DEVICES = (
 # a budget that misses the total by more than this has lost or doubled a source
 BUDGET_TOLERANCE = 1e-3
 
-LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+# the kit's three-terminal resistors list their sources under names with words
+# in them ("..._body 1/f noise", "..._end 1 resistance thermal noise")
+LINE = re.compile(r"^\s*(\S+(?:\s+[^=\s]+)*)\s*=\s*(\S+)\s*$")
 
 
 class NoiseError(Exception):

@@ -151,7 +151,7 @@ class Bench:
         ])
 
     def cold_hints(self, level):
-        return [f".param vcm={level:g}", self.start_hints]
+        return [f".param vcm={level:g} load={self.load}", self.start_hints]
 
     def run(self, name, text):
         return run_deck(self.folder, name, text, self.pdk_root)

@@ -44,8 +44,19 @@ def test_values_keep_repeated_names(tmp_path):
     assert values == [("a", 1.0), ("a", 2e-3), ("b_c", -4.0)]
 
 
+def test_resistor_sources_count_under_their_resistor(tmp_path):
+    resistor = "n.xdut.xslicer.xrclear.nr1"
+    lines = [f"inoise_total_{resistor} = 5e-10",
+             f"inoise_total_{resistor}_body 1/f noise = 3e-10",
+             f"inoise_total_{resistor}_body thermal noise = 4e-10",
+             f"inoise_total_{resistor}_end 1 resistance thermal noise = 0"]
+    values = read_values(write(tmp_path, lines))
+    assert values[1] == (f"inoise_total_{resistor}_body 1/f noise", 3e-10)
+    assert device_budget(values, "inoise_total") == {resistor: pytest.approx(5e-10, rel=1e-12)}
+
+
 @pytest.mark.parametrize("lines", [["inoise_total 4.9e-4"], ["inoise_total = nan"], ["inoise_total = x"],
-                                   ["a = 1 2"], [""]])
+                                   ["a = 1 2"], ["a b = = 1"], [""]])
 def test_garbled_values_fail(tmp_path, lines):
     with pytest.raises(NoiseError):
         read_values(write(tmp_path, lines))

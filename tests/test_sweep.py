@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -10,8 +11,10 @@ SRE = (ROOT / "spice" / "tarcab_sre.spice").read_text()
 
 
 def instances(text, prefix):
+    """The instances named prefix or prefix and a copy number (XMml, XMml0, ...), not a class leg's XMmla."""
+    name = re.compile(re.escape(prefix) + r"\d*$")
     return [sweep.Device.parse(line) for line in text.splitlines()
-            if line.split()[:1] and line.split()[0].startswith(prefix)]
+            if line.split()[:1] and name.match(line.split()[0])]
 
 
 # DEVICE LINES

@@ -9,6 +9,9 @@
 .nodeset v(xdut.sh_b)={vdd} v(xdut.sh)=0 v(xdut.xswitch.fb_h)={vdd} v(xdut.xswitch.hold_b)=0
 .nodeset v(vout)={vcm} v(xdut.vinn)={vcm} v(xdut.gp)={vdd-0.8} v(xdut.gn)=0.78 v(xdut.fold_l)=0.3 v(xdut.fold_r)=0.3
 .nodeset v(xdut.xfold.pm)={vdd-0.9} v(xdut.sre_l)=0.1 v(xdut.sre_r)=0.1
+* XMenp's drain, without which one mismatch sample at ss_cold ended in NaN at
+* iref after every stepping fallback
+.nodeset v(xdut.xbias.np)=0
 .nodeset v(xdut.xsh_bias.a)=0 v(xdut.xsh_bias.b)={vdd} v(xdut.bias_en)={vdd} v(xdut.bias_enb)=0 v(xdut.xclassab.park_p)={vdd}
 .nodeset v(xdut.xsh_slicer.a)={vdd} v(xdut.xsh_slicer.b)=0 v(xdut.slicer_en)=0 v(xdut.slicer_enb)={vdd}
 * the parked slicer's inner nodes carry only leakage, and left unhinted they

@@ -2,6 +2,7 @@
 # Outside CI: make m-sweep writes doc/m_sweep.rst and doc/figures/slew_vs_m.png.
 
 SWEEP_DIR := build/sweep
+SWEEP_JOBS ?= 2
 SWEEP_FACTOR_POINTS := design m0 m2 m3 m5 m8
 SWEEP_TAIL_POINTS := i10 i20 i30
 SWEEP_RECORD = $(PYTHON) -m tarcab.sweep record --runs $(SWEEP_DIR)/runs \
@@ -21,7 +22,7 @@ echo "$(RUN_COMMIT)" > $(1)/commit
 $(PYTHON) -m tarcab.sweep variants $(4) --out $(1)/variants $(3)
 for point in $(3); do \
   options=$$($(PYTHON) -m tarcab.sweep options $(4) $$point) || exit 1; \
-  signoff sim mk/sweep.toml $(2) -D variant=$$point -D folder=$(1)/variants $$options --samples 0 -j 2 \
+  signoff sim mk/sweep.toml $(2) -D variant=$$point -D folder=$(1)/variants $$options --samples 0 -j $(SWEEP_JOBS) \
     --out $(1)/runs/$$point > $(1)/runs/$$point.log 2>&1; \
   echo $$? > $(1)/runs/$$point.status; \
 done
@@ -39,14 +40,17 @@ m-sweep-runs: layout
 	$(call sweep_runs,$(SWEEP_DIR),step idle,$(SWEEP_FACTOR_POINTS) $(SWEEP_TAIL_POINTS),)
 
 # LOAD-CLASS SWEEP
-# Outside CI: make load-sweep writes doc/load_sweep.rst from the points of
-# mk/load_points.toml, each a class with its M and its scaled widths.
+# Outside CI: make load-sweep writes doc/load_sweep.rst and
+# doc/figures/load_sweep.png from the points of mk/load_points.toml, each a
+# class with its scaled widths. SWEEP_JOBS sets the signoff sim jobs of a point.
 
 LOAD_SWEEP_DIR := build/load_sweep
 LOAD_TABLE := mk/load_points.toml
 LOAD_POINTS = $$($(PYTHON) -m tarcab.sweep points $(LOAD_TABLE))
 LOAD_RECORD = $(PYTHON) -m tarcab.sweep load-record --runs $(LOAD_SWEEP_DIR)/runs --table $(LOAD_TABLE) \
-  --commit $(LOAD_SWEEP_DIR)/commit --head doc/load_sweep.head --out doc/load_sweep.rst
+  --commit $(LOAD_SWEEP_DIR)/commit --head doc/load_sweep.head --out doc/load_sweep.rst \
+  && $(PYTHON) -m tarcab.plots load $(LOAD_SWEEP_DIR)/runs --table $(LOAD_TABLE) \
+  --commit $(LOAD_SWEEP_DIR)/commit --out doc/figures/load_sweep.png
 
 .PHONY: load-sweep load-sweep-runs load-sweep-record
 

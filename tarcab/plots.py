@@ -11,8 +11,8 @@ import numpy as np  # noqa: E402
 
 from tarcab.drift import read_figures, sample_folders  # noqa: E402
 from tarcab.measure import final_value, find_edges, settling_time  # noqa: E402
-from tarcab.sweep import (CORE_CELL, DESIGN_TAIL_UA, SRE_CELL, SweepError, core_netlist,  # noqa: E402
-                          design_factor, read_sweep)
+from tarcab.sweep import (CORE_CELL, DESIGN_TAIL_UA, LOADS, SRE_CELL, SweepError, class_factor,  # noqa: E402
+                          core_netlist, design_factor, read_point, read_sweep, table_settings, with_scales)
 from tarcab.waveform import WaveformError, read_wrdata  # noqa: E402
 
 STEP_COLUMNS = ("time", "v(vsrc)", "v(vout)", "v(vin)")
@@ -249,6 +249,57 @@ def slew_figure(points, design, commit, png):
     write_png_caption(png, caption)
 
 
+def load_figure(settings, points, sre_text, commit, png):
+    """Slew rate and settling time of each larger class against its M, from the points that change
+    only the SRE legs (make load-sweep); the points that change capacitors or fingers are left to
+    the record's table."""
+    figure, (slew, settle) = plt.subplots(1, 2, figsize=(7.0, 3.0))
+    classes = sorted({setting.load for setting in settings if setting.load})
+    colors = dict(zip(classes, ("tab:blue", "tab:red", "tab:green")))
+    corners = sorted({point.corner for point in points}, key=lambda corner: corner != "tt")
+    markers = dict(zip(corners, ("o", "s", "^")))
+    by_name = {setting.name: setting for setting in settings}
+    for load in classes:
+        swept = [setting for setting in settings if setting.load == load and set(setting.scales) <= {SRE_CELL}]
+        factors = {setting.name: class_factor(with_scales(sre_text, setting.scales.get(SRE_CELL, {})), load,
+                                              setting.factor) for setting in swept}
+        for corner in corners:
+            chosen = sorted((point for point in points if point.corner == corner and point.name in factors),
+                            key=lambda point: factors[point.name])
+            for edge, style in (("rise", "-"), ("fall", "--")):
+                for axis, figure_name in ((slew, f"sr_{edge}_vus"), (settle, f"settle_{edge}_ns")):
+                    values = [(factors[point.name], point.figures[figure_name]) for point in chosen
+                              if figure_name in point.figures]
+                    if values:
+                        axis.plot(*zip(*values), style, marker=markers[corner], markersize=3, color=colors[load],
+                                  label=f"{LOADS[load]}F {corner} {edge}")
+            for point in chosen:
+                if not by_name[point.name].scales:
+                    for edge in ("rise", "fall"):
+                        for axis, figure_name in ((slew, f"sr_{edge}_vus"), (settle, f"settle_{edge}_ns")):
+                            if figure_name in point.figures:
+                                axis.plot(factors[point.name], point.figures[figure_name], "*",
+                                          color=colors[load], markersize=8)
+    for axis in (slew, settle):
+        axis.set_xlabel("SRE factor M of the class")
+        axis.grid(True, linewidth=0.3)
+        axis.tick_params(labelsize=8)
+    slew.axhline(20, color="0.5", linewidth=0.6, linestyle=":")
+    settle.axhline(250, color="0.5", linewidth=0.6, linestyle=":")
+    slew.set_ylabel("slew rate, 20 to 80 % (V/us)")
+    settle.set_ylabel("settling to 1 mV (ns)")
+    slew.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    save(figure, png)
+
+    netlists = sorted({point.netlist for point in points})
+    caption = (f"Slew rate and settling time of the 1.5 V steps of the 10 and 20 pF classes, each into its own "
+               f"C_L, against the class's SRE factor M at {corner_list(corners)}. Stars mark the drawn cells; "
+               "dotted lines are the 20 V/us and 250 ns limits. Step bench through make load-sweep, "
+               f"commit {commit}, {CORE_CELL} {' and '.join(netlists)}, every other block from its schematic.")
+    write_png_caption(png, caption)
+
+
 # OFFSET BEFORE AND AFTER TRIM
 
 def sample_failure(folder):
@@ -348,7 +399,11 @@ def main(argv=None):
     slew.add_argument("runs", help="folder of the sweep points' runs")
     slew.add_argument("--factors", nargs="+", required=True, help="points of the M sweep")
     slew.add_argument("--spice", default="spice")
-    for command in (step, loop, trim, layout, slew):
+    load = commands.add_parser("load", help="slew rate and settling of each class against M from make load-sweep")
+    load.add_argument("runs", help="folder of the sweep points' runs")
+    load.add_argument("--table", required=True, help="point table of the load sweep")
+    load.add_argument("--spice", default="spice")
+    for command in (step, loop, trim, layout, slew, load):
         command.add_argument("--commit", required=True, help="file holding the commit of the runs")
         command.add_argument("--out", required=True, help="PNG to write, with its caption beside it, "
                                                           "or for layout the caption")
@@ -365,6 +420,14 @@ def main(argv=None):
             design = design_factor((Path(args.spice) / f"{SRE_CELL}.spice").read_text())
             points, _ = read_sweep(args.runs, args.factors, [], design)
             slew_figure(points, design, commit, args.out)
+            return 0
+        if args.command == "load":
+            settings = table_settings(Path(args.table).read_text())
+            sre_text = (Path(args.spice) / f"{SRE_CELL}.spice").read_text()
+            design = design_factor(sre_text)
+            points = [read_point(args.runs, setting.name, corner, design, setting, ("step",))
+                      for setting in settings for corner in setting.corners]
+            load_figure(settings, points, sre_text, commit, args.out)
             return 0
         if args.command == "offset":
             failures = offset_figure(args.runs, commit, args.out, args.samples)

@@ -13,6 +13,7 @@ CORE_CELL = "tarcab_core"
 CELLS = ("tarcab_bias", "tarcab_core", "tarcab_fold", "tarcab_sre", "tarcab_classab", "tarcab_switch",
          "tarcab_slicer", "tarcab_shift")  # the library of signoff/tarcab.toml, each written to every variant
 MIRRORS = {"XMml": "XMdl", "XMmr": "XMdr"}  # each M mirror and the rectifier diode it copies
+CLASS_LEGS = {1: ("XMmla",), 2: ("XMmla", "XMmlb")}  # rising-side SRE legs each load code switches in
 SINKS = ("XMzl", "XMzr")  # dead-zone sinks, rising and falling
 SRE_TAIL = "XMstail"
 DESIGN_TAIL_UA = 20.0  # I_1 of the drawn SRE tail
@@ -159,6 +160,19 @@ def design_factor(sre_text):
     if len(factors) != 1:
         raise SweepError(f"the two mirrors have different factors {sorted(factors)}")
     return factors.pop()
+
+
+def class_factor(sre_text, load, base=None):
+    """M of a load class: the fixed mirrors' factor (base, else read from the cell) plus the
+    diodes' worth of the legs that the class switches in."""
+    factor = design_factor(sre_text) if base is None else base
+    diode = find_device(sre_text, "XMdl").micrometres("w")
+    for leg in CLASS_LEGS.get(load, ()):
+        ratio = find_device(sre_text, leg).micrometres("w") / diode
+        if abs(ratio - round(ratio)) > 1e-6:
+            raise SweepError(f"{leg} is {ratio:g} times XMdl, not a whole factor")
+        factor += round(ratio)
+    return factor
 
 
 def with_factor(sre_text, factor):
@@ -511,12 +525,18 @@ def scale_words(setting):
     return ", ".join(words) if words else "none"
 
 
-def load_record(settings, points, commit, head):
-    """The record of a load sweep: what each point changes, then its figures at each of its corners."""
+def load_record(settings, points, commit, head, sre_text):
+    """The record of a load sweep: what each point changes, then its figures at each of its corners.
+
+    M is the class's mirror factor in the point's own tarcab_sre (sre_text with
+    the point's widths): the fixed mirrors and the legs its class switches in.
+    """
     lines = stamp_lines(head, "load-sweep", commit)
     lines += ["Points", "------", ""]
     rows = [(setting.name, str(setting.load), setting.cload or LOADS[setting.load],
-             "drawn" if setting.factor is None else str(setting.factor), scale_words(setting))
+             str(class_factor(with_scales(sre_text, setting.scales.get(SRE_CELL, {})), setting.load,
+                              setting.factor)),
+             scale_words(setting))
             for setting in settings]
     header = ("Point", "load", "C_L", "M", "Widths scaled")
     widths = [max(len(text) for text in column) for column in zip(header, *rows)]
@@ -586,7 +606,8 @@ def main(argv=None):
             settings = table_settings(Path(args.table).read_text())
             load_points = [read_point(args.runs, setting.name, corner, design, setting, ("step", "idle", "loop"))
                            for setting in settings for corner in setting.corners]
-            text, failed = load_record(settings, load_points, commit, Path(args.head).read_text())
+            text, failed = load_record(settings, load_points, commit, Path(args.head).read_text(),
+                                       (Path(args.spice) / f"{SRE_CELL}.spice").read_text())
         else:
             factor_points, tail_points = read_sweep(args.runs, args.factors, args.tails, design)
             text, failed = record(factor_points, tail_points, design, commit, Path(args.head).read_text(),

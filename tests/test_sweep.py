@@ -270,8 +270,20 @@ def test_loop_takes_the_lowest_level_and_folders_carry_the_class(tmp_path):
     assert point.failures == []
     assert (point.figures["ugb_mhz"], point.figures["pm_deg"], point.figures["idd_ua"]) == (11.0, 58.0, 420)
     assert (point.factor, point.cload) == (12, "20p")
-    text, failed = sweep.load_record([setting], [point], "abc1234", "Head\n====\n")
+    text, failed = sweep.load_record([setting], [point], "abc1234", "Head\n====\n", SRE)
     assert not failed and "make load-sweep" in text and "11.0" in text and "58.0" in text
+
+
+@pytest.mark.parametrize("load, scales, factor", [(0, {}, 7), (1, {}, 9), (2, {}, 12),
+                                                  (1, {"XMmla": 0.5}, 8), (2, {"XMmlb": 2 / 3}, 11)])
+def test_class_factor_counts_the_legs_of_the_class(load, scales, factor):
+    assert sweep.class_factor(sweep.with_scales(SRE, scales), load) == factor
+
+
+def test_class_factor_needs_whole_legs():
+    text = SRE.replace("XMmla fold_r gla vss vss sg13_hv_nmos w=4.8u", "XMmla fold_r gla vss vss sg13_hv_nmos w=4u")
+    with pytest.raises(sweep.SweepError, match="XMmla"):
+        sweep.class_factor(text, 1)
 
 
 def test_two_folders_of_one_step_corner_fail(tmp_path):

@@ -227,11 +227,9 @@ class Setting:
         options = ["--corner", ",".join(self.corners)]
         if self.schematic or self.changes_core():
             options.append("--schematic")
-        if self.load:
-            options += ["--at", f"load={self.load}"]
-        if self.cload is not None:
-            options += ["--at", f"cload={self.cload}"]
-        return options
+        # every point names its class and load, since the configuration's rows run
+        # every class and an --at overrides them all into one run a bench and corner
+        return options + ["--at", f"load={self.load}", "--at", f"cload={self.cload or LOADS[self.load]}"]
 
 
 def parse_point(name):

@@ -111,8 +111,10 @@ def test_design_variant_is_the_drawn_cell(tmp_path):
         assert (folder / f"{cell}.spice").read_text() == (ROOT / "spice" / f"{cell}.spice").read_text()
 
 
-@pytest.mark.parametrize("name, options", [("design", "--corner tt,ss_cold"), ("m3", "--corner tt,ss_cold"),
-                                           ("i20", "--corner tt --schematic"), ("i10", "--corner tt --schematic")])
+@pytest.mark.parametrize("name, options", [("design", "--corner tt,ss_cold --at load=0 --at cload=5p"),
+                                           ("m3", "--corner tt,ss_cold --at load=0 --at cload=5p"),
+                                           ("i20", "--corner tt --schematic --at load=0 --at cload=5p"),
+                                           ("i10", "--corner tt --schematic --at load=0 --at cload=5p")])
 def test_named_point_options(name, options):
     assert " ".join(sweep.named_setting(name).options()) == options
 
@@ -144,7 +146,7 @@ tail_ua = 10
 def test_table_settings():
     c5, c20, c10 = sweep.table_settings(TABLE)
     assert (c5.load, c5.cload, c5.factor, c5.corners, c5.scales) == (0, None, None, ("tt", "ss_hot"), {})
-    assert c5.options() == ["--corner", "tt,ss_hot"]
+    assert c5.options() == ["--corner", "tt,ss_hot", "--at", "load=0", "--at", "cload=5p"]
     assert c20.options() == ["--corner", "ff_cold", "--at", "load=2", "--at", "cload=20p"]
     assert c10.options() == ["--corner", "tt,ss_hot", "--schematic", "--at", "load=1", "--at", "cload=12p"]
 

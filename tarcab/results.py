@@ -35,6 +35,7 @@ class Line:
     rows: tuple  # the row of each class, None where the class has none
     stretch: tuple = ()  # rows with the same figure whose bars are printed after the limit
     worst: str = ""  # low, high or abs; empty takes it from the limit
+    source: str = "transistors, core extracted"  # what the row's bench simulates or reads
 
 
 def classes(row, both=True):
@@ -64,8 +65,10 @@ LINES = (
     Line("Supply current disabled, en low", classes("disabled_current", False)),
     Line("Supply current disabled, vddd absent", classes("disabled_current_without_vddd", False)),
     Line("SRE mirror current at rest, 10 samples", classes("sre_rest_current", False)),
-    Line("Offset after trim, 30 samples", classes("offset_trimmed", False), classes("offset_trimmed_stretch", False)),
-    Line("Model settling against the transistors, slower edge", classes("model_settling", False)),
+    Line("Offset after trim, 30 samples", classes("offset_trimmed", False), classes("offset_trimmed_stretch", False),
+         source="model with the extracted core's offsets, steps and thresholds"),
+    Line("Model settling against the transistors, slower edge", classes("model_settling", False),
+         source="model against transistors, core extracted"),
     Line("Offset before trim, three sigma of 30 samples", classes("offset_pretrim_corners", False)),
     Line("Trim code found at 27 C, 30 samples", classes("trim_code_margin", False)),
     Line("Residual at 27 C with that code, 30 samples", classes("trim_residual_transistors", False)),
@@ -85,12 +88,12 @@ LINES = (
     Line("Output noise, 1 Hz to 1 GHz", classes("output_noise", False), worst="high"),
     Line("Input-referred density at 1 kHz", classes("input_density_1khz", False), worst="high"),
     Line("Input-referred density at 1 MHz", classes("input_density_1mhz", False), worst="high"),
-    Line("Failed checks of the logic bench", classes("logic_bench", False)),
-    Line("Unknown outputs after reset", classes("logic_reset", False)),
-    Line("Setup slack, slow and fast", classes("flow_setup_slack", False)),
-    Line("Hold slack, slow and fast", classes("flow_hold_slack", False)),
-    Line("Detailed-route violations", classes("flow_violations", False)),
-    Line("Area of the drawn core", classes("core_area", False), worst="high"),
+    Line("Failed checks of the logic bench", classes("logic_bench", False), source="RTL with the model"),
+    Line("Unknown outputs after reset", classes("logic_reset", False), source="RTL in Icarus"),
+    Line("Setup slack, slow and fast", classes("flow_setup_slack", False), source="routed FSM"),
+    Line("Hold slack, slow and fast", classes("flow_hold_slack", False), source="routed FSM"),
+    Line("Detailed-route violations", classes("flow_violations", False), source="routed FSM"),
+    Line("Area of the drawn core", classes("core_area", False), worst="high", source="layout"),
 )
 
 
@@ -212,7 +215,7 @@ class Figure:
     limit: str
     cells: list  # per class: (value text, place) or None
     typical: str  # the 5 pF row's values at tt, lowest to highest
-    netlists: set
+    source: str
 
 
 def figures(specs, values):
@@ -221,7 +224,7 @@ def figures(specs, values):
         for row in line.rows + line.stretch:
             if row and row not in specs:
                 raise ResultsError(f"row {row} is not in the configuration")
-        cells, netlists = [], set()
+        cells = []
         for row in line.rows:
             if row is None:
                 cells.append(None)
@@ -229,7 +232,6 @@ def figures(specs, values):
             if not values.get(row):
                 raise ResultsError(f"row {row} has no value in the run")
             where, value, netlist = worst_of(values[row], direction(specs[row], line))
-            netlists |= {entry[2] for entry in values[row]}
             cells.append((f"{number(value)} {specs[row].get('unit', '')}".strip(), place(where)))
         typical = sorted(value for where, value, _ in values[line.rows[0]] if where.split()[:1] == ["tt"])
         unit = specs[line.rows[0]].get("unit", "")
@@ -239,7 +241,7 @@ def figures(specs, values):
             typical_text = f"{number(typical[0])} {unit}"
         else:
             typical_text = f"{number(typical[0])} to {number(typical[-1])} {unit}"
-        out.append(Figure(line.label, limit_text(line, specs), cells, typical_text, netlists))
+        out.append(Figure(line.label, limit_text(line, specs), cells, typical_text, line.source))
     return out
 
 
@@ -255,23 +257,26 @@ def cell_text(cell):
 def readme_table(items, run):
     lines = [README_BEGIN, "",
              f"Worst value of each row over its corners, input levels and samples, from {run}. "
-             "A class without the row says no row.", "",
-             "| Figure | Limit | " + " | ".join(CLASSES) + " |", "|---|---|" + "---|" * len(CLASSES)]
+             "A class without the row says no row. The Source column says what the row's bench simulates or reads; "
+             "core extracted means tarcab_core from its extracted layout and every other cell from its schematic.", "",
+             "| Figure | Limit | " + " | ".join(CLASSES) + " | Source |", "|---|---|" + "---|" * len(CLASSES) + "---|"]
     for item in items:
-        lines.append(f"| {item.label} | {item.limit} | " + " | ".join(cell_text(cell) for cell in item.cells) + " |")
+        lines.append(f"| {item.label} | {item.limit} | " + " | ".join(cell_text(cell) for cell in item.cells)
+                     + f" | {item.source} |")
     return "\n".join(lines + ["", README_END])
 
 
 def datasheet_table(items, run):
-    header = ["Figure", "Limit", "Typical, 5 pF"] + [f"Worst, {name}" for name in CLASSES]
+    header = ["Figure", "Limit", "Typical, 5 pF"] + [f"Worst, {name}" for name in CLASSES] + ["Source"]
     lines = [".. Generated by tarcab/results.py from the values of a sign-off run. Rerun it, never edit this file.",
              "", f"Every figure is from {run}. Typical values are those at tt over the input levels and samples "
-             "of the 5 pF row; worst values are over the corners, input levels and samples of each class's row.",
+             "of the 5 pF row; worst values are over the corners, input levels and samples of each class's row. "
+             "Core extracted means tarcab_core from its extracted layout and every other cell from its schematic.",
              "", ".. list-table::", "   :header-rows: 1", ""]
     lines += ["   * - " + header[0]] + [f"     - {text}" for text in header[1:]]
     for item in items:
         lines += [f"   * - {item.label}", f"     - {item.limit}", f"     - {item.typical}"]
-        lines += [f"     - {cell_text(cell)}" for cell in item.cells]
+        lines += [f"     - {cell_text(cell)}" for cell in item.cells] + [f"     - {item.source}"]
     return "\n".join(lines) + "\n"
 
 

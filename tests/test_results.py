@@ -52,6 +52,7 @@ def test_known_answer(tmp_path):
     text = results.replace_section(readme, results.readme_table(items, "the run of abc1234"))
     assert "| Phase margin into C_L | at least 55 deg |" in text and "56.9 deg (ff_cold, vcm 0.2 V)" in text
     assert text.startswith("intro\n") and text.endswith("\nrest\n") and "STALE" not in text
+    assert "| Area of the drawn core | reported |" in text and text.count("| layout |") == 1
 
 
 def test_a_row_without_a_value_fails(tmp_path):

@@ -408,14 +408,26 @@ def missed_rows(log_text):
     return [line.strip() for line in log_text.splitlines() if line.startswith("row ") and ", missed" in line]
 
 
+def row_load(line):
+    """The load class whose row a 'row NAME, ...' line quotes: _10p rows are class 1, _20p rows class 2,
+    the others the 5 pF class 0."""
+    name = line.split()[1].rstrip(",")
+    return 1 if name.endswith("_10p") else 2 if name.endswith("_20p") else 0
+
+
 def read_point(runs, name, corner, design, setting=None, benches=("step", "idle")):
     setting = setting or named_setting(name)
     run = Path(runs) / name
     failures = []
     status_file = Path(runs) / f"{name}.status"
     status = status_file.read_text().strip() if status_file.is_file() else "missing"
-    if status != "0":
+    log = Path(runs) / f"{name}.log"
+    misses = missed_rows(log.read_text()) if log.is_file() else []
+    # signoff sim exits 1 when a row is missed; a point runs one class, so its figures are judged by
+    # every class's rows, and only the misses of its own class's rows are listed
+    if status != "0" and not (status == "1" and misses):
         failures.append(f"signoff sim exit status {status}")
+    misses = [miss for miss in misses if row_load(miss) == setting.load]
     try:
         netlist = core_netlist(run)
     except SweepError as error:
@@ -426,8 +438,6 @@ def read_point(runs, name, corner, design, setting=None, benches=("step", "idle"
         found, missed = bench_figures(run, bench, corner, log_name, wanted)
         figures.update(found)
         failures += missed
-    log = Path(runs) / f"{name}.log"
-    misses = missed_rows(log.read_text()) if log.is_file() else []
     return Point(name, design if setting.factor is None else setting.factor, setting.tail_ua, corner, figures,
                  netlist, failures, misses, setting.load, setting.cload or LOADS[setting.load])
 

@@ -195,7 +195,11 @@ STEP_LOG = ("sr_rise_vus = {rise}\nsr_fall_vus = {fall}\nsettle_rise_ns = 80.5\n
             "overshoot_rise_mv = 39.4\novershoot_fall_mv = 140.9\n")
 
 
-def fake_run(runs, name, status="0", corners=("tt", "ss_cold"), extracted=True, idle=True):
+MISSES = ("row slew_rise_stretch, missed on the schematic: 33.6 V/us (at least 40) at tt\n"
+          "row slew_rise, met on the schematic: 33.6 V/us (at least 20) at tt\n")
+
+
+def fake_run(runs, name, status="0", corners=("tt", "ss_cold"), extracted=True, idle=True, log=MISSES):
     run = runs / name
     netlists = run / "netlists"
     netlists.mkdir(parents=True)
@@ -212,9 +216,7 @@ def fake_run(runs, name, status="0", corners=("tt", "ss_cold"), extracted=True, 
             folder.mkdir(parents=True)
             (folder / "command.log").write_text(f"idd_ua = {350 + number}\n")
     (runs / f"{name}.status").write_text(status + "\n")
-    (runs / f"{name}.log").write_text(
-        "row slew_rise_stretch, missed on the schematic: 33.6 V/us (at least 40) at tt\n"
-        "row slew_rise, met on the schematic: 33.6 V/us (at least 20) at tt\n")
+    (runs / f"{name}.log").write_text(log)
 
 
 def test_read_point(tmp_path):
@@ -237,7 +239,7 @@ def test_schematic_core_is_read(tmp_path):
 
 
 def test_failed_run_is_recorded(tmp_path):
-    fake_run(tmp_path, "m8", status="1", idle=False)
+    fake_run(tmp_path, "m8", status="1", idle=False, log="ngspice failed\n")
     point = sweep.read_point(tmp_path, "m8", "tt", 5)
     assert "idd_ua" not in point.figures
     assert point.failures[0] == "signoff sim exit status 1"
@@ -246,6 +248,20 @@ def test_failed_run_is_recorded(tmp_path):
     assert failed
     assert "m8 at tt, failed: signoff sim exit status 1." in text
     assert "commit abc1234" in text
+
+
+def test_other_classes_misses_explain_the_status_and_are_not_listed(tmp_path):
+    log = ("row supply_current_10p, missed on the schematic: 504 uA (at most 450) at tt cload=20p load=2.0\n"
+           "row slew_fall_stretch_20p, missed on the schematic: 29.1 V/us (at least 40) at ss_cold\n")
+    fake_run(tmp_path, "c20", status="1", log=log)
+    point = sweep.read_point(tmp_path, "c20", "tt", 7, sweep.Setting("c20", 12, load=2, cload="20p"))
+    assert point.failures == [] and point.figures["idd_ua"] == 350
+    assert point.misses == ["row slew_fall_stretch_20p, missed on the schematic: 29.1 V/us (at least 40) at ss_cold"]
+
+
+def test_status_two_fails_even_with_misses(tmp_path):
+    fake_run(tmp_path, "m5", status="2")
+    assert sweep.read_point(tmp_path, "m5", "tt", 5).failures[0] == "signoff sim exit status 2"
 
 
 def test_missing_run_is_recorded(tmp_path):

@@ -5,7 +5,10 @@ drives the 5 pF sampling capacitor of a telemetry ADC from a 10 kOhm source, so
 that a 1.5 V step settles to within 1 mV in 250 ns. At every enable it trims its
 own offset with a 6-bit current DAC and only then raises cal_done. All analog
 devices are sg13_hv MOS on a 3.0 to 3.6 V supply (vdda), and the calibration
-FSM is 1.2 V logic (vddd).
+FSM is 1.2 V logic (vddd). Two more load classes, chosen by load[1:0], drive
+10 and 20 pF with the same settling, slew and stability limits: each switches
+in output fingers, a Miller capacitor a side and SRE mirror legs beside the
+5 pF netlist.
 
 The amplifier is a PMOS-input folded cascode with a Miller-compensated class-AB
 output whose quiescent current is set by two translinear loops. A second PMOS
@@ -47,7 +50,8 @@ the slicer's output.
 | Buffer model (Verilog-A, compiled by OpenVAF) | model/tarcab_buffer.va |
 | Stock OpenROAD flow settings for the FSM | flow/ |
 | Sign-off configurations and open items | signoff/tarcab.toml, signoff/tarcab_core.toml, signoff/pending |
-| Crossings, power-up orders, mismatch seeds and the SRE factor sweep, run outside CI | mk/corners.mk, mk/mismatch.mk, mk/sweep.mk, doc/crossings.rst, doc/power_up.rst, doc/system_seeds.rst, doc/m_sweep.rst |
+| Crossings, power-up orders, mismatch seeds, the SRE factor sweep and the load-class sweep, run outside CI | mk/corners.mk, mk/mismatch.mk, mk/sweep.mk, mk/load_points.toml, doc/crossings.rst, doc/power_up.rst, doc/system_seeds.rst, doc/m_sweep.rst, doc/load_sweep.rst |
+| Results tables of this README and the datasheet, from a sign-off run's values | tarcab/results.py, doc/results.rst |
 | Datasheet and its figures | doc/datasheet.rst, doc/figures/ |
 | Design review, design notes and layout notes | doc/ |
 
@@ -56,13 +60,14 @@ the slicer's output.
 | Signal | Direction | Domain | Description |
 |---|---|---|---|
 | vin | input | vdda | signal from a 10 kOhm source, 0.2 to 1.7 V |
-| vout | output | vdda | buffered signal into 5 pF |
+| vout | output | vdda | buffered signal into 5, 10 or 20 pF, as load[1:0] selects |
 | iref | input | vdda | bench reference current, 10 uA into the pin |
 | clk | input | vddd | 4 MHz calibration clock |
 | en | input | vddd | high enables the buffer and starts a calibration |
 | rst_n | input | vddd | low resets the FSM (asynchronous assert, synchronous release) |
 | cal_done | output | vddd | high once trimmed; the ADC samples only after it rises |
 | sre_en | input | vdda | high enables the SRE pair; tied to vdda in use, low only to measure the slew rate without it |
+| load[1:0] | input | vddd | load class: 00 for 5 pF, 01 for 10 pF, 10 for 20 pF, 11 as 01; synchronised like en, and a change recalibrates |
 | vdda, vddd, vss | supply | | 3.0 to 3.6 V, 1.08 to 1.32 V, common ground |
 
 en must stay low until vdda is at least 3.0 V and iref has settled. The ready
@@ -86,51 +91,8 @@ mismatch seeds, and the Range column spans the corners, input levels and
 samples of each row. doc/datasheet.rst gives the same results with the
 typical values, the calibration sequence and the plots.
 
-| Figure | Bench | Limit | Worst | Where | Range | Netlist |
-|---|---|---|---|---|---|---|
-| DC open-loop gain | openloop | at least 80 dB | 98.6 dB | ff_cold, vcm 0.2 V | 98.6 to 130.1 dB | core extracted |
-| Unity-gain bandwidth into 5 pF | loop | at least 10 MHz | 14.2 MHz | ss_hot, vcm 0.2 V | 14.2 to 24.4 MHz | core extracted |
-| Phase margin into 5 pF | loop | at least 55 deg | 60.6 deg | ff_cold, vcm 0.95 V | 60.6 to 69.0 deg | core extracted |
-| Phase margin into 5 pF, 10 mismatch samples | loop | at least 55 deg | 59.6 deg | ff_cold, vcm 0.2 V | 59.6 to 69.3 deg | core extracted |
-| Phase margin into 0.2 pF, between acquisitions | loop | at least 55 deg | 72.9 deg | ff_cold, vcm 0.2 V | 72.9 to 82.0 deg | core extracted |
-| Slew rate, rising | step | at least 20 V/us (40 stretch) | 41.3 V/us | ss_cold | 41.3 to 55.9 V/us | core extracted |
-| Slew rate, falling | step | at least 20 V/us (40 stretch) | 41.2 V/us | ss_cold | 41.2 to 59.1 V/us | core extracted |
-| Settling to 1 mV, rising | step | at most 250 ns | 89.1 ns | ss_hot | 76.4 to 89.1 ns | core extracted |
-| Settling to 1 mV, falling | step | at most 250 ns | 91.5 ns | ss_hot | 77.0 to 91.5 ns | core extracted |
-| Overshoot, rising step | step | at most 110 mV | 74.0 mV | ff_cold | 17.0 to 74.0 mV | core extracted |
-| Undershoot, falling step | step | at most 120 mV (60 goal) | 68.1 mV | ff_cold | 29.3 to 68.1 mV | core extracted |
-| Kick into vin during a step | step | at most 140 mV (50 goal) | 100.1 mV | ff_cold | 78.4 to 100.1 mV | core extracted |
-| Offset after trim, 30 samples | trim | within 1 mV (0.5 stretch) | 0.316 mV | ss_hot | -0.269 to 0.316 mV | model with transistor inputs |
-| COMPARE decision threshold, 30 samples | trim | reported | 0.500 mV | ss_hot, vin 0.2 V | -0.036 to 0.500 mV | core extracted |
-| Model settling against the transistors, slower edge | model | within 15 % | -3.7 % | ff_cold | -3.7 to -1.6 % | model and core extracted |
-| Calibration cycles, transistors with logic | system | at most 256 | 101 | every corner | 101 | core extracted |
-| Settling of the slower step after calibration | system | at most 250 ns | 91.7 ns | ss_hot | 80.5 to 91.7 ns | core extracted |
-| Offset after trim on transistors | system | within 1 mV | 0.122 mV | ff_cold | -0.056 to 0.122 mV | core extracted |
-| Largest vout - vin from cal_done to the step | system | within 1 mV | 0.122 mV | ff_cold | 0.028 to 0.122 mV | core extracted |
-| Largest vin - vsrc during calibration | system | reported | 171 mV | ff_cold | 111 to 171 mV | core extracted |
-| Inner node beyond a rail | system | at most 0.3 V | 0.223 V | ff_cold | 0.148 to 0.223 V | core extracted |
-| Largest gate-source or gate-drain voltage | system | at most 3.6 V, printed, open | 3.607 V | ff_cold | 3.005 to 3.607 V | core extracted |
-| Supply current at rest | idle | at most 500 uA | 358 uA | tt only | | core extracted |
-| Supply current at rest, 10 mismatch samples | idle | at most 500 uA | 365 uA | tt only | 335 to 365 uA | core extracted |
-| Spread of the supply current at rest (sigma over mean) | idle | reported | 0.027 | | 0.020 to 0.027 | core extracted |
-| Supply current disabled, en low | disabled | at most 8 uA | 5.8 uA | ff_cold | 2.3 to 5.8 uA | core extracted |
-| Supply current disabled, vddd absent | disabled | at most 8 uA | 5.8 uA | ff_cold | 2.3 to 5.8 uA | core extracted |
-| SRE mirror current at rest, 10 samples | sre_rest | at most 2 nA | 0.070 nA | ss_hot, vcm 0.2 V | | core extracted |
-| Offset before trim, three sigma of 30 samples | drift | reported | -5.50 mV | ff_cold | -5.50 to 4.90 mV | core extracted |
-| Trim code found at 27 C, 30 samples | drift | 1 to 62 | 16 | tt | 16 to 43 | core extracted |
-| Residual at 27 C with that code | drift | within 1 mV | -0.334 mV | tt | -0.334 to 0.005 mV | core extracted |
-| Offset drift at 0 C after a 27 C trim | drift | reported | -0.143 mV | tt | -0.143 to 0.140 mV | core extracted |
-| Offset drift at 105 C after a 27 C trim | drift | reported | -0.515 mV | tt | -0.515 to 0.502 mV | core extracted |
-| Slew rate without the SRE pair, rising and falling | nosre | reported | 24.3 and 27.2 V/us | tt only | | core extracted |
-| Input-referred noise, 1 Hz to 10 MHz | noise | reported | 113.9 uV rms | ss_hot | 79.0 to 113.9 uV rms | core extracted |
-| Output noise, 1 Hz to 1 GHz | noise | reported | 215.7 uV rms | ss_hot | 181.6 to 215.7 uV rms | core extracted |
-| Input-referred density at 1 kHz and 1 MHz | noise | reported | 238.7 and 34.8 nV/rtHz | ss_hot | 169.1 to 238.7, 24.2 to 34.8 | core extracted |
-| Failed checks of the logic bench, 1736 checks | logic | 0 | 0 | | | RTL with the model |
-| Unknown outputs after reset | logic | 0 | 0 | | | RTL in Icarus |
-| Setup slack, slow and fast, 5 % derate | flow | at least 0 ns | 19.6 ns | | | routed FSM |
-| Hold slack, slow and fast, 5 % derate | flow | at least 0 ns | 0.112 ns | | | routed FSM |
-| Detailed-route violations | flow | 0 | 0 | | | routed FSM |
-| Area of the drawn core | tarcab_core | reported | 5431 um2 | | | layout |
+<!-- results begin: generated by tarcab/results.py, rerun it, never edit by hand -->
+<!-- results end -->
 
 The drift rows that the specification locks run at tt, and the project's own
 drift rows at tt, ss_hot and ff_cold (the drift bench sets its own
@@ -226,6 +188,7 @@ Runs outside CI, each of which writes its record in doc/:
     make -j 4 power-up    # system bench with the supplies, iref and en in other orders
     make system-seeds     # system bench over 10 mismatch seeds at tt
     make m-sweep          # slew rate, settling and current against M and I_1
+    make load-sweep       # each load class against its M, Miller capacitance and output fingers
     make figures          # the datasheet's plots in doc/figures/
     make layout-png       # doc/layout_core.png from the drawn core
 

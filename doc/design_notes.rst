@@ -1143,3 +1143,33 @@ on every inner node of the bias and the class-AB loops converged it too, but
 lost the 20 pF class's point at ff_cold and vcm 0.2 V, since a PSP device
 has no Newton limiting and a far hint is worse than none, so only np is
 hinted.
+
+Slew stretch of the larger classes
+----------------------------------
+
+The 40 V/us stretch rows of the 10 and 20 pF classes are missed at ss_cold
+(35.1 and 36.4 V/us rising and falling at 10 pF, 33.8 and 29.1 V/us at
+20 pF). ``make load-sweep`` at 053026b (core extracted, other cells
+schematic, tt and ss_cold, doc/load_sweep.rst) records three attempts a
+class, one knob at a time about the drawn sizes:
+
+- More SRE legs. M = 10 at 10 pF gives 37.7 and 38.6 V/us at ss_cold, about
+  2.6 V/us a leg, so M = 11 would reach 40; but the same leg took the
+  undershoot at tt from 65.6 to 84.2 mV, and the drawn M = 9 already
+  undershoots by 98.0 mV at ff_cold against its 120 mV row, so two more
+  legs would pass that row. M = 14 at 20 pF gives 37.5 and 31.2 V/us, the
+  falling edge held down by the class's own sinks (design note "Load
+  classes, first runs"), which keep its undershoot at 82.8 mV at ff_cold.
+- Half the class's Miller capacitors. 37.7 and 39.7 V/us at 10 pF and 35.5
+  and 30.8 V/us at 20 pF, with the phase margin at tt down to 60.0 and
+  57.3 degrees and the undershoot at tt up to 81.5 and 60.5 mV.
+- More output fingers (5/3 of the class's fingers at 10 pF, 1.5 at 20 pF).
+  The slew does not move (34.9 and 36.1 V/us, 33.6 and 28.9 V/us), since
+  the first stage sets it, and the 10 pF class's idle current rises to
+  461.9 uA, past its 450 uA row.
+
+Each class's slew is the SRE current into its Cc, and each added unit of it
+costs undershoot at ff_cold faster than it gains slew at ss_cold. The rows
+stay printed as stretch rows and on the open list with the drawn figures;
+every class meets its 20 V/us row and settles within 143 ns at every swept
+point.

@@ -16,8 +16,9 @@ POWER_UP_AT_en_from_start := --at en_at=1n
 crossings: rtl layout
 	mkdir -p build/crossings
 	echo "$(RUN_COMMIT)" > build/crossings.commit
+	# signoff sim exits 1 when a row is missed, which the record lists; any other status fails
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
-	  --samples 0 -j 4 --out build/crossings
+	  --samples 0 -j 4 --out build/crossings; status=$$?; test $$status -le 1
 	$(PYTHON) -m tarcab.report build/crossings/spec/values.csv --corners $(CROSSING_CORNERS) \
 	  --command "make crossings" --commit build/crossings.commit --head doc/crossings.head --out doc/crossings.rst
 

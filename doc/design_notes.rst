@@ -1173,3 +1173,23 @@ costs undershoot at ff_cold faster than it gains slew at ss_cold. The rows
 stay printed as stretch rows and on the open list with the drawn figures;
 every class meets its 20 V/us row and settles within 143 ns at every swept
 point.
+
+Operating point lost at a crossing
+----------------------------------
+
+``make crossings`` at 053026b lost the 5 pF class's openloop and loop points
+at ff, 0 C, 3.6 V with slow passives and vcm 1.7 V: the first operating
+point failed dynamic and true gmin stepping, source stepping and the
+transient fallback ("trouble with node iref"), though the loop bench's ac
+analysis then found it by true gmin stepping from where the failed attempt
+stopped (20.05 MHz, 64.8 degrees). The 10 and 20 pF classes converged at the
+same point. The hints on the bias and the switch sat within 60 mV of that
+solution, so the fault was in a node without a hint. Options tried on one
+loop run each (signoff sim at that point, one run a change): rshunt of
+1 TOhm, 40 gmin steps, 40 source steps, 300 Newton iterations in place of
+1000, and the np hint removed; each still failed. Hints on the class-AB
+release detector (vbp_up, hold, release) alone also failed. Hints on the
+ready detector (isense and vlow at 0 V, rdy_a and rn1 at vdda, rdy_b at
+0 V), a ratio node of an NMOS mirror against an always-on PMOS followed by
+inverters, converged it in one run, to the same figures. Only those five
+hints were added.

@@ -1187,8 +1187,10 @@ same point. The hints on the bias and the switch sat within 60 mV of that
 solution, so the fault was in a node without a hint. Options tried on one
 loop run each (signoff sim at that point, one run a change): rshunt of
 1 TOhm, 40 gmin steps, 40 source steps, 300 Newton iterations in place of
-1000, and the np hint removed; each still failed. Hints on the class-AB
-release detector (vbp_up, hold, release) alone also failed. Hints on the
+1000, and the np hint removed; each still failed. A run with hints on the class-AB
+release detector (vbp_up, hold, release) alone was still in its stepping
+fallbacks after about three minutes, against 100 s for a converging run, and
+was stopped unfinished. Hints on the
 ready detector (isense and vlow at 0 V, rdy_a and rn1 at vdda, rdy_b at
 0 V), a ratio node of an NMOS mirror against an always-on PMOS followed by
 inverters, converged it in one run, to the same figures. Only those five

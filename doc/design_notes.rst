@@ -1189,7 +1189,7 @@ loop run each (signoff sim at that point, one run a change): rshunt of
 1 TOhm, 40 gmin steps, 40 source steps, 300 Newton iterations in place of
 1000, and the np hint removed; each still failed. A run with hints on the class-AB
 release detector (vbp_up, hold, release) alone was still in its stepping
-fallbacks after about three minutes, against 100 s for a converging run, and
+fallbacks after about six minutes, against 100 s for a converging run, and
 was stopped unfinished. Hints on the
 ready detector (isense and vlow at 0 V, rdy_a and rn1 at vdda, rdy_b at
 0 V), a ratio node of an NMOS mirror against an always-on PMOS followed by

@@ -12,10 +12,6 @@
 * XMenp's drain, without which one mismatch sample at ss_cold ended in NaN at
 * iref after every stepping fallback
 .nodeset v(xdut.xbias.np)=0
-* the ready detector's ratio node and inverters, without which the 5 pF class
-* at ff, 0 C, 3.6 V, slow passives and vcm 1.7 V failed every stepping fallback
-* (make crossings); each hint is the enabled state, near its solution
-.nodeset v(xdut.xbias.isense)=0 v(xdut.xbias.vlow)=0 v(xdut.xbias.rdy_a)={vdd} v(xdut.xbias.rdy_b)=0 v(xdut.xbias.rn1)={vdd}
 .nodeset v(xdut.xsh_bias.a)=0 v(xdut.xsh_bias.b)={vdd} v(xdut.bias_en)={vdd} v(xdut.bias_enb)=0 v(xdut.xclassab.park_p)={vdd}
 .nodeset v(xdut.xsh_slicer.a)={vdd} v(xdut.xsh_slicer.b)=0 v(xdut.slicer_en)=0 v(xdut.slicer_enb)={vdd}
 * the parked slicer's inner nodes carry only leakage, and left unhinted they

@@ -1193,5 +1193,18 @@ fallbacks after about six minutes, against 100 s for a converging run, and
 was stopped unfinished. Hints on the
 ready detector (isense and vlow at 0 V, rdy_a and rn1 at vdda, rdy_b at
 0 V), a ratio node of an NMOS mirror against an always-on PMOS followed by
-inverters, converged it in one run, to the same figures. Only those five
-hints were added.
+inverters, converged it in one run, to the same figures, and only those five hints
+were committed (f0fa793).
+
+The clean-clone CI run of f0fa793 then lost points at the signoff corners
+that converge without them: openloop and loop at ff_cold and vcm 0.2 V in the
+5 and 10 pF classes (and more in report.json), the model bench at ff_cold,
+the drift bench's sample 3 at ss_hot and one mismatch sample of loop and
+sre_rest at ff_cold (sample 6, vcm 0.95 V). As with the inner hints of the
+bias and the class-AB loops before, a hint that suits one point is far from
+the solution at another, and a PSP device without Newton limiting does not
+recover from it. The hints were reverted (f6c065a) and that CI run was
+stopped. The crossing's point stays without a value in the crossings record,
+whose 5 pF openloop and loop rows are therefore not measured there. An
+operating point reached from a slow supply ramp, as the system bench does,
+would not depend on hints, and is the next thing to try for these benches.

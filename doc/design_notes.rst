@@ -1204,7 +1204,12 @@ sre_rest at ff_cold (sample 6, vcm 0.95 V). As with the inner hints of the
 bias and the class-AB loops before, a hint that suits one point is far from
 the solution at another, and a PSP device without Newton limiting does not
 recover from it. The hints were reverted (f6c065a) and that CI run was
-stopped. The crossing's point stays without a value in the crossings record,
+stopped. The clean-clone run of f6c065a, without them, converged every one of
+those points but the drift bench's sample 3 at ss_hot, which failed in the
+same way ("trouble with node iref"), so that one is not from the hints: it
+came in with the class devices or the np hint, which had no clean-clone run
+before, and it leaves the locked rows trim_code_margin and
+trim_residual_transistors without a value on one of their 90 runs. The crossing's point stays without a value in the crossings record,
 whose 5 pF openloop and loop rows are therefore not measured there. An
 operating point reached from a slow supply ramp, as the system bench does,
 would not depend on hints, and is the next thing to try for these benches.

@@ -11,14 +11,17 @@ POWER_UP_AT_vddd_first := --at vdda_at=3u
 POWER_UP_AT_iref_late := --at iref_at=4u
 POWER_UP_AT_en_from_start := --at en_at=1n
 
+# signoff sim exits 1 when a row is missed, which the records list; any other
+# status (a crash, a bad configuration) still stops the target
+MISSES_RECORDED := || test $$? -eq 1
+
 .PHONY: crossings power-up power-up-commit $(addprefix power-up-,$(POWER_UP_CASES))
 
 crossings: rtl layout
 	mkdir -p build/crossings
 	echo "$(RUN_COMMIT)" > build/crossings.commit
-	# signoff sim exits 1 when a row is missed, which the record lists; any other status fails
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
-	  --samples 0 -j 4 --out build/crossings; status=$$?; test $$status -le 1
+	  --samples 0 -j 4 --out build/crossings $(MISSES_RECORDED)
 	$(PYTHON) -m tarcab.report build/crossings/spec/values.csv --corners $(CROSSING_CORNERS) \
 	  --command "make crossings" --commit build/crossings.commit --head doc/crossings.head --out doc/crossings.rst
 
@@ -35,4 +38,4 @@ power-up-commit:
 # the steps move to 33 us so that a calibration that waited still ends before them
 $(addprefix power-up-,$(POWER_UP_CASES)): power-up-%: rtl layout
 	signoff sim signoff/tarcab.toml system --corner tt --samples 0 -j 1 --at step_at=33u \
-	  $(POWER_UP_AT_$*) --out build/power_up/$*
+	  $(POWER_UP_AT_$*) --out build/power_up/$* $(MISSES_RECORDED)

@@ -77,8 +77,13 @@ def main():
         # COLD START AT THE RESET CODE
         # The shared hints hold the reset code only, so every later point starts
         # from a whole solved point with its shifters put in the new state.
-        [start] = bench.solve("start", RESET_CODE, bench.cold_hints(SEARCH_LEVEL),
-                              [(SEARCH_LEVEL, TRIM_TEMPERATURE)])
+        try:
+            [start] = bench.solve("start", RESET_CODE, bench.cold_hints(SEARCH_LEVEL),
+                                  [(SEARCH_LEVEL, TRIM_TEMPERATURE)])
+        except DriftError as error:
+            print(f"drift: {error}; trying again with the translinear loops hinted", file=sys.stderr)
+            [start] = bench.solve("start_loops", RESET_CODE, bench.cold_hints(SEARCH_LEVEL, loops=True),
+                                  [(SEARCH_LEVEL, TRIM_TEMPERATURE)])
         images = shifter_images(start, RESET_CODE)
 
         # PRE-TRIM OFFSET, TRIM SEARCH AT 27 C AND CODE HELD AT EVERY TEMPERATURE

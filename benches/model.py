@@ -6,14 +6,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tarcab.drift import LEVELS, RESET_CODE, DriftError, check_logic, read_figures  # noqa: E402
+from tarcab.drift import (LEVELS, RESET_CODE, DriftError, check_logic, nodesets, read_figures,  # noqa: E402
+                          shifter_images)
 from tarcab.measure import measure_step  # noqa: E402
 from tarcab.model import (EDGES, SOURCE_RESISTANCE, ModelError, across_range, command_deck,  # noqa: E402
                           edge_figures, fit_input, fit_recovery, fit_slew, level_name, level_parameters, model_card,
                           parameter_names, ring_parameters, settle_error_pct)
-from tarcab.operating import Bench  # noqa: E402
-from tarcab.trim import LOGIC_NODES, measure_static, start_point, static_parameters  # noqa: E402
-from tarcab.waveform import WaveformError, read_wrdata  # noqa: E402
+from tarcab.operating import Bench, operating_point_lost  # noqa: E402
+from tarcab.trim import (LOGIC_NODES, cold_start, measure_static, start_point,  # noqa: E402
+                         static_parameters)
+from tarcab.waveform import WaveformError, from_time, read_wrdata  # noqa: E402
 
 MODEL_SOURCE = ROOT / "model/tarcab_buffer.va"
 MODEL_BINARY = ROOT / "build/model/tarcab_buffer.osdi"
@@ -33,8 +35,12 @@ STEP_LINES = {
         "Vsrc vsrc 0 pwl(0 0.2 0.5u 0.2 0.501u 1.7 1.7u 1.7 1.701u 0.2)",
     "tran 0.2n 5.4u uic": "tran 0.2n 2.9u",
 }
+# the step bench's first edge is at 3 us, so its trace from 2.5 us on has the
+# edges where a step from an operating point has them
+POWERED_SHIFT = 2.5e-6  # s
 SUPPLIES = (ROOT / "benches/include/supplies.sp").read_text()
-HINTS = "\n".join([".param vcm=0.2", (ROOT / "benches/include/nodeset.sp").read_text()])
+HINT_INCLUDE = "benches/include/nodeset.sp"
+HINTS = "\n".join([".param vcm=0.2", (ROOT / HINT_INCLUDE).read_text()])
 
 # The buffer model in place of the transistors, on the deck's own nodes and load
 MODEL_DUT = """Nbuffer vin vout cmp_d bias_en_d slicer_en_d compare_d sre_en
@@ -63,7 +69,16 @@ def loop_figures(bench, level):
     ]
     deck = command_deck(ROOT / "benches/loop.sp", bench.header, bench.netlist, parameters={"vcm": level},
                         control=control)
-    log = bench.run(f"loop_{level_name(level)}", deck)
+    name = f"loop_{level_name(level)}"
+    try:
+        log = bench.run(name, deck)
+    except DriftError as error:
+        if not operating_point_lost((bench.folder / f"{name}.log").read_text()):
+            raise
+        print(f"model: {error}; hinting it from the reset code's own point", file=sys.stderr)
+        deck = command_deck(ROOT / "benches/loop.sp", bench.header, bench.netlist, parameters={"vcm": level},
+                            control=control, replace={HINT_INCLUDE: "\n".join(solved_hints(bench, level))})
+        log = bench.run(f"{name}_solved", deck)
     figures = read_figures(log)
     missing = [name for name in ("ugb_mhz", "pm_deg", "cin_pf") if name not in figures]
     if missing:
@@ -71,13 +86,35 @@ def loop_figures(bench, level):
     return figures["ugb_mhz"] * 1e6, figures["pm_deg"], figures["cin_pf"] * 1e-12
 
 
+def solved_hints(bench, level):
+    """Hints for a deck at level from the reset code's own solved point there, swept to it if need be."""
+    first, start = cold_start(bench, levels=[level] + [other for other in LEVELS if other != level])
+    images = shifter_images(start, RESET_CODE)
+    if first != level:
+        start = bench.sweep(f"start_sweep_{level_name(level)}", RESET_CODE, nodesets(start, RESET_CODE, images),
+                            first, level)
+    return nodesets(start, RESET_CODE, images)
+
+
 def transistor_step(bench, name, extra=()):
-    """One step deck on transistors from its operating point, with the logic checked at the start."""
+    """One step deck on transistors from its operating point, with the logic checked at the start.
+
+    Where that operating point is lost, the deck is run as the step bench runs
+    it, powered up from zero, and read from 0.5 us before its first edge.
+    """
     columns = tuple(extra) + LOGIC_COLUMNS
     deck = command_deck(ROOT / f"benches/{name}.sp", bench.header, bench.netlist,
                         replace={POWER_UP: "\n".join([SUPPLIES, HINTS])}, lines=STEP_LINES,
                         save=columns, columns=columns)
-    trace = read_wrdata(run_step(bench, name, deck), STEP_COLUMNS + columns)
+    try:
+        trace = read_wrdata(run_step(bench, name, deck), STEP_COLUMNS + columns)
+    except DriftError as error:
+        if not operating_point_lost((bench.folder / f"{name}.log").read_text()):
+            raise
+        print(f"model: {error}; running {name} from a power-up instead", file=sys.stderr)
+        deck = command_deck(ROOT / f"benches/{name}.sp", bench.header, bench.netlist, save=columns, columns=columns)
+        trace = from_time(read_wrdata(run_step(bench, f"{name}_powered", deck), STEP_COLUMNS + columns),
+                          POWERED_SHIFT)
     try:
         check_logic(start_point(trace, LOGIC_NODES), RESET_CODE, bench.vdd, bench.vddd)
     except DriftError as error:

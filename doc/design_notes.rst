@@ -1213,3 +1213,31 @@ trim_residual_transistors without a value on one of their 90 runs. The crossing'
 whose 5 pF openloop and loop rows are therefore not measured there. An
 operating point reached from a slow supply ramp, as the system bench does,
 would not depend on hints, and is the next thing to try for these benches.
+
+The drift bench's sample 3 at ss_hot was then taken apart on its own start
+deck (ngspice by hand, one run a change). Every node of the failed run was a
+not-a-number: the first Newton iteration from the hints diverged, and each
+stepping fallback started from where it stopped. Skipping that first
+iteration (noopiter) found the point by true gmin stepping, and the KLU solver
+found it directly, both within 3 uV of each other; neither was kept, because
+a retry with noopiter made the SRE fault's model run at ss_cold pass its
+30-minute time-out, and KLU breaks .noise and lost a point of that run to a
+singular matrix. Hints on the class nodes alone (finger gates, plates, leg
+gates) still failed; hints on the translinear loops' own nodes (loop_p,
+loop_n, vbp_ab, vbn_ab), which start at 0 V unhinted, converged it directly
+in 2 s. In the shared hints they lost the step deck's operating point at
+ff_cold, where those nodes sit up to 0.26 V from their ss_hot values, so they
+are a second try only (benches/include/loop_hints.sp): the drift bench's
+start and the trim and model benches' cold start take them after the shared
+hints have failed at every level.
+
+The same CI run's SRE fault (a planted fault) lost two corners of its model
+bench the same way: at ff_cold the step deck's operating point from the
+shared hints, and at ss_cold the reset code's point at 1.7 V from the 0.2 V
+point, shunt included. The model bench now runs a lost step deck as the step
+bench does, powered up from zero with uic, and reads it from 2.5 us, where
+its edges fall where those of a step from an operating point do. A level
+that no hint reaches is now swept there by a DC sweep of the source from the
+nearest level solved, in 50 mV steps, and solved from the sweep's end, before
+the shunt is tried. Each fallback runs only where the shared hints fail, so
+no point that converged before moves.

@@ -74,7 +74,19 @@ def read_ascii_raw(text):
 
 def operating_point(text):
     """Node voltages of a one-point raw file, keyed by node name without v()."""
+    return node_voltages(read_ascii_raw(text))
+
+
+def sweep_end(text):
+    """Node voltages at the last point of a DC sweep's raw file, keyed as operating_point() keys them."""
     vectors = read_ascii_raw(text)
+    if "v(v-sweep)" not in vectors:
+        raise DriftError("raw file holds no DC sweep")
+    return node_voltages({name: values[-1:] for name, values in vectors.items() if name != "v(v-sweep)"})
+
+
+def node_voltages(vectors):
+    """Node voltages of one-point vectors, keyed by node name without v()."""
     solution = {}
     for name, values in vectors.items():
         if len(values) != 1:

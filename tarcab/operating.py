@@ -1,10 +1,11 @@
+import math
 import os
 import shutil
 import subprocess
 from pathlib import Path
 
 from tarcab.drift import (BITS, DriftError, bit_parameter, check_log, check_logic, check_temperatures,
-                          operating_point)
+                          operating_point, sweep_end)
 
 ROOT = Path(__file__).resolve().parents[1]
 FSM = ROOT / "build/rtl/tarcab_cal.vvp"
@@ -66,12 +67,20 @@ def run_deck(folder, name, text, pdk_root):
     return log
 
 
+def operating_point_lost(log):
+    """ngspice fell back from its first Newton iteration and ended with no operating point."""
+    lowered = log.lower()
+    return "gmin stepping failed" in lowered and ("transient op" in lowered or "aborted" in lowered)
+
+
 class Bench:
     """Decks of the whole buffer with its logic held by resistors, run one ngspice process each."""
 
     def __init__(self, folder, header, netlist, vdd, vddd, pdk_root, temperature=None, load=0):
         self.folder = Path(folder)
         self.load = load
+        # set once a run of several levels from one level's hints has failed
+        self.levels_apart = False
         self.temperature = temperature
         self.header = header
         self.netlist = netlist
@@ -81,6 +90,7 @@ class Bench:
         self.dut = (ROOT / "benches/include/dut.sp").read_text().replace("$ROOT", str(ROOT))
         self.supplies = (ROOT / "benches/include/supplies.sp").read_text()
         self.start_hints = (ROOT / "benches/include/nodeset.sp").read_text()
+        self.loop_hints = (ROOT / "benches/include/loop_hints.sp").read_text()
         write_spiceinit(self.folder, pdk_root)
 
     @classmethod
@@ -150,8 +160,9 @@ class Bench:
             "",
         ])
 
-    def cold_hints(self, level):
-        return [f".param vcm={level:g} load={self.load}", self.start_hints]
+    def cold_hints(self, level, loops=False):
+        """The shared hints at one level; loops adds those of the translinear loops, for a second try."""
+        return [f".param vcm={level:g} load={self.load}", self.start_hints] + ([self.loop_hints] if loops else [])
 
     def run(self, name, text):
         return run_deck(self.folder, name, text, self.pdk_root)
@@ -171,6 +182,27 @@ class Bench:
             return self.read_points(code, points, "point_0")
         except DriftError as error:
             raise DriftError(f"{name}: {error}") from None
+
+    def sweep(self, name, code, hints, start, level, temperature=None, step=0.05):
+        """The point at level reached by a DC sweep of the source from start, where hints hold a point solved.
+
+        Each point of a sweep starts from the one before, where an operating
+        point at level starts from hints made at start.
+        """
+        self.clear_points()
+        count = max(1, math.ceil(abs(level - start) / step))
+        control = ["set filetype=ascii"]
+        if temperature is not None:
+            control.append(f"option temp={temperature:g}")
+        control += [f"dc vsrc {start!r} {level!r} {(level - start) / count!r}", f"write {name}.raw"]
+        self.run(name, self.deck("Tarcab DC sweep of the source", self.logic(code), start, hints, control))
+        raw = self.folder / f"{name}.raw"
+        if not raw.is_file():
+            raise DriftError(f"{name}: no sweep written")
+        solution = sweep_end(raw.read_text())
+        if abs(solution.get("vsrc", math.inf) - level) > 1e-6:
+            raise DriftError(f"{name}: the sweep ended at {solution.get('vsrc')} V, expected {level} V")
+        return solution
 
     def solve_codes(self, name, plan, hints):
         """The points of solve() for several codes in one ngspice run, as a dictionary by code.

@@ -87,7 +87,8 @@ def cold_start(bench, temperature=None, levels=LEVELS):
     """The reset code's operating point from the shared hints, trying each level in turn.
 
     The hints were made at 27 C. Where none converges at the corner's own
-    temperature, the point is solved at 27 C first and taken from there.
+    temperature, the point is solved at 27 C first and taken from there, and
+    last with the translinear loops hinted as well.
     """
     failures = []
     for level in levels:
@@ -109,6 +110,13 @@ def cold_start(bench, temperature=None, levels=LEVELS):
                 return level, solution
             except DriftError as error:
                 failures.append(str(error))
+    for level in levels:
+        try:
+            [solution] = bench.solve(f"start_{level_name(level)}_loops", RESET_CODE,
+                                     bench.cold_hints(level, loops=True), [(level, temperature)])
+            return level, solution
+        except DriftError as error:
+            failures.append(str(error))
     raise DriftError("no cold start converged: " + "; ".join(failures))
 
 
@@ -118,13 +126,18 @@ def solve_levels(bench, name, code, levels, bases, images, temperature=None):
     All levels are first solved in one run from the hints of the first. A
     later op in that run starts from the first level's hints, which failed on
     a few mismatch samples, so each level is then solved alone from its own.
+    Once such a run has failed on a bench, its later codes go straight to one
+    run a level, since each failed run spends minutes in ngspice's fallbacks.
     """
-    try:
-        return bench.solve(name, code, nodesets(bases[levels[0]], code, images),
-                           [(level, temperature) for level in levels])
-    except DriftError:
-        if len(levels) == 1:
-            raise
+    if len(levels) > 1 and not bench.levels_apart:
+        try:
+            return bench.solve(name, code, nodesets(bases[levels[0]], code, images),
+                               [(level, temperature) for level in levels])
+        except DriftError:
+            bench.levels_apart = True
+    elif len(levels) == 1:
+        [level] = levels
+        return bench.solve(name, code, nodesets(bases[level], code, images), [(level, temperature)])
     solutions, failures = {}, {}
     for level in levels:
         try:
@@ -133,15 +146,26 @@ def solve_levels(bench, name, code, levels, bases, images, temperature=None):
         except DriftError as error:
             failures[level] = error
 
-    # A level that still fails is tried again from this code's own point at the
-    # nearest level that converged, with 1 TOhm from every node to ground. One
-    # sample at ff_cold needed it at 1.7 V, where Newton wandered on the parked
-    # slicer's floating nodes. The shunt moved vout - vin by 0.9 uV on a point
-    # that converges without it.
+    # A level that still fails is reached by a DC sweep of the source from this
+    # code's own point at the nearest level that converged, and solved from the
+    # sweep's end. The SRE fault's copy lost 1.7 V at ss_cold from the 0.2 V
+    # hints, the shunt below included.
+    # Last, it is tried from the nearest point with 1 TOhm from every node to
+    # ground. One sample at ff_cold needed it at 1.7 V, where Newton wandered on
+    # the parked slicer's floating nodes. The shunt moved vout - vin by 0.9 uV
+    # on a point that converges without it.
     for level, error in failures.items():
         if not solutions:
             raise error
         nearest = min(solutions, key=lambda solved: abs(solved - level))
+        try:
+            swept = bench.sweep(f"{name}_{level_name(level)}_sweep", code,
+                                nodesets(solutions[nearest], code, images), nearest, level, temperature)
+            [solutions[level]] = bench.solve(f"{name}_{level_name(level)}_swept", code,
+                                             nodesets(swept, code, images), [(level, temperature)])
+            continue
+        except DriftError:
+            pass
         hints = nodesets(solutions[nearest], code, images) + [SHUNT]
         [solutions[level]] = bench.solve(f"{name}_{level_name(level)}_shunt", code, hints, [(level, temperature)])
     return [solutions[level] for level in levels]

@@ -48,6 +48,16 @@ def read_wrdata(path, names):
     return {name: data[:, k] for k, name in enumerate(names)}
 
 
+def from_time(trace, start):
+    """The points of a trace from start on, with its time counted from start."""
+    kept = trace["time"] >= start
+    if np.count_nonzero(kept) < 2:
+        raise WaveformError(f"the trace holds fewer than two points from {start:g} s on")
+    shifted = {column: values[kept] for column, values in trace.items()}
+    shifted["time"] = shifted["time"] - start
+    return shifted
+
+
 def check_trace(time, values):
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from tarcab.drift import (RESET_CODE, DriftError, check_log, check_logic, check_temperatures, nodesets,
+from tarcab.drift import (RESET_CODE, sweep_end, DriftError, check_log, check_logic, check_temperatures, nodesets,
                           operating_point, read_ascii_raw, search_code, seed_record, seed_result,
                           shifter_images, switched_nodesets, trim_step, worst_change, worst_offset)
 
@@ -138,6 +138,22 @@ def test_raw_reader_keeps_points_in_order():
 def test_garbled_raw_fails(text):
     with pytest.raises(DriftError):
         operating_point(text)
+
+
+def test_sweep_end_takes_the_last_point_without_the_sweep_vector():
+    text = raw_text(["v(v-sweep)", "v(vsrc)", "v(vout)", "v(n.xdut.m1#di)"],
+                    ["0.95", "0.95", "0.951", "1", "1.7", "1.7", "1.7004", "2"], points=2)
+    assert sweep_end(text) == {"vsrc": 1.7, "vout": 1.7004}
+
+
+@pytest.mark.parametrize("text", [
+    raw_text(["v(vsrc)", "v(vout)"], ["0.95", "0.951", "1.7", "1.7004"], points=2),
+    raw_text(["v(v-sweep)", "v(vout)"], ["0.95", "0.951", "1.7", "nan"], points=2),
+    raw_text(["v(v-sweep)", "v(vout)"], ["0.95", "0.951", "1.7"], points=2),
+])
+def test_sweep_end_fails_without_a_sweep_or_on_a_garbled_point(text):
+    with pytest.raises(DriftError):
+        sweep_end(text)
 
 
 # LOG AND TEMPERATURE

@@ -170,6 +170,7 @@ class StaticBench:
         self.merged_fails = merged_fails
         self.cold_fails = cold_fails
         self.runs = []
+        self.levels_apart = False
 
     @staticmethod
     def point(code, level):
@@ -238,6 +239,7 @@ class FailingLevelBench(StaticBench):
     def __init__(self, failing):
         super().__init__()
         self.failing = set(failing)
+        self.sweeps = []
 
     def solve(self, name, code, hints, points):
         self.runs.append(name)
@@ -246,8 +248,15 @@ class FailingLevelBench(StaticBench):
             raise DriftError(f"{name}: no operating point written")
         return [self.point(code, level) for level, _ in points]
 
+    def sweep(self, name, code, hints, start, level, temperature=None):
+        self.runs.append(name)
+        self.sweeps.append((start, level, hints))
+        if name in self.failing:
+            raise DriftError(f"{name}: no sweep written")
+        return self.point(code, level)
 
-def test_level_that_fails_alone_is_solved_from_its_nearest_level():
+
+def test_level_that_fails_alone_is_swept_from_its_nearest_level():
     from tarcab.trim import solve_levels
 
     bench = FailingLevelBench(["code_00", "code_00_170"])
@@ -256,7 +265,24 @@ def test_level_that_fails_alone_is_solved_from_its_nearest_level():
     solved = solve_levels(bench, "code_00", 0, list(LEVELS), bases, images)
     assert [point["vin"] for point in solved] == list(LEVELS)
     assert solved[2]["vout"] == pytest.approx(1.7 + linear_offset(0) + 0.17e-3)
-    assert bench.runs == ["code_00", "code_00_020", "code_00_095", "code_00_170", "code_00_170_shunt"]
+    assert bench.runs == ["code_00", "code_00_020", "code_00_095", "code_00_170", "code_00_170_sweep",
+                          "code_00_170_swept"]
+    [(start, level, hints)] = bench.sweeps
+    assert (start, level) == (0.95, 1.7)
+    assert ".nodeset v(vin)=0.95" in hints
+    assert ".nodeset v(vin)=1.7" in bench.hints
+
+
+def test_level_whose_sweep_fails_is_solved_with_the_shunt():
+    from tarcab.trim import solve_levels
+
+    bench = FailingLevelBench(["code_00", "code_00_170", "code_00_170_sweep"])
+    bases = {level: bench.point(RESET_CODE, level) for level in LEVELS}
+    images = shifter_images(bases[0.2], RESET_CODE)
+    solved = solve_levels(bench, "code_00", 0, list(LEVELS), bases, images)
+    assert solved[2]["vout"] == pytest.approx(1.7 + linear_offset(0) + 0.17e-3)
+    assert bench.runs == ["code_00", "code_00_020", "code_00_095", "code_00_170", "code_00_170_sweep",
+                          "code_00_170_shunt"]
     assert bench.hints[-1] == ".option rshunt=1e12"
     assert ".nodeset v(vin)=0.95" in bench.hints
 
@@ -268,3 +294,15 @@ def test_levels_that_all_fail_fail_the_search():
     bases = {level: bench.point(RESET_CODE, level) for level in LEVELS}
     with pytest.raises(DriftError, match="code_00_020"):
         solve_levels(bench, "code_00", 0, list(LEVELS), bases, shifter_images(bases[0.2], RESET_CODE))
+
+
+def test_after_one_merged_run_fails_later_codes_run_one_level_a_run():
+    from tarcab.trim import solve_levels
+
+    bench = FailingLevelBench(["code_00"])
+    bases = {level: bench.point(RESET_CODE, level) for level in LEVELS}
+    images = shifter_images(bases[0.2], RESET_CODE)
+    solve_levels(bench, "code_00", 0, list(LEVELS), bases, images)
+    solve_levels(bench, "code_01", 1, list(LEVELS), bases, images)
+    assert bench.runs == ["code_00", "code_00_020", "code_00_095", "code_00_170",
+                          "code_01_020", "code_01_095", "code_01_170"]

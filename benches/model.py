@@ -70,12 +70,17 @@ def loop_figures(bench, level):
     deck = command_deck(ROOT / "benches/loop.sp", bench.header, bench.netlist, parameters={"vcm": level},
                         control=control)
     name = f"loop_{level_name(level)}"
-    try:
-        log = bench.run(name, deck)
-    except DriftError as error:
-        if not operating_point_lost((bench.folder / f"{name}.log").read_text()):
-            raise
-        print(f"model: {error}; hinting it from the reset code's own point", file=sys.stderr)
+    # once the shared hints have lost one loop deck, the others start from the
+    # reset code's solved point at once
+    log = None
+    if None not in bench.cold_starts:
+        try:
+            log = bench.run(name, deck)
+        except DriftError as error:
+            if not operating_point_lost((bench.folder / f"{name}.log").read_text()):
+                raise
+            print(f"model: {error}; hinting it from the reset code's own point", file=sys.stderr)
+    if log is None:
         deck = command_deck(ROOT / "benches/loop.sp", bench.header, bench.netlist, parameters={"vcm": level},
                             control=control, replace={HINT_INCLUDE: "\n".join(solved_hints(bench, level))})
         log = bench.run(f"{name}_solved", deck)

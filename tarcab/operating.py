@@ -81,6 +81,8 @@ class Bench:
         self.load = load
         # set once a run of several levels from one level's hints has failed
         self.levels_apart = False
+        # the reset code's cold start found at each temperature (None: the corner's), as (level, point)
+        self.cold_starts = {}
         self.temperature = temperature
         self.header = header
         self.netlist = netlist

@@ -88,8 +88,16 @@ def cold_start(bench, temperature=None, levels=LEVELS):
 
     The hints were made at 27 C. Where none converges at the corner's own
     temperature, the point is solved at 27 C first and taken from there, and
-    last with the translinear loops hinted as well.
+    last with the translinear loops hinted as well. A bench keeps the point it
+    found, so a later caller gets it without the failed runs again.
     """
+    if temperature in bench.cold_starts:
+        return bench.cold_starts[temperature]
+    bench.cold_starts[temperature] = found = find_cold_start(bench, temperature, levels)
+    return found
+
+
+def find_cold_start(bench, temperature, levels):
     failures = []
     for level in levels:
         try:

@@ -171,6 +171,7 @@ class StaticBench:
         self.cold_fails = cold_fails
         self.runs = []
         self.levels_apart = False
+        self.cold_starts = {}
 
     @staticmethod
     def point(code, level):

@@ -1239,5 +1239,11 @@ bench does, powered up from zero with uic, and reads it from 2.5 us, where
 its edges fall where those of a step from an operating point do. A level
 that no hint reaches is now swept there by a DC sweep of the source from the
 nearest level solved, in 50 mV steps, and solved from the sweep's end, before
-the shunt is tried. Each fallback runs only where the shared hints fail, so
-no point that converged before moves.
+the shunt is tried. A lost loop deck of the model bench is hinted from the
+reset code's own solved point at its level, swept there from the cold start.
+Each failed run spends about two minutes in ngspice's fallbacks, and the
+fault's copy at ss_cold lost every code's run of three levels in turn and
+passed the bench's 30-minute time-out, so a bench now keeps its cold start
+once found, and after one such run has failed it solves the later codes one
+level a run. Each fallback runs only where the shared hints fail, so no point
+that converged before moves.

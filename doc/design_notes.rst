@@ -1119,6 +1119,32 @@ swings of gp, gn and the plates in COMPARE, so outb is kicked about 80 mV below
 ground. Decoupling the class lines inside the cells or using NMOS-only gates
 where the node stays low (gn, the SRE legs) are the next things to try.
 
+Gate voltage of the class lines
+-------------------------------
+
+The clean-clone CI run of f6c065a put the classes' largest gate voltage on
+xsh_class10.xmoutbn, gate to source: 3.712 V (10 pF) at 13.144 us and
+3.683 V (20 pF) at 16.144 us, at ff_cold. Read from that run's waveform, the
+class10 line itself rises to 3.712 V, 0.112 V above vdda, at the exit of a
+COMPARE, where vout swings from 1.06 to 3.59 V and gp from 1.08 to 3.01 V,
+and class10b dips to -0.023 V; the channels of the group-A transmission
+gates carry those swings into the gate lines faster than the shifter's
+4 um output PMOS (about 1.4 kOhm) can hold them.
+
+Attempt 1 (system bench at ff_cold, all three classes, one run, schematic
+with the core extracted): a 1.35 pF MIM from class10 and class20 to vdda and
+from class10b and class20b to vss. The class10 line then peaks at 3.626 V and
+class10b at -0.012 V, and the classes' largest gate moves to the trim
+shifters' XMlateb, 3.662 V, the 5 pF class's own figure; calibration,
+offset and settling are unchanged (101 cycles, 0.121 mV, 94.3 and
+113.0 ns). It was not kept: the lines now take about 6 ns to switch, and
+they switch on the bias enable edge, so in the 20 pF class the finger and
+plate gates are half on while the output stage starts. vout is kicked from
+0.13 to 1.87 V at 3.15 us and vin moves 227 mV from the source (96 mV before).
+Even on those lines a 26 mV excess is left, and the trim shifters' 3.662 V
+binds every class once the class lines are held, so the class rows cannot be
+met before the 5 pF figure is (see "Gate voltage over every device").
+
 Noise summary lines of the kit's resistors
 ------------------------------------------
 

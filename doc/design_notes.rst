@@ -1145,6 +1145,21 @@ Even on those lines a 26 mV excess is left, and the trim shifters' 3.662 V
 binds every class once the class lines are held, so the class rows cannot be
 met before the 5 pF figure is (see "Gate voltage over every device").
 
+Attempt 2 (one run of the 10 pF class's system deck at ff_cold, by hand from
+the signoff run folder of attempt 1, the same netlists otherwise): the same
+capacitors, each line now driven by an HV inverter (PMOS 16/0.5 um, NMOS
+8/0.6 um, about a quarter of the shifter's output resistance) from the
+opposite shifter output. The lines switch together in under 10 ns at the
+bias enable edge, vout stays at 0.25 V there, and vin moves at most 93.6 mV
+from its source during calibration (93.6 mV before). class10 peaks at
+3.616 V and class10b at -0.008 V, the shifter outputs stay within 1.4 mV of
+the rails, and the largest gate voltage is again the trim shifters' XMlateb,
+3.662 V; calibration (101 cycles), offset after trim (0.121 mV) and
+settling (94.3 ns) are unchanged. It mends the class lines, but the
+classes' gate rows stay at the trim shifters' 3.662 V, so it is held back
+with the mend of that shifter rather than put into this netlist without a
+full sign-off run of its own (the 20 pF class was not run with it).
+
 Noise summary lines of the kit's resistors
 ------------------------------------------
 

@@ -180,9 +180,14 @@ def bound(spec):
 
 def place(where):
     """'ff_cold cload=10p load=1 vcm=0.2 sample 3' gives 'ff_cold, vcm 0.2 V, sample 3'; the class
-    column already says the load."""
+    column already says the load. What follows a comma ('tt, 3sigma of 30 samples') is kept as it
+    stands, and so is a place that is not a corner and its conditions ('the bounding box of X')."""
+    head, comma, rest = where.partition(",")
+    tokens = re.sub(r"sample (\d+)", r"sample_\1", head).split()
+    if any("=" not in word and not word.startswith("sample_") for word in tokens[1:]):
+        return where.strip()
     words = []
-    for word in re.sub(r"sample (\d+)", r"sample_\1", where).split():
+    for word in tokens:
         name, _, value = word.partition("=")
         if name in ("cload", "load"):
             continue
@@ -194,6 +199,8 @@ def place(where):
             words.append(f"{name} {value}")
         else:
             words.append(name)
+    if comma and rest.strip():
+        words.append(rest.strip())
     return ", ".join(words)
 
 

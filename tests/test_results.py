@@ -78,6 +78,10 @@ def test_missing_file_and_markers_fail(tmp_path):
 
 @pytest.mark.parametrize("where, text", [("ff_cold cload=10p load=1 vcm=0.2", "ff_cold, vcm 0.2 V"),
                                          ("ss_cold vcm=0.2 sample 22", "ss_cold, vcm 0.2 V, sample 22"),
-                                         ("tt", "tt")])
+                                         ("tt", "tt"),
+                                         ("tt, 3sigma of 30 samples", "tt, 3sigma of 30 samples"),
+                                         ("ff_cold cload=10p load=1, 3sigma of 10 samples",
+                                          "ff_cold, 3sigma of 10 samples"),
+                                         ("the bounding box of tarcab_core", "the bounding box of tarcab_core")])
 def test_place(where, text):
     assert results.place(where) == text

@@ -1288,3 +1288,13 @@ passed the bench's 30-minute time-out, so a bench now keeps its cold start
 once found, and after one such run has failed it solves the later codes one
 level a run. Each fallback runs only where the shared hints fail, so no point
 that converged before moves.
+
+In the clean-clone CI run of cee060b the trim bench spent 67.6 of its 187.2
+CPU-minutes in 8 runs (ff_cold and ss_hot) whose merged runs lost a point,
+at about two minutes of ngspice's fallbacks a lost point, most of it in the
+transient op that the log check refuses anyway. ngspice's optran command,
+tried by hand on the drift start deck run with noopiter, does not switch
+that step off alone: with 1 1 1 in its first three fields the true gmin
+stepping that had found the point failed, and with 1 10 10 ngspice ran
+spice3 gmin stepping instead, so it changes the stepping itself and is not
+used.

@@ -189,8 +189,9 @@ stretch row (their 20 V/us row is met); the load sweep below shows that
 each unit of SRE current that would close it costs undershoot at ff_cold.
 
 Where the shared operating-point hints lose a point (the drift bench's
-mismatch sample 3 at ss_hot in the run of f6c065a, and the planted SRE
-fault's copy at ff_cold and ss_cold), the Python benches reach it another
+mismatch sample 3 at ss_hot in the run of f6c065a, 8 of the 120 trim runs
+in the run of cee060b, and the planted SRE fault's copy at ff_cold and
+ss_cold), the Python benches reach it another
 way: a second cold start with the translinear loops hinted, a DC sweep of
 the source from a level that converged, a step from a power-up, or a loop
 deck hinted from a solved point (doc/design_notes.rst, "Operating point lost

@@ -10,6 +10,7 @@ from tarcab.drift import (BITS, HOLD_TEMPERATURES, LEVELS, RESET_CODE, SEARCH_LE
                           search_code, shifter_images, switched_nodesets, trim_step, worst_change,
                           worst_offset)
 from tarcab.operating import Bench, offset, point_commands, search_control  # noqa: E402
+from tarcab.trim import cold_start  # noqa: E402
 
 TEMPERATURES = (TRIM_TEMPERATURE,) + HOLD_TEMPERATURES
 HELD_POINTS = [(level, temperature) for temperature in TEMPERATURES for level in LEVELS]
@@ -77,13 +78,8 @@ def main():
         # COLD START AT THE RESET CODE
         # The shared hints hold the reset code only, so every later point starts
         # from a whole solved point with its shifters put in the new state.
-        try:
-            [start] = bench.solve("start", RESET_CODE, bench.cold_hints(SEARCH_LEVEL),
-                                  [(SEARCH_LEVEL, TRIM_TEMPERATURE)])
-        except DriftError as error:
-            print(f"drift: {error}; trying again with the translinear loops hinted", file=sys.stderr)
-            [start] = bench.solve("start_loops", RESET_CODE, bench.cold_hints(SEARCH_LEVEL, loops=True),
-                                  [(SEARCH_LEVEL, TRIM_TEMPERATURE)])
+        # cold_start tries the shared hints, then with the translinear loops hinted
+        _, start = cold_start(bench, TRIM_TEMPERATURE, levels=[SEARCH_LEVEL])
         images = shifter_images(start, RESET_CODE)
 
         # PRE-TRIM OFFSET, TRIM SEARCH AT 27 C AND CODE HELD AT EVERY TEMPERATURE

@@ -13,9 +13,15 @@ include mk/corners.mk
 include mk/mismatch.mk
 include mk/sweep.mk
 
-.PHONY: all sizing test smoke signoff clean
+.PHONY: all sizing probe test smoke signoff clean
 
-all: rtl rtl-lint model gmid sizing layout
+all: rtl rtl-lint model gmid sizing layout probe
+
+# the analog top with its feedback wire opened to the loop bench's injections
+probe: build/spice/tarcab_analog_probe.spice
+
+build/spice/tarcab_analog_probe.spice: spice/tarcab_analog.spice tarcab/loop.py
+	$(PYTHON) -m tarcab.loop probe $< $@
 
 sizing: gmid
 	$(PYTHON) -m tarcab.sizing --gmid $(GMID_DIR)

@@ -62,8 +62,25 @@ def run_step(bench, name, deck):
 
 
 def loop_figures(bench, level):
-    """Crossover (Hz), phase margin (degrees) and input capacitance (F) of the loop at one level."""
+    """Crossover (Hz) and phase margin (degrees) of the amplifier's gain from its own pins, and the input
+    capacitance (F), at one level.
+
+    The model holds the tail's coupling into vin apart from its two poles, so
+    the poles come from vinn / (vin - vinn) with the loop closed and driven from
+    the source, not from the loop bench's return ratio, which holds both.
+    """
     control = [
+        "alter @i.xdut.iprobe[acmag]=0",
+        "alter @vsrc[acmag]=1",
+        "ac dec 50 1k 1g",
+        "let amplifier_gain = v(xdut.vinn) / (v(vin) - v(xdut.vinn))",
+        "let amplifier_db = db(amplifier_gain)",
+        "let amplifier_phase = 180 / pi * cph(amplifier_gain)",
+        "meas ac ugb_hz when amplifier_db=0 fall=1",
+        "meas ac phase_at_ugb find amplifier_phase when amplifier_db=0 fall=1",
+        "let ugb_mhz = ugb_hz / 1e6",
+        "let pm_deg = 180 + phase_at_ugb",
+        "print ugb_mhz pm_deg",
         f"let input_pf = 1e12 * imag((1 - v(vin)) / ({SOURCE_RESISTANCE:g} * v(vin))) / (2 * pi * frequency)",
         f"meas ac cin_pf find input_pf at={INPUT_FREQUENCY:g}",
     ]

@@ -10,13 +10,13 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from tarcab.drift import read_figures, sample_folders  # noqa: E402
+from tarcab.loop import LoopError, read_loop  # noqa: E402
 from tarcab.measure import final_value, find_edges, settling_time  # noqa: E402
 from tarcab.sweep import (CORE_CELL, DESIGN_TAIL_UA, LOADS, SRE_CELL, SweepError, class_factor,  # noqa: E402
                           core_netlist, design_factor, read_point, read_sweep, table_settings, with_scales)
 from tarcab.waveform import WaveformError, read_wrdata  # noqa: E402
 
 STEP_COLUMNS = ("time", "v(vsrc)", "v(vout)", "v(vin)")
-LOOP_COLUMNS = ("frequency", "loop_db", "loop_phase")
 SIGNOFF_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 DPI = 100
 BAND_MV = 1.0
@@ -79,7 +79,7 @@ def worst_settling(runs):
 
 def least_margin(runs):
     """Corner with the least phase margin, and the UGB and margin of every corner."""
-    loops = {corner: figures_of(folder, "run.log", ("ugb_mhz", "pm_deg"))
+    loops = {corner: figures_of(folder, "post.log", ("ugb_mhz", "pm_deg"))
              for corner, folder in corner_folders(runs, "loop").items()}
     worst = min(loops, key=lambda corner: loops[corner]["pm_deg"])
     return worst, loops
@@ -177,12 +177,12 @@ def loop_figure(runs, commit, png, vcm):
     figure, (gain, phase) = plt.subplots(2, 1, figsize=(6.0, 4.4), sharex=True)
     for corner, color in zip(shown, ("tab:blue", "tab:red")):
         try:
-            trace = read_wrdata(folders[corner] / "loop.txt", LOOP_COLUMNS)
-        except WaveformError as error:
+            frequency, loop_gain = read_loop(folders[corner] / "loop.txt")
+        except (LoopError, WaveformError) as error:
             raise PlotError(str(error)) from None
         label = f"{corner}: UGB {loops[corner]['ugb_mhz']:.1f} MHz, PM {loops[corner]['pm_deg']:.1f} deg"
-        gain.semilogx(trace["frequency"], trace["loop_db"], color=color, label=label)
-        phase.semilogx(trace["frequency"], trace["loop_phase"], color=color)
+        gain.semilogx(frequency, 20 * np.log10(np.abs(loop_gain)), color=color, label=label)
+        phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(loop_gain))), color=color)
         phase.plot(loops[corner]["ugb_mhz"] * 1e6, loops[corner]["pm_deg"] - 180, "o", color=color, markersize=4)
     gain.axhline(0, color="0.4", linewidth=0.6)
     phase.axhline(-180, color="0.4", linewidth=0.6)
@@ -196,7 +196,8 @@ def loop_figure(runs, commit, png, vcm):
     figure.tight_layout()
     save(figure, png)
 
-    caption = (f"Loop gain and phase at unity gain into 5 pF with vcm = {vcm:g} V, at tt and at {worst}, "
+    caption = (f"Loop gain and phase at unity gain into 5 pF with vcm = {vcm:g} V, as the return ratio at the "
+               f"feedback wire with the 10 kOhm source on vin, at tt and at {worst}, "
                f"the corner with the least phase margin of {corner_list(loops)}. "
                f"The dots mark the crossover. Loop bench, commit {commit}, {netlist_words(runs)}.")
     if worst == "tt":

@@ -400,7 +400,7 @@ def bench_figures(run, bench, corner, log_name, wanted):
 
 
 BENCH_LOGS = {"step": ("post.log", STEP_FIGURES), "idle": ("command.log", (IDLE_FIGURE,)),
-              "loop": ("run.log", LOOP_FIGURES)}
+              "loop": ("post.log", LOOP_FIGURES)}
 
 
 def missed_rows(log_text):

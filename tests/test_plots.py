@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tarcab import plots, sweep
+from tarcab import loop, plots, sweep
 from tests.test_measure import FAST, SLOW, step_waveform, write_wrdata
 
 SIZE_LIMIT = 100_000  # bytes
@@ -29,11 +29,17 @@ def loop_runs(root, margins):
     for corner, margin in margins.items():
         folder = root / "spec" / "loop" / f"{corner}_vcm_0.95"
         folder.mkdir(parents=True)
-        (folder / "run.log").write_text(f"ugb_mhz = 20.0\npm_deg = {margin}\n")
-        gain = 100 - 20 * np.log10(frequency / 1e3)
-        phase = -90 - 90 * frequency / (frequency + 40e6)
-        lines = [" frequency       loop_db         loop_phase"]
-        lines += [f" {f:.8e} {g:.8e} {p:.8e}" for f, g, p in zip(frequency, gain, phase)]
+        (folder / "post.log").write_text(f"ugb_mhz = 20.0\npm_deg = {margin}\n")
+        # 1 V between the probe's sides and 1 A into the node of an integrator
+        # loop with an ideal return side, so the returned current is all of it
+        s = 2j * np.pi * frequency
+        loop_gain = 2 * np.pi * 20e6 / s / (1 + s / (2 * np.pi * 40e6))
+        forward = 1 / (1 + loop_gain)
+        returned = forward - 1
+        current = np.full(frequency.size, 1 - 1e-9, dtype=complex)
+        lines = [" " + " ".join(loop.COLUMNS)]
+        lines += [" " + " ".join(f"{value:.8e}" for value in (f, v.real, v.imag, r.real, r.imag, i.real, i.imag))
+                  for f, v, r, i in zip(frequency, forward, returned, current)]
         (folder / "loop.txt").write_text("\n".join(lines) + "\n")
     return root
 

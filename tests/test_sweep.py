@@ -282,7 +282,7 @@ def test_loop_takes_the_lowest_level_and_folders_carry_the_class(tmp_path):
     for vcm, ugb, pm in ((0.2, 11.0, 62.0), (0.95, 13.0, 58.0)):
         folder = run / "spec" / "loop" / f"tt_vcm_{vcm}_load_2_cload_20p"
         folder.mkdir(parents=True)
-        (folder / "run.log").write_text(f"ugb_mhz = {ugb}\npm_deg = {pm}\n")
+        (folder / "post.log").write_text(f"ugb_mhz = {ugb}\npm_deg = {pm}\n")
     setting = sweep.Setting("c20", 12, load=2, cload="20p")
     point = sweep.read_point(tmp_path, "c20", "tt", 7, setting, ("step", "idle", "loop"))
     assert point.failures == []

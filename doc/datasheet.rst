@@ -17,7 +17,12 @@ Description
 The amplifier has two stages. A PMOS input pair with a 30 uA tail feeds a
 folded cascode, and the class-AB output pair is driven through two
 translinear loops that set its quiescent current. Miller capacitors of
-1.2 pF in total (kit MIM) compensate the loop.
+1.1 pF in total (kit MIM) compensate the loop, each behind a 2 kOhm kit
+poly resistor that puts the Miller zero in the left half plane. The input
+pair's gates (40/1 um a side) are kept small, because their capacitance to
+the tail couples the tail into vin behind the 10 kOhm source and takes phase
+margin. The loop gain is the return ratio at the wire from the feedback
+switch to the core's vinn pin, with the 10 kOhm source in place.
 
 A second PMOS pair with a tail current I_1 = 20 uA shares the input pair's
 gates. It is off for small signals, because dead-zone rectifiers on its
@@ -90,7 +95,7 @@ Block diagram
    * - tarcab_slicer
      - comparator of vout against vin for calibration, with its shifter into vddd
    * - tarcab_shift
-     - level shifter from vddd to vdda, one for each control bit, with a defined state on vdda alone
+     - level shifter from vddd to vdda, one for each control bit, whose output rests low when vdda rises without vddd; a loss of vddd after power-up leaves it in its last state
    * - tarcab_cal
      - successive-approximation FSM in SystemVerilog
 
@@ -272,19 +277,19 @@ the class switches during WAIT and a full calibration follows.
    * - 00
      - 5 pF
      - 10 / 10
-     - 0.6 pF
+     - 0.55 pF
      - 7
      - 500 uA
    * - 01, 11
      - 10 pF
      - 13 / 13
-     - 0.7 pF
+     - 0.65 pF
      - 9
      - 450 uA
    * - 10
      - 20 pF
      - 17 / 17
-     - 0.78 pF
+     - 0.73 pF
      - 12
      - 550 uA
 
@@ -375,9 +380,10 @@ vddd), so it runs with the calibration FSM in place of the transistors.
 - A second pole follows, and both poles are interpolated over the output
   level. At 0.2 and 1.7 V they are solved from the ring that ends the
   transistor step without the SRE, with the model's own source resistance
-  and input coupling. At 0.95 V, where no step ends, they come from the loop
-  gain's crossover and phase margin. The output is limited short of each
-  rail.
+  and input coupling. At 0.95 V, where no step ends, they come from the
+  crossover and phase margin of the amplifier's gain from its own pins,
+  vinn / (vin - vinn), since the model holds the input coupling apart.
+  The output is limited short of each rail.
 - The offset at the reset code and the six trim weights are given at 0.2,
   0.95 and 1.7 V and interpolated over vin.
 - In COMPARE the inputs are shorted, so the offset, the trim and the
@@ -385,7 +391,7 @@ vddd), so it runs with the calibration FSM in place of the transistors.
   vout with vin.
 
 The model bench fits every parameter at each corner from its own transistor
-runs (both steps, the step without the SRE, the loop gain and operating
+runs (both steps, the step without the SRE, the amplifier's gain and operating
 points) and compares the settling time of the slower edge. The trim bench
 runs the calibration FSM around the model with each mismatch sample's
 offsets, trim weights and decision thresholds measured on transistors, so

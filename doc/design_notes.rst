@@ -1298,3 +1298,67 @@ that step off alone: with 1 1 1 in its first three fields the true gmin
 stepping that had found the point failed, and with 1 10 10 ngspice ran
 spice3 gmin stepping instead, so it changes the stepping itself and is not
 used.
+
+Loop margin lost through the source resistance
+----------------------------------------------
+
+The loop bench read vinn / (vin - vinn) from a closed-loop ac run, which is
+the amplifier's gain from its own pins and is the same behind 10 kOhm as
+behind 1 Ohm. The bench now breaks the wire from the feedback switch to the
+core's vinn pin with a voltage and a current injection (Middlebrook's double
+injection) and takes the return ratio with the 10 kOhm source on vin. It
+read 48.0 degrees at ff_cold, vcm 0.95 V (22.8 MHz), 47.4 degrees on the
+worst of ten mismatch samples, 49.6 and 47.9 degrees in the 10 and 20 pF
+classes, and 9.85 MHz at ss_hot in the 20 pF class (``signoff sim`` of the
+loop bench at a4029b9 with the new bench, core extracted).
+
+Cause. Each input gate's capacitance to the tail (about 0.19 pF on the vin
+device of the 60/1.5 um pair) couples the tail into vin. The tail follows
+vinn, so behind 10 kOhm part of every change of vinn comes back on vin and
+cancels part of the differential input. With 1 V injected at ff_cold and
+22.8 MHz, vin moved 0.20 V leading vinn by 72 degrees, which turned the
+differential input by 11.7 degrees. The extracted wiring between vin and
+vinn or the tail (1 and 12 fF) is small beside it.
+
+Attempts, each a single run of the loop bench's deck at ff_cold, vcm 0.95 V,
+mismatch sample 1, with the extracted core's netlist edited (47.7 degrees
+and 22.8 MHz as it stood):
+
+======================================  =========  ==========
+Change                                  UGB (MHz)  PM (deg)
+======================================  =========  ==========
+pair at L = 0.75 um, W as drawn         29.2       48.3
+series 1, 2, 3, 4 kOhm on Cc alone      23.0-24.6  51.5, 55.0, 58.3, 61.3
+pair 40/1 um (W/L kept, 44 % area)      23.5       55.7
+pair 40/1 um and 1 kOhm on Cc           23.8       59.6
+pair 40/1 um and 2 kOhm on Cc           24.2       63.3
+======================================  =========  ==========
+
+The shorter channel alone raised gm/ID and the crossover with it. The pair
+is now 40/1 um a side (W/L 40 as before, 40 um2 per device, drawn again in
+tarcab_core), which cuts the coupling at its cause, and a kit poly resistor
+ahead of every Miller capacitor moves the Miller zero into the left half
+plane, which gives the margin that the remaining coupling and mismatch need.
+With 1.5 kOhm the loop bench over all four corners (``signoff sim``, core
+extracted) gave 61.6 degrees at ff_cold and 65.1, 67.3 and 68.8 degrees at
+tt, ss_cold and ss_hot into 5 pF, 61.1 degrees on the worst mismatch sample,
+61.9 and 58.8 degrees in the 10 and 20 pF classes, and 14.0, 11.8 and
+10.2 MHz at ss_hot in the three classes.
+
+The step bench on that netlist (``signoff sim``, all corners and classes)
+settled the 5 pF steps in 69.7 ns at ss_hot, against 91 to 93 ns before,
+and the undershoot at ff_cold fell from 68.8 to 33.7 mV and the kick into
+vin from 97.3 to 70.9 mV. The rising and falling slew at ss_cold fell from
+40.9 and 40.5 to 38.0 and 38.0 V/us, under the 40 V/us stretch rows. One
+step run at ss_cold a change showed that the pair caused it (60/1.5 um a
+side with the resistor gave 40.4 and 41.2 V/us, no resistor 38.5 and
+38.1 V/us): the larger gates' kick had held vin further ahead of vout, and
+the SRE on for longer, near the end of the ramp. The Miller capacitors are
+now 0.55 pF a side (1.1 pF in all), which gave 41.0 and 41.8 V/us at
+ss_cold, and the resistors 2 kOhm, which gave 60.0 degrees at ff_cold into
+5 pF and 57.7 degrees into 20 pF, and 10.8 MHz at ss_hot into 20 pF, each a
+single run of the bench's deck at the worst vcm of that row.
+
+The probe's voltage source changed the Newton path, and at ff_cold the
+shared hints alone lost the operating point that the closed wire had
+reached, so the loop bench also takes the translinear loops' hints.

@@ -48,8 +48,8 @@ severity, the fix (or the reason for none) and the bench that covers it.
      - serious
      - tarcab_bias makes a ready flag (iref flowing and vdda above 1.0 to 1.4 V),
        the FSM waits until ready has been high for 16 cycles, and
-       tarcab_shift rests with its output low on vdda alone (bias off, short
-       off, feedback on).
+       tarcab_shift rests with its output low when vdda rises without vddd
+       (bias off, short off, feedback on).
      - system bench power-up, and the supply orders of doc/power_up.rst
    * - R5
      - The search leaves up to a whole step, not half a step.

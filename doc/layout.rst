@@ -28,9 +28,9 @@ Fingers that share a drain column must belong to one device, so each device
 takes its fingers in twos around a drain, and a device with an odd number of
 pairs puts its single fingers at the two ends of the row.
 
-- Input pair, left to right: dummy, A, BB, AA, BB, AA, BB, A, dummy, where A is
-  XM1l (vinn, fold_l) and B is XM1r (vin, fold_r). Both centroids fall on the
-  middle of the row.
+- Input pair, left to right: dummy, A, BB, AA, BB, A, dummy, with 1 um
+  gates, where A is XM1l (vinn, fold_l) and B is XM1r (vin, fold_r). Both
+  centroids fall on the middle of the row.
 - SRE pair: dummy, A, BB, A, dummy, with A on vinn and sre_l.
 - The end dummies have gate, drain and source on the A drain, so LVS drops
   them. They load fold_l and sre_l only, which shows in the wiring table below.
@@ -66,7 +66,7 @@ their fingers side by side, so that one gate pad serves both.
 Ties and wiring
 ---------------
 
-- An n+ tie runs along each side of the input pair, which is 26.6 um wide, and
+- An n+ tie runs along each side of the input pair, which is 14.1 um wide, and
   along one side of every other device of the top row.
 - A tie strip runs under every DAC row, beneath its vdda strap.
 - A p+ tie beside XMsen covers the only n+ diffusion outside a well (LU.b).
@@ -80,17 +80,17 @@ datatype 25).
 Results
 -------
 
-From ``signoff run signoff/tarcab_core.toml -j 2`` on this machine, which ended
-in SIGNOFF PASS.
+From ``signoff run signoff/tarcab_core.toml`` on this machine with the
+40/1 um input pair (run of COMMIT_B), which ended in SIGNOFF PASS.
 
 ==========================  ==================================  ==========
 Check                       Result                              Time
 ==========================  ==================================  ==========
-DRC (kit deck and maximal)  no violation                        10 s
+DRC (kit deck and maximal)  no violation                        7 s
 LVS                         27 devices and 23 ports match       1 s
-Extraction                  392.6 fF of wiring capacitance      1 s
+Extraction                  369.4 fF of wiring capacitance      1 s
 tarcab_core.area_um2        5430.7 um2
-Whole run                   with the DAC bench and the fault    23 s
+Whole run                   with the DAC bench and the fault    21 s
 ==========================  ==================================  ==========
 
 The DAC bench (benches/core_dac.sp) simulates the extracted netlist. It biases
@@ -104,9 +104,9 @@ input pair at code 000000. Mismatch was not simulated.
 =======  =========  ===============  ===============  =======
 Corner   Step (nA)  Full scale (nA)  Carry (LSB)      gm (uS)
 =======  =========  ===============  ===============  =======
-tt       50.10      3156.1           -0.0019          157.7
-ss_hot   50.10      3155.4           -0.0027          130.3
-ff_cold  50.12      3157.4           -0.0016          171.5
+tt       50.10      3156.1           -0.0019          159.6
+ss_hot   50.10      3155.4           -0.0027          132.5
+ff_cold  50.12      3157.4           -0.0016          173.2
 =======  =========  ===============  ===============  =======
 
 Wiring capacitance of the nets that leave the core, from the same run's
@@ -115,12 +115,12 @@ extracted netlist (total to all other nets, largest part in parentheses):
 ======  =========  ==================
 Net     Total      Largest part
 ======  =========  ==================
-fold_l  17.4 fF    7.5 fF to tail
-fold_r  12.6 fF    3.2 fF to vin
+fold_l  13.1 fF    5.8 fF to tail
+fold_r  9.1 fF     2.4 fF to tail
 sre_l   5.8 fF     4.1 fF to sre_tail
 sre_r   3.7 fF     2.5 fF to sre_tail
-vinn    25.5 fF    12.2 fF to tail
-vin     23.0 fF    12.1 fF to tail
+vinn    15.2 fF    5.8 fF to tail
+vin     13.2 fF    5.7 fF to tail
 ======  =========  ==================
 
 Planted fault

@@ -2,7 +2,7 @@ import pya
 
 # name: (PCell, w, l, ng); w is the total over all fingers, dummies included
 DEVICES = {
-    "pair": ("pmosHV", "140u", "1.5u", "14"),        # 12 gates of XM1l/XM1r and two end dummies
+    "pair": ("pmosHV", "100u", "1u", "10"),          # 8 gates of XM1l/XM1r and two end dummies
     "tail": ("pmosHV", "60u", "2u", "6"),            # XMtail
     "sre_pair": ("pmosHV", "12u", "2u", "6"),        # 4 gates of XMsl/XMsr and two end dummies
     "sre_tail": ("pmosHV", "40u", "2u", "4"),        # XMstail

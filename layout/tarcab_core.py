@@ -204,9 +204,9 @@ STEER_GATES = ["trimb4", "trimb4", "trimb0", "trim0", "trim4", "trim4", "trim1",
 # PAIRS
 # A gates on vinn, B gates on vin, drains at the ends so that the end dummies
 # short to a drain and drop out of LVS
-PAIR_COLUMNS = ["fold_l", "fold_l", "tail", "fold_r", "tail", "fold_l", "tail", "fold_r",
-                "tail", "fold_l", "tail", "fold_r", "tail", "fold_l", "fold_l"]
-PAIR_GATES = ["dummy", "A", "B", "B", "A", "A", "B", "B", "A", "A", "B", "B", "A", "dummy"]
+PAIR_COLUMNS = ["fold_l", "fold_l", "tail", "fold_r", "tail", "fold_l", "tail", "fold_r", "tail", "fold_l",
+                "fold_l"]
+PAIR_GATES = ["dummy", "A", "B", "B", "A", "A", "B", "B", "A", "dummy"]
 SRE_COLUMNS = ["sre_l", "sre_l", "sre_tail", "sre_r", "sre_tail", "sre_l", "sre_l"]
 SRE_GATES = ["dummy", "A", "B", "B", "A", "dummy"]
 
@@ -356,7 +356,7 @@ def draw_top(canvas, cells, y):
     canvas.rect(NWELL, tail_x - 1.6, y - WELL_MARGIN, tail.right + WELL_MARGIN, top + WELL_MARGIN)
 
     # input pair in a well tied to tail
-    pair = Device(canvas, cells["pair"], pair_x, y, 1.5, 10.0, 14)
+    pair = Device(canvas, cells["pair"], pair_x, y, 1.0, 10.0, len(PAIR_GATES))
     left_tie = tie(canvas, pair_x - 0.9, y + 0.3, top - 0.3)
     right_tie = tie(canvas, pair.right + 0.6, y + 0.3, top - 0.3)
     for x in (left_tie, right_tie):
@@ -367,11 +367,11 @@ def draw_top(canvas, cells, y):
     strap(canvas, 2, y, tail.column(1) - 0.3, right_tie + 0.3)
     strap(canvas, 1, y, pair_x - 0.2, pair.right + 0.2)
     strap(canvas, 3, y, pair_x - 0.2, pair.right + 0.2)
-    canvas.label(METAL2, "fold_l", pair.column(7), y + 1.6)
-    canvas.label(METAL2, "fold_r", pair.column(7), y + 8.4)
+    canvas.label(METAL2, "fold_l", pair.column(5), y + 1.6)
+    canvas.label(METAL2, "fold_r", pair.column(5), y + 8.4)
     pair.end_dummy(0, 0)
-    pair.end_dummy(13, 14)
-    pair_riser = gate_risers(canvas, pair, PAIR_GATES, 6, y, top)
+    pair.end_dummy(len(PAIR_GATES) - 1, len(PAIR_GATES))
+    pair_riser = gate_risers(canvas, pair, PAIR_GATES, 4, y, top)
     canvas.rect(NWELL, pair_x - 1.6, y - WELL_MARGIN, pair.right + 1.6, top + WELL_MARGIN)
 
     # SRE pair in a well tied to sre_tail; its 2 um fingers take three narrow straps
@@ -484,7 +484,8 @@ def main():
     low, high = STRAP[3]
     canvas.via2(fold_r_x, row_y + (low + high) / 2)
     canvas.rect(METAL3, fold_r_x - 0.25, fold_y["fold_r"] - 0.2, fold_r_x + 0.25, row_y + high)
-    canvas.rect(METAL3, steer.column(4) - 0.3, fold_y["fold_r"] - 0.2, fold_r_x + 0.25, fold_y["fold_r"] + 0.2)
+    canvas.rect(METAL3, steer.column(4) - 0.3, fold_y["fold_r"] - 0.2, max(fold_r_x + 0.25, steer.column(14) + 0.3),
+                fold_y["fold_r"] + 0.2)
 
     canvas.rect(METAL3, SUPPLY_X - 0.3, -1.0, SUPPLY_X + 0.3, rail[1])
 

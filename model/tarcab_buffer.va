@@ -19,7 +19,7 @@ module tarcab_buffer(vin, vout, cmp, bias_en, slicer_en, compare, sre_en,
   parameter real f2_095 = 45e6 from (0:inf);
   parameter real f2_170 = 45e6 from (0:inf);
   parameter real a0_db = 140;  // high, because the offsets carry the DC error
-  parameter real cc = 1.2e-12 from (0:inf);          // integrating capacitance in TRACK
+  parameter real cc = 1.1e-12 from (0:inf);          // integrating capacitance in TRACK
   parameter real cc_compare = 0.05e-12 from (0:inf); // with the Miller capacitors floating
   parameter real rout = 10 from (0:inf);
 

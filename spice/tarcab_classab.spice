@@ -86,14 +86,19 @@ XMrn release hold vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u 
 XMrp release hold vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * MILLER CAPACITORS
-* 0.6 pF each, 1.2 pF in all; the plates reach gp, gn and vout through tarcab_switch
-XCp cpi cpo cap_cmim w=20u l=20u
-XCn cni cno cap_cmim w=20u l=20u
+* 0.55 pF each, 1.1 pF in all; the plates reach gp, gn and vout through tarcab_switch
+* The resistors add to the plate gates' 2 kOhm and put the Miller zero in the
+* left half plane near 80 MHz (estimate, tt), which adds phase at the crossover
+* that the 10 kOhm source would otherwise take through the input pair's tail.
+* The capacitance sets the slew rate with the SRE current, 41 V/us at ss_cold.
+XRzp cpi cpz vss rppd w=1u l=7.4u  ; about 2 kOhm, ahead of every Miller capacitor of its side
+XRzn cni cnz vss rppd w=1u l=7.4u
+XCp cpz cpo cap_cmim w=19.15u l=19.15u
+XCn cnz cno cap_cmim w=19.15u l=19.15u
 
 * SWITCHED MILLER CAPACITORS
-* 0.1 pF (group A) and 0.08 pF (group B) a side, so Cc is 1.4 pF in the 10 pF
-* class and 1.56 pF in the 20 pF class, where 1.6 pF put the UGB at 9.92 MHz
-* (ss_hot, vcm 0.2 V).
+* 0.1 pF (group A) and 0.08 pF (group B) a side, so Cc is 1.3 pF in the 10 pF
+* class and 1.46 pF in the 20 pF class.
 * Each reaches the main plates through its own class gates, so it floats with
 * the main capacitors in COMPARE, and its own discharge gate closes with the
 * input short. Out of its class both plates are held on vss, because a floating
@@ -104,16 +109,16 @@ XCpb xpb ypb cap_cmim w=7.3u l=7.3u
 XCnb xnb ynb cap_cmim w=7.3u l=7.3u
 
 * PLATE, DISCHARGE AND PARKING GATES, GROUP A
-XMipan cpi class10 xpa vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMipap cpi class10b xpa vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMipan cpz class10 xpa vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMipap cpz class10b xpa vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMopan cpo class10 ypa vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMopap cpo class10b ypa vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMdpan xpa sh ypa vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMdpap xpa sh_b ypa vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMxpaoff xpa class10b vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMypaoff ypa class10b vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMinan cni class10 xna vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMinap cni class10b xna vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMinan cnz class10 xna vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMinap cnz class10b xna vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMonan cno class10 yna vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMonap cno class10b yna vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMdnan xna sh yna vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -122,16 +127,16 @@ XMxnaoff xna class10b vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68
 XMynaoff yna class10b vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * PLATE, DISCHARGE AND PARKING GATES, GROUP B
-XMipbn cpi class20 xpb vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMipbp cpi class20b xpb vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMipbn cpz class20 xpb vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMipbp cpz class20b xpb vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMopbn cpo class20 ypb vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMopbp cpo class20b ypb vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMdpbn xpb sh ypb vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMdpbp xpb sh_b ypb vdda sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMxpboff xpb class20b vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMypboff ypb class20b vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMinbn cni class20 xnb vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMinbp cni class20b xnb vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMinbn cnz class20 xnb vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMinbp cnz class20b xnb vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMonbn cno class20 ynb vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMonbp cno class20b ynb vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMdnbn xnb sh ynb vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -4,8 +4,11 @@
 * INPUT PAIR
 * vin on the fold_r side makes the buffer non-inverting from vin
 XMtail tail vbp vdda vdda sg13_hv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u  ; 30 uA at the bias density
-XM1l fold_l vinn tail tail sg13_hv_pmos w=60u l=1.5u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u  ; 90 um2 each against mismatch, gm/ID near 10.5
-XM1r fold_r vin tail tail sg13_hv_pmos w=60u l=1.5u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
+* Each gate's capacitance to the tail couples the tail into vin behind the
+* 10 kOhm source, a second path around the loop that takes phase margin in
+* proportion to the gate area, so the area is kept small at a W/L of 40.
+XM1l fold_l vinn tail tail sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u  ; 40 um2 each, gm/ID near 10.5
+XM1r fold_r vin tail tail sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
 
 * SRE PAIR
 XMsen sre_enb sre_en vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u

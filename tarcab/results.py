@@ -63,7 +63,7 @@ LINES = (
     Line("Spread of the supply current at rest, sigma over mean", classes("quiescent_spread", False),
          worst="high"),
     Line("Supply current disabled, en low", classes("disabled_current", False)),
-    Line("Supply current disabled, vddd absent", classes("disabled_current_without_vddd", False)),
+    Line("Supply current disabled, vddd absent from power-up", classes("disabled_current_without_vddd", False)),
     Line("SRE mirror current at rest, 10 samples", classes("sre_rest_current", False)),
     Line("Offset after trim, 30 samples", classes("offset_trimmed", False), classes("offset_trimmed_stretch", False),
          source="model with the extracted core's offsets, steps and thresholds"),

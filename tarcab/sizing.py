@@ -11,7 +11,7 @@ from tarcab.gmid import GmidError, load_table, lookup
 
 # BUDGETS
 # tt, 27 C; currents follow the block budgets of the buffer
-CC = 1.2e-12  # F, Miller capacitance in all
+CC = 1.1e-12  # F, Miller capacitance in all
 UGB_TARGET = 20e6  # Hz, leaves 10 MHz at ss_hot
 IREF = 10e-6  # A
 
@@ -34,8 +34,8 @@ def input_pair_gm_id():
 
 
 DEVICES = (
-    Device("tarcab_core", "XM1l", "pmos", 15e-6, 1.5, 0.0, 1.2,
-           "gm1 = 2 pi UGB Cc sets gm/ID; 90 um2 against mismatch"),
+    Device("tarcab_core", "XM1l", "pmos", 15e-6, 1.0, 0.0, 1.2,
+           "gm1 = 2 pi UGB Cc sets gm/ID; 40 um2 keeps the tail's coupling into vin small"),
     Device("tarcab_core", "XMtail", "pmos", 30e-6, 2.0, 7.0, 0.6,
            "tail of 30 uA at the bias diode density, strong enough inversion to match the diode"),
     Device("tarcab_core", "XMstail", "pmos", 20e-6, 2.0, 7.0, 0.6, "SRE tail I_1 = 20 uA"),

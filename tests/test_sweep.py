@@ -170,7 +170,7 @@ def test_scaled_variant(tmp_path):
     folder = sweep.write_variant(setting, ROOT / "spice", tmp_path)
     classab = (folder / "tarcab_classab.spice").read_text()
     capacitor = sweep.find_device(classab, "XCp")
-    assert capacitor.params == {"w": "30u", "l": "20u"} and capacitor.nodes == ["cpi", "cpo"]
+    assert capacitor.params == {"w": "28.725u", "l": "19.15u"} and capacitor.nodes == ["cpz", "cpo"]
     output = sweep.find_device(classab, "XMop")
     assert (output.params["w"], output.params["ng"], output.params["l"]) == ("255u", "17", "0.5u")
     assert sweep.find_device(classab, "XCn").line() == sweep.find_device(CLASSAB, "XCn").line()

@@ -31,7 +31,8 @@ side). During a large step one side of the pair takes the whole tail, and
 the current above the dead zone is mirrored M = 7 times into the fold node
 that charges the Miller capacitor. On the falling edge one more copy of that
 current drains fold_r, where the input tail's charge lands, so the gn
-cascode keeps conducting and the step undershoots by 68 mV at most. This is the
+cascode keeps conducting and the step undershoots by 44 mV at most (ff_cold,
+clean-clone CI run of baada5f). This is the
 slew-rate enhancement of "A Class AB Operational Transconductance Amplifier
 (OTA) with a Slew-Rate Enhancement (SRE) Auxiliary Circuit" (Li, Luo and
 Wei, Section III.A), which lifts the slew rate from I_tail/Cc towards
@@ -414,6 +415,46 @@ extracted core, and the logic and flow rows from the RTL and the routed
 FSM.
 
 .. include:: results.rst
+
+The table is from the clean-clone CI run of cee060b, before the input pair
+was drawn at 40/1 um and the Miller capacitors got their nulling resistors,
+and its loop rows read the amplifier's gain from its own pins. The run of
+baada5f, which the generator refused because three rows lacked a value
+there, gave these loop figures as the return ratio at the feedback wire with
+the 10 kOhm source on vin (transistors, core extracted, worst over corners,
+input levels and samples):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - 5 pF
+     - 10 pF
+     - 20 pF
+   * - UGB into C_L
+     - at least 10 MHz
+     - 15.20 MHz (ss_hot)
+     - 12.65 MHz (ss_hot)
+     - 10.81 MHz (ss_hot)
+   * - Phase margin into C_L
+     - at least 55 deg
+     - 60.02 deg (ff_cold)
+     - 60.72 deg (ff_cold)
+     - 57.71 deg (ff_cold)
+   * - Phase margin, 10 mismatch samples
+     - at least 55 deg
+     - 59.46 deg (ff_cold, sample 4), 119 of 120 runs
+     - no row
+     - no row
+   * - Phase margin into 0.2 pF
+     - at least 55 deg
+     - 72.99 deg (ff_cold)
+     - 77.99 deg (ff_cold)
+     - 81.08 deg (ff_cold)
+
+The row "Supply current disabled, vddd absent" is taken with vddd absent
+from power-up.
 
 The stress figures are read by the system bench over every MOS and every
 net of tarcab_analog in the simulated netlist, from the rise of bias_en to

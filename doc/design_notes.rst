@@ -1362,3 +1362,34 @@ single run of the bench's deck at the worst vcm of that row.
 The probe's voltage source changed the Newton path, and at ff_cold the
 shared hints alone lost the operating point that the closed wire had
 reached, so the loop bench also takes the translinear loops' hints.
+
+The clean-clone CI run of baada5f met every loop row (60.0 degrees at
+ff_cold into 5 pF, 59.46 degrees on the worst mismatch sample, 60.7 and
+57.7 degrees in the 10 and 20 pF classes, 15.2, 12.6 and 10.8 MHz at
+ss_hot) and every step row, with the 5 pF steps settling in 64.7 ns at
+ss_hot. Two faults came with the better-damped loop:
+
+- The model's fit needed a ringing step. The poles at 0.2 and 1.7 V were
+  refitted to the ring that ends the transistor step without the SRE, and
+  the overload recovery to the moment vin - vout changes sign. At tt,
+  ss_hot and ss_cold the step now settles without a ring or without
+  crossing vin, and the model bench gave no value there. A level whose
+  edge does not ring now keeps the poles of the amplifier's gain from its
+  pins, and a slew that never crosses vin ends where vout comes within
+  1 mV of it. With only that, ``signoff sim`` of the model bench gave
+  -1.2, 4.4 and 24.0 percent at tt, ss_hot and ss_cold: at ss_cold the
+  falling step's 5.5 mV ring was fitted, and the poles at 0.2 V came out
+  at 13.5 MHz against 21.4 MHz from the loop. A ring is now fitted only
+  above 10 mV of overshoot. Refitted on the same transistor runs, the
+  model then gave -1.2, 4.4 and 3.1 percent (tt, ss_hot, ss_cold); at
+  ff_cold, where both edges ring above 10 mV, the CI run of baada5f gave
+  -0.09 percent with the fit unchanged.
+- One mismatch sample (ss_hot, vcm 1.7 V, sample 2) loses its operating
+  point in the sre_rest and loop decks: the first Newton solve diverges
+  ("trouble with node iref") and every stepping fallback fails. By hand on
+  that deck, the loop hints, itl1 = 300, 40 gmin steps, gmin = 1e-11 and a
+  hint on both tails still failed; rshunt = 1e12 and dropping the vout and
+  vinn hints each reached it, but rshunt lost samples 6 and 10 at ss_hot in
+  the sre_rest bench, and the shared hints are not changed for one sample
+  (design note "Operating point lost at a crossing"). The two rows stay on
+  the open list with that run's other 119 values.

@@ -469,3 +469,10 @@ from the system bench with the core extracted and the other cells schematic.
      - rows rail_excess and junction_forward (gating), and gate_voltage,
        printed and on the open list with its best figure; make crossings
        and make power-up
+   * - L1
+     - The loop bench could not see the 10 kOhm source; its return ratio
+       gave 48 degrees at ff_cold.
+     - serious
+     - Input pair 40/1 um, 2 kOhm ahead of each Miller capacitor, Cc
+       1.1 pF.
+     - every loop row

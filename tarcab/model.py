@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from tarcab.drift import LEVELS
-from tarcab.measure import final_value, find_edges
+from tarcab.measure import SETTLE_BAND, final_value, find_edges
 from tarcab.waveform import WaveformError, check_trace, crossings, value_at
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -45,6 +45,10 @@ KICK_WIDTH = 0.01  # V of vin - vout over which the model's coupling changes edg
 
 class ModelError(Exception):
     pass
+
+
+class NoRing(ModelError):
+    """A step's tail that settles without a ring to fit."""
 
 
 def level_name(level):
@@ -404,7 +408,11 @@ def fit_recovery(trace, parameters):
         begin = passed[0]
         turned = np.nonzero(difference[begin:] * edge.direction <= 0)[0]
         if len(turned) == 0:
-            raise ModelError(f"vin - vout never changes sign after the edge at {edge.mid:.6g} s")
+            # a damped edge never crosses vin, so its slew ends where vout comes within the band
+            turned = np.nonzero(difference[begin:] * edge.direction <= SETTLE_BAND)[0]
+        if len(turned) == 0:
+            raise ModelError(f"vin - vout never comes within {SETTLE_BAND * 1e3:g} mV after the edge at "
+                             f"{edge.mid:.6g} s")
         end = begin + turned[0] + int(round(RECOVERY_AFTER / GRID))
         slewing = np.nonzero((vout - initial) * edge.direction >= LOW_FRACTION * abs(final - initial))[0][0]
         span = slice(slewing, min(end, len(grid)))
@@ -477,6 +485,9 @@ def fit_input(trace, parameters):
 # The tail is fitted from the output's return through its final value after
 # the overshoot until it stays within RING_FLOOR of the overshoot.
 RING_FLOOR = 0.02
+# A smaller overshoot (the damped corners) leaves too little tail for the
+# fit, and its poles came out about a third low at ss_cold.
+RING_LEAST = 10e-3  # V
 
 
 def ring(time, output, edge, final):
@@ -493,22 +504,24 @@ def ring(time, output, edge, final):
     error = (np.interp(grid, time, output) - final) * edge.direction
     beyond = np.nonzero(error > 0)[0]
     if len(beyond) == 0:
-        raise ModelError(f"output never passes its final value after the edge at {edge.mid:.6g} s")
+        raise NoRing(f"output never passes its final value after the edge at {edge.mid:.6g} s")
     back = np.nonzero(error[beyond[0]:] < 0)[0]
     if len(back) == 0:
-        raise ModelError(f"output never rings back through its final value after the edge at {edge.mid:.6g} s")
+        raise NoRing(f"output never rings back through its final value after the edge at {edge.mid:.6g} s")
     start = beyond[0] + back[0]
     peak = float(np.max(error[beyond[0]:start]))
+    if peak < RING_LEAST:
+        raise NoRing(f"the overshoot after the edge at {edge.mid:.6g} s, {peak * 1e3:.3g} mV, is too small to fit")
     stop = np.nonzero(np.abs(error) > RING_FLOOR * peak)[0][-1] + 1
     tail = error[start:stop]
     if len(tail) < 20:
-        raise ModelError(f"ring after the edge at {edge.mid:.6g} s is too short to fit")
+        raise NoRing(f"ring after the edge at {edge.mid:.6g} s is too short to fit")
 
     rows = np.column_stack([tail[1:-1], tail[:-2]])
     (first, second), _, rank, _ = np.linalg.lstsq(rows, tail[2:], rcond=None)
     roots = np.roots([1.0, -first, -second]).astype(complex)
     if rank < 2 or abs(roots[0].imag) < 1e-12:
-        raise ModelError(f"the tail after the edge at {edge.mid:.6g} s decays without ringing")
+        raise NoRing(f"the tail after the edge at {edge.mid:.6g} s decays without ringing")
     pole = np.log(roots[np.argmax(roots.imag)]) / GRID
     if not pole.real < 0:
         raise ModelError(f"the ring after the edge at {edge.mid:.6g} s does not decay")
@@ -541,7 +554,8 @@ def ring_parameters(trace, parameters):
     """ugb and f2 at the final level of each edge from the ring of the transistor step.
 
     The coupling that the loop sees in the tail is the model's own at zero
-    vin - vout, halfway between its two edge values.
+    vin - vout, halfway between its two edge values. An edge whose tail does
+    not ring gives nothing, so its level keeps the poles it has.
     """
     time, source, output, vin, edges = step_traces(trace)
     coupling = 0.5 * (parameters["cin_rise"] + parameters["cin_fall"])
@@ -554,7 +568,11 @@ def ring_parameters(trace, parameters):
         level = min(LEVELS, key=lambda candidate: abs(candidate - final))
         if abs(level - final) > 0.05:
             raise ModelError(f"the edge at {edge.mid:.6g} s ends at {final:.3f} V, away from every level")
-        unity, second = ring_poles(*ring(time, output, edge, final), parameters["cin"], coupling)
+        try:
+            tail = ring(time, output, edge, final)
+        except NoRing:
+            continue
+        unity, second = ring_poles(*tail, parameters["cin"], coupling)
         found[f"ugb_{level_name(level)}"] = unity
         found[f"f2_{level_name(level)}"] = second
     return found

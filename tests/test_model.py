@@ -215,6 +215,20 @@ def test_fit_recovery_finds_the_model_own_time(recover_fall):
     assert found["rise"] == pytest.approx(0, abs=0.3e-9)
 
 
+def test_fit_recovery_ends_a_damped_slew_at_the_band():
+    trace, parameters = recovery_case(3e-9)
+    high = trace["v(vsrc)"] > (LOW + HIGH) / 2
+    vin, vout = trace["v(vin)"], trace["v(vout)"]
+    # the same edges held 0.5 mV short of vin, so vin - vout never changes sign
+    trace["v(vout)"] = np.where(high, np.minimum(vout, vin - 0.5e-3), np.maximum(vout, vin + 0.5e-3))
+    found = model.fit_recovery(trace, parameters)
+    assert 0 <= found["fall"] <= model.RECOVERY_LONGEST and 0 <= found["rise"] <= model.RECOVERY_LONGEST
+    # held 5 mV short, the slew never ends
+    trace["v(vout)"] = np.where(high, np.minimum(vout, vin - 5e-3), np.maximum(vout, vin + 5e-3))
+    with pytest.raises(ModelError, match="never comes within"):
+        model.fit_recovery(trace, parameters)
+
+
 def test_input_charges_known_answer():
     time = np.arange(0, 400e-9, model.GRID)
     vin = np.interp(time, [0, 10e-9, 12e-9, 200e-9, 202e-9, 400e-9], [LOW, LOW, HIGH, HIGH, LOW, LOW])
@@ -307,9 +321,29 @@ def test_ring_parameters_need_the_whole_step():
     del trace["v(vout)"]
     with pytest.raises(ModelError):
         model.ring_parameters(trace, {"cin": 0.02e-12, "cin_rise": 0.17e-12, "cin_fall": 0.12e-12})
-    # a step that settles without ringing
-    with pytest.raises(ModelError):
-        model.ring_parameters(synthetic_step(), {"cin": 0.02e-12, "cin_rise": 0.17e-12, "cin_fall": 0.12e-12})
+
+def test_ring_parameters_keep_the_poles_of_a_step_without_ring():
+    assert model.ring_parameters(synthetic_step(), {"cin": 0.02e-12, "cin_rise": 0.17e-12,
+                                                    "cin_fall": 0.12e-12}) == {}
+
+
+def test_ring_leaves_a_small_overshoot_unfitted():
+    time, output, edge = ringing_edge(overshoot=0.005)
+    with pytest.raises(model.NoRing, match="too small"):
+        model.ring(time, output, edge, HIGH)
+    time, output, edge = ringing_edge(overshoot=0.03)
+    assert model.ring(time, output, edge, HIGH)[0] == pytest.approx(25e6, rel=0.01)
+
+
+def test_ring_tells_a_plain_decay_from_a_garbled_trace():
+    time, output, edge = ringing_edge()
+    plain = np.where(time < 40e-9, output, HIGH + 0.05 * np.exp(-np.maximum(time - 40e-9, 0) / 10e-9))
+    with pytest.raises(model.NoRing):
+        model.ring(time, plain, edge, HIGH)
+    output[3000] = math.nan
+    with pytest.raises(ModelError) as error:
+        model.ring(time, output, edge, HIGH)
+    assert not isinstance(error.value, model.NoRing)
 
 # STEP WAVEFORMS
 

@@ -81,7 +81,7 @@ Results
 -------
 
 From ``signoff run signoff/tarcab_core.toml`` on this machine with the
-40/1 um input pair (run of COMMIT_B), which ended in SIGNOFF PASS.
+40/1 um input pair (the core as committed in baada5f), which ended in SIGNOFF PASS.
 
 ==========================  ==================================  ==========
 Check                       Result                              Time

@@ -1385,11 +1385,12 @@ ss_hot. Two faults came with the better-damped loop:
   ff_cold, where both edges ring above 10 mV, the CI run of baada5f gave
   -0.09 percent with the fit unchanged.
 - One mismatch sample (ss_hot, vcm 1.7 V, sample 2) loses its operating
-  point in the sre_rest and loop decks: the first Newton solve diverges
+  point in the sre_rest and loop decks, and another (ff_cold, vcm 0.2 V,
+  sample 3) in the sre_rest deck: the first Newton solve diverges
   ("trouble with node iref") and every stepping fallback fails. By hand on
   that deck, the loop hints, itl1 = 300, 40 gmin steps, gmin = 1e-11 and a
   hint on both tails still failed; rshunt = 1e12 and dropping the vout and
   vinn hints each reached it, but rshunt lost samples 6 and 10 at ss_hot in
   the sre_rest bench, and the shared hints are not changed for one sample
   (design note "Operating point lost at a crossing"). The two rows stay on
-  the open list with that run's other 119 values.
+  the open list with that run's other values.

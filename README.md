@@ -174,8 +174,9 @@ levels and samples:
 
 Every other row of that run held its limit but model_settling, which gave a
 value at ff_cold only (the model's fit then needed a ringing step, mended
-since), and sre_rest_current and the mismatch margin, which lost one
-operating point each (ss_hot, vcm 1.7 V, sample 2). signoff/pending lists
+since), and sre_rest_current and the mismatch margin, which lost the
+operating point of two runs and one run (ss_hot, vcm 1.7 V, sample 2, in
+both, and ff_cold, vcm 0.2 V, sample 3, in sre_rest). signoff/pending lists
 those. The system run's settling after calibration was 64.69 ns (ss_hot)
 and its offset on transistors 0.3073 mV (ss_cold) in the 5 pF class. The row "Supply current disabled, vddd absent" is taken with vddd
 absent from power-up; a loss of vddd after power-up leaves each level
@@ -270,7 +271,10 @@ of 9d9b1ab on the same runs, as it did in the run of f6c065a (191.0), and
 the classes' own benches (loop, step, openloop, nosre, idle and the two
 system runs) add about 75 minutes. The 180 CPU-minute aim and the 200
 CPU-minute ceiling of the plan are therefore not met, and stay on the open
-list.
+list. The clean-clone CI run of baada5f, with the loop's return ratio (two
+ac solves a run), printed 745.8 CPU-minutes and 136.4 minutes of wall time,
+but other simulations of this work shared the machine for most of it, so
+its times overstate a run alone and are not broken down here.
 
 Runs outside CI, each recorded in doc/ with its commit, all on netlists
 before the 40/1 um input pair, the nulling resistors and the 0.55 pF Miller

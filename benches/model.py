@@ -171,7 +171,7 @@ def fit(trace, bare_trace, loop, static):
 
     # Two poles fitted to the loop gain ring about 9 % slower than the step's
     # tail at tt, so the poles at 0.2 and 1.7 V are refitted to the tail of the
-    # edge that ends there. The ring is read from the step without the SRE,
+    # edge that ends there, where it rings. The ring is read from the step without the SRE,
     # where the loop settles with the SRE pair off, so the poles are not fitted
     # to the step that the model is compared with. No edge ends at 0.95 V,
     # which keeps the loop's. The second pass settles the couplings that the

@@ -381,7 +381,9 @@ vddd), so it runs with the calibration FSM in place of the transistors.
 - A second pole follows, and both poles are interpolated over the output
   level. At 0.2 and 1.7 V they are solved from the ring that ends the
   transistor step without the SRE, with the model's own source resistance
-  and input coupling. At 0.95 V, where no step ends, they come from the
+  and input coupling, where that ring overshoots by 10 mV or more. At
+  0.95 V, where no step ends, and at a level whose step settles without
+  such a ring, they come from the
   crossover and phase margin of the amplifier's gain from its own pins,
   vinn / (vin - vinn), since the model holds the input coupling apart.
   The output is limited short of each rail.

@@ -178,9 +178,11 @@ since), and sre_rest_current and the mismatch margin, which lost the
 operating point of two runs and one run (ss_hot, vcm 1.7 V, sample 2, in
 both, and ff_cold, vcm 0.2 V, sample 3, in sre_rest). signoff/pending lists
 those. The system run's settling after calibration was 64.69 ns (ss_hot)
-and its offset on transistors 0.3073 mV (ss_cold) in the 5 pF class. The row "Supply current disabled, vddd absent" is taken with vddd
-absent from power-up; a loss of vddd after power-up leaves each level
-shifter in its last state, so the buffer stays biased.
+and its offset on transistors 0.3073 mV (ss_cold) in the 5 pF class.
+
+The row "Supply current disabled, vddd absent" is taken with vddd absent
+from power-up; a loss of vddd after power-up leaves each level shifter in
+its last state, so the buffer stays biased.
 
 The drift rows that the specification locks run at tt, and the project's own
 drift rows at tt, ss_hot and ff_cold (the drift bench sets its own
@@ -195,7 +197,7 @@ baada5f) off its source through the 10 kOhm resistance around the COMPARE
 phases of a calibration, and further with vin near 1.7 V, so the source must
 tolerate that back-drive. The drawn core signs off on its own (`signoff run
 signoff/tarcab_core.toml`: DRC, LVS, extraction and its DAC step of 50.1 nA
-at tt, ss_hot and ff_cold, in the run of 9d9b1ab). The flow's slack
+at tt, ss_hot and ff_cold, in its run on the core of baada5f). The flow's slack
 uses its one nominal RC extraction at both library corners.
 
 In the run of cee060b, read over every MOS and net of tarcab_analog from

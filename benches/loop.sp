@@ -23,7 +23,10 @@ XCload vout 0 cap_cmim w={57.7u*sqrt(cload/5p)} l={57.7u*sqrt(cload/5p)}
 * the probe's branch changes the Newton path, and at ff_cold the shared hints
 * alone lost the operating point that the closed wire had reached
 .include $ROOT/benches/include/loop_hints.sp
-.option method=gear reltol=1e-4
+* KLU reaches the operating point of a mismatch sample (ss_hot, vcm 1.7 V,
+* sample 2) whose first Newton iteration Sparse 1.3 loses, with the same
+* figures elsewhere to the printed digits
+.option method=gear reltol=1e-4 klu
 
 * MEASURES
 * return ratio at the probe by a voltage and then a current injection

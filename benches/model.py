@@ -30,11 +30,16 @@ RING_PASSES = 2
 # from an operating point at 0.2 V instead, with the edges 0.5 us in and the
 # same 1.2 us after each, which saves half of every step run.
 POWER_UP = "benches/include/powerup.sp"
+# The step bench's steps are at most 0.5 ns, but the fits below read the ring
+# that ends each edge, which moved with them (ff_cold: the pole at 0.2 V from
+# 67.8 to 75.4 MHz, and model_settling from -0.09 to -13.2 percent), so every
+# step here keeps steps of at most 0.2 ns.
 STEP_LINES = {
     "Vsrc vsrc 0 pwl(0 0.2 3u 0.2 3.001u 1.7 4.2u 1.7 4.201u 0.2)":
         "Vsrc vsrc 0 pwl(0 0.2 0.5u 0.2 0.501u 1.7 1.7u 1.7 1.701u 0.2)",
-    "tran 0.2n 5.4u uic": "tran 0.2n 2.9u",
+    "tran 0.2n 5.4u 0 0.5n uic": "tran 0.2n 2.9u",
 }
+POWERED_LINES = {"tran 0.2n 5.4u 0 0.5n uic": "tran 0.2n 5.4u uic"}
 # the step bench's first edge is at 3 us, so its trace from 2.5 us on has the
 # edges where a step from an operating point has them
 POWERED_SHIFT = 2.5e-6  # s
@@ -69,8 +74,8 @@ def loop_figures(bench, level):
     the poles come from vinn / (vin - vinn) with the loop closed and driven from
     the source, not from the loop bench's return ratio, which holds both.
     """
+    # the loop bench's own injections are left out, since the model does not read them
     control = [
-        "alter @i.xdut.iprobe[acmag]=0",
         "alter @vsrc[acmag]=1",
         "ac dec 50 1k 1g",
         "let amplifier_gain = v(xdut.vinn) / (v(vin) - v(xdut.vinn))",
@@ -85,7 +90,7 @@ def loop_figures(bench, level):
         f"meas ac cin_pf find input_pf at={INPUT_FREQUENCY:g}",
     ]
     deck = command_deck(ROOT / "benches/loop.sp", bench.header, bench.netlist, parameters={"vcm": level},
-                        control=control)
+                        control=control, own_control=True)
     name = f"loop_{level_name(level)}"
     # once the shared hints have lost one loop deck, the others start from the
     # reset code's solved point at once
@@ -99,7 +104,8 @@ def loop_figures(bench, level):
             print(f"model: {error}; hinting it from the reset code's own point", file=sys.stderr)
     if log is None:
         deck = command_deck(ROOT / "benches/loop.sp", bench.header, bench.netlist, parameters={"vcm": level},
-                            control=control, replace={HINT_INCLUDE: "\n".join(solved_hints(bench, level))})
+                            control=control, own_control=True,
+                            replace={HINT_INCLUDE: "\n".join(solved_hints(bench, level))})
         log = bench.run(f"{name}_solved", deck)
     figures = read_figures(log)
     missing = [name for name in ("ugb_mhz", "pm_deg", "cin_pf") if name not in figures]
@@ -134,7 +140,8 @@ def transistor_step(bench, name, extra=()):
         if not operating_point_lost((bench.folder / f"{name}.log").read_text()):
             raise
         print(f"model: {error}; running {name} from a power-up instead", file=sys.stderr)
-        deck = command_deck(ROOT / f"benches/{name}.sp", bench.header, bench.netlist, save=columns, columns=columns)
+        deck = command_deck(ROOT / f"benches/{name}.sp", bench.header, bench.netlist, save=columns, columns=columns,
+                            lines=POWERED_LINES)
         trace = from_time(read_wrdata(run_step(bench, f"{name}_powered", deck), STEP_COLUMNS + columns),
                           POWERED_SHIFT)
     try:

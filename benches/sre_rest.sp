@@ -13,7 +13,10 @@ Rsre vdda sre_en 1k
 .include $ROOT/benches/include/dut.sp
 
 .include $ROOT/benches/include/nodeset.sp
-.option method=gear reltol=1e-4
+* KLU reaches the operating points of two mismatch samples (ss_hot, vcm 1.7 V,
+* sample 2; ff_cold, vcm 0.2 V, sample 3) whose first Newton iteration Sparse 1.3
+* loses, with the same currents elsewhere to eight digits
+.option method=gear reltol=1e-4 klu
 
 * MEASURES
 * channel current of each rectifier diode and of each mirror that it drives into a fold node

@@ -1394,3 +1394,56 @@ ss_hot. Two faults came with the better-damped loop:
   the sre_rest bench, and the shared hints are not changed for one sample
   (design note "Operating point lost at a crossing"). The two rows stay on
   the open list with that run's other values.
+
+CI over its time limit
+----------------------
+
+The landing CI of ca56da2 did not finish within its 120 minutes: the
+spec stage alone took 6044 s there, and the faults stage, which reruns the
+model bench at four corners on the SRE fault's copy, did not end. The run
+folders of the clean-clone CI run of baada5f show where the time went.
+
+- A lost operating point cost about 240 s, 200 of them in ngspice's last
+  fallback, a 10 us transient from the failed state, whose result the
+  Python benches' log check refuses anyway (trim, ff_cold, sample 19: six
+  lost points, 26 minutes). ``optran 1 1 1 2e-10 1e-8 0`` in every deck of
+  the Python benches keeps ngspice's own ladder and cuts that transient to
+  10 ns. The lost point of sample 19 then failed in 44 s instead of 240 s;
+  the lost points of sample 14 still spent about 125 s each in that
+  transient's time-step cuts.
+- Sparse 1.3 lost the first Newton iteration of about half the operating
+  points at ff_cold and ss_hot, which then took 25 to 45 s of gmin stepping
+  (about 28 of the 48 loop runs at ff_cold, each with two ac solves and so
+  two operating points) or were lost. KLU, from the same hints, solved the
+  merged operating-point run of trim sample 14 at ff_cold in 14 s without
+  stepping (about 530 s of fallbacks with Sparse), took 18 to 22 s where
+  Sparse took 32 to 56 s on three cold starts, and gave the same points
+  within 3 uV. It also reached the three points that the loop and sre_rest
+  decks had lost (ss_hot, vcm 1.7 V, sample 2: 69.12 degrees and
+  0.0250 nA; ff_cold, vcm 0.2 V, sample 3: 0.871 pA), with the same figures
+  elsewhere to the printed digits (loop: 60.0214 against 60.0215 degrees at
+  ff_cold, vcm 0.95 V). KLU is set in the Python benches' decks and in the
+  loop and sre_rest decks. It is not set in the noise deck, where an
+  earlier trial broke .noise, nor in the step, system, openloop and
+  disabled decks, where it saved little.
+- The step deck ran 5.4 us in steps of at most 0.2 ns. At 0.5 ns it takes
+  half the time (112 against about 240 s at ss_cold), and against 0.2 ns
+  the figures moved by at most 0.03 V/us (slew), 0.16 ns (settling),
+  0.3 mV (overshoot) and 0.9 mV (vin kick) at ss_cold and ff_cold. At 1 ns
+  the overshoot moved by 1.1 mV, so 0.5 ns is kept. The model bench keeps
+  0.2 ns for its own steps: its fits read the ring that ends each edge,
+  and with 0.5 ns its pole at 0.2 V moved from 67.8 to 75.4 MHz and the
+  row at ff_cold from -0.09 to -13.2 percent (``signoff sim``).
+- The model bench's loop runs still made the loop bench's two injection
+  solves, which it does not read, before its own source-driven one. Its
+  loop runs now take their analyses from the model bench alone.
+
+By ``signoff sim`` on this machine, timed per run folder: with the short
+transient alone, the trim bench at ff_cold took 56.8 minutes for samples 1
+to 19 against 102.4 in the CI run of baada5f, with the same offsets after
+trim to the printed digit. With KLU as well, samples 1 and 2 took 88 and
+89 s against 142 and 136, but sample 3 took 407 s against 314: KLU lost
+the reset code's point at 0.2 V there as Sparse did, and each point that
+KLU loses spends about 110 s in its fallbacks after singular-matrix
+warnings. The SRE fault's model run at ss_cold took 4.9 minutes against
+35 (its merged operating-point run 99 s against 1261 s).

@@ -6,6 +6,7 @@ import numpy as np
 
 from tarcab.drift import LEVELS
 from tarcab.measure import SETTLE_BAND, final_value, find_edges
+from tarcab.operating import SHORT_OPTRAN
 from tarcab.waveform import WaveformError, check_trace, crossings, value_at
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -73,13 +74,14 @@ def expand(path, replace=None):
 
 
 def command_deck(path, header, netlist, parameters=None, replace=None, save=(), columns=(), control=(),
-                 lines=None):
+                 lines=None, own_control=False):
     """A bench deck for a command run: the corner's header and netlist (None leaves it out), then the
     deck's own lines after its title.
 
     parameters overrides .param lines that the deck already has, lines maps
     whole lines of the deck to their new text, save and columns extend its
-    save and wrdata lines, and control goes before .endc.
+    save and wrdata lines, and control goes before .endc; with own_control,
+    control takes the place of the deck's own analyses and measures.
     """
     title, *body = expand(path, replace).splitlines()
     for old, new in (lines or {}).items():
@@ -87,6 +89,12 @@ def command_deck(path, header, netlist, parameters=None, replace=None, save=(), 
         if len(found) != 1:
             raise ModelError(f"{path}: {len(found)} lines read '{old}', expected one")
         body[found[0]] = new
+    if own_control:
+        starts = [number for number, line in enumerate(body) if line.strip().lower() == ".control"]
+        ends = [number for number, line in enumerate(body) if line.strip().lower() == ".endc"]
+        if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+            raise ModelError(f"{path}: {len(starts)} .control and {len(ends)} .endc lines, expected one of each")
+        body[starts[0] + 1:ends[0]] = ["set num_threads=1"]
     text = "\n".join(body)
     for name, value in (parameters or {}).items():
         text, count = re.subn(rf"^\.param {name}=\S+$", f".param {name}={value:g}", text, flags=re.MULTILINE)
@@ -98,6 +106,11 @@ def command_deck(path, header, netlist, parameters=None, replace=None, save=(), 
                                   text, flags=re.MULTILINE)
             if count != 1:
                 raise ModelError(f"{path}: {count} {keyword} lines, expected one")
+    # a point that the deck loses fails at once, as in the operating-point decks
+    text, count = re.subn(r"^\.control$", lambda match: match.group(0) + "\n" + SHORT_OPTRAN, text,
+                          flags=re.MULTILINE)
+    if count != 1:
+        raise ModelError(f"{path}: {count} .control lines, expected one")
     if control:
         text, count = re.subn(r"^\.endc$", lambda match: "\n".join(control) + "\n.endc", text, flags=re.MULTILINE)
         if count != 1:

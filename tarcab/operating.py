@@ -11,6 +11,16 @@ ROOT = Path(__file__).resolve().parents[1]
 FSM = ROOT / "build/rtl/tarcab_cal.vvp"
 COSIM_COPY = "tarcab_cal.vvp"
 
+# ngspice's last way to an operating point, after the first iteration, gmin
+# stepping and source stepping have failed, is a transient from the failed
+# state, 10 us long by default. check_log refuses any log that took it, and at
+# ff_cold it spent about 200 s of every lost point (trim, ff_cold, sample 19:
+# 240 s against 44 s for the same lost point with this line). The first three
+# fields keep ngspice's own ladder (first iteration, gmin stepping, source
+# stepping); the last three cut the transient to 10 ns in 0.2 ns steps with no
+# supply ramp.
+SHORT_OPTRAN = "optran 1 1 1 2e-10 1e-8 0"
+
 
 def cal_logic(folder):
     """The FSM subcircuit for a deck run in folder, with the compiled FSM copied beside it.
@@ -152,10 +162,15 @@ class Bench:
             "",
             "* OPERATING-POINT HINTS",
             *hints,
-            ".option method=gear reltol=1e-4 itl1=1000",
+            # KLU pivots otherwise than Sparse 1.3: from the same hints it
+            # solved merged runs whose first iteration Sparse lost (trim,
+            # ff_cold, sample 14: 14 s against about 530 s of fallbacks), and
+            # each iteration is faster; the points agree within 3 uV
+            ".option method=gear reltol=1e-4 itl1=1000 klu",
             "",
             ".control",
             "set num_threads=1",
+            SHORT_OPTRAN,
             *control,
             ".endc",
             ".end",

@@ -6,6 +6,7 @@ import pytest
 
 from tarcab import model
 from tarcab.model import ModelError
+from tarcab.operating import SHORT_OPTRAN
 
 ROOT = model.ROOT
 LOW, HIGH = 0.2, 1.7
@@ -398,6 +399,25 @@ def test_command_deck_inlines_the_bench_and_sets_its_parameters():
     assert "$ROOT" not in deck
     assert any(line.startswith("Xdut ") for line in lines)
     assert lines.index("print extra") == lines.index(".endc") - 1
+    # a lost operating point ends in ngspice's short transient, ahead of the deck's first analysis
+    assert lines[lines.index(".control") + 1] == SHORT_OPTRAN
+    assert lines.index(SHORT_OPTRAN) < min(number for number, line in enumerate(lines) if line.startswith("ac "))
+
+
+def test_command_deck_can_take_the_place_of_the_deck_s_analyses(tmp_path):
+    deck = model.command_deck(ROOT / "benches/loop.sp", "H", "N", control=["ac dec 10 1k 1g", "print x"],
+                              own_control=True)
+    lines = deck.splitlines()
+    start, end = lines.index(".control"), lines.index(".endc")
+    assert lines[start + 1:end] == [SHORT_OPTRAN, "set num_threads=1", "ac dec 10 1k 1g", "print x"]
+    assert "vprobe[acmag]=1" not in deck
+    bench = tmp_path / "bench.sp"
+    bench.write_text("* bench\n.control\nop\n.endc\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(ModelError):
+        model.command_deck(bench, "H", "N", control=["op"], own_control=True)
+    bench.write_text("* bench\nR1 a 0 1k\n.end\n")
+    with pytest.raises(ModelError):
+        model.command_deck(bench, "H", "N", control=["op"], own_control=True)
 
 
 def test_command_deck_refuses_what_the_deck_does_not_have(tmp_path):

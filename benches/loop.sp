@@ -20,12 +20,10 @@ Xdut vin vout iref sre_en bias_en_d slicer_en_d compare_d class10_d class20_d
 XCload vout 0 cap_cmim w={57.7u*sqrt(cload/5p)} l={57.7u*sqrt(cload/5p)}
 
 .include $ROOT/benches/include/nodeset.sp
-* the probe's branch changes the Newton path, and at ff_cold the shared hints
-* alone lost the operating point that the closed wire had reached
-.include $ROOT/benches/include/loop_hints.sp
-* KLU reaches the operating point of a mismatch sample (ss_hot, vcm 1.7 V,
-* sample 2) whose first Newton iteration Sparse 1.3 loses, with the same
-* figures elsewhere to the printed digits
+* KLU from the shared hints alone: on Sparse 1.3 the probe's branch changed the
+* Newton path, and the shared hints lost points at ff_cold; with the translinear
+* loops hinted too, Sparse lost ss_hot, vcm 1.7 V, sample 2 and KLU lost tt,
+* vcm 1.7 V, sample 5, both of which KLU reaches without those hints
 .option method=gear reltol=1e-4 klu
 
 * MEASURES

@@ -1447,3 +1447,20 @@ the reset code's point at 0.2 V there as Sparse did, and each point that
 KLU loses spends about 110 s in its fallbacks after singular-matrix
 warnings. The SRE fault's model run at ss_cold took 4.9 minutes against
 35 (its merged operating-point run 99 s against 1261 s).
+
+The clean-clone CI run of 1eb4a07 printed 528.8 CPU-minutes and 84.9
+minutes of wall time on this machine (spec 4156 s, faults 892 s, the four
+faults caught), and ended SIGNOFF FAIL on three runs that KLU lost: the
+drift bench's cold start at ss_hot, sample 25 (the shared hints and the
+loops' hints both), and the loop bench at tt, vcm 1.7 V, sample 5.
+Sparse 1.3 reaches the first by gmin stepping (28 s), and KLU reaches the
+second without the translinear loops' hints, as it does ss_hot, vcm 1.7 V,
+sample 2, which Sparse had lost with them. So the Python benches now run a
+deck that KLU lost once more on Sparse before their own fallbacks, and the
+loop bench takes the shared hints alone. The trim bench spent 52 of its
+212 CPU-minutes in 7 runs at ff_cold that lost a point; a merged run of
+several codes that loses a point now sends every code to one run a level,
+since a run of one code's three levels lost the same point again on each of
+them. The two class system runs, about 12 minutes each, were queued after
+every other class row and ended the spec stage alone for its last 9
+minutes; their rows now come first of the project's rows.

@@ -21,6 +21,15 @@ COSIM_COPY = "tarcab_cal.vvp"
 # supply ramp.
 SHORT_OPTRAN = "optran 1 1 1 2e-10 1e-8 0"
 
+# KLU pivots otherwise than Sparse 1.3: from the same hints it solved merged
+# runs whose first iteration Sparse lost (trim, ff_cold, sample 14: 14 s
+# against about 530 s of fallbacks), each iteration is faster, and the points
+# agree within 3 uV. It loses other points (drift, ss_hot, sample 25, whose
+# cold start Sparse reaches by gmin stepping), so Bench.run tries a deck that
+# KLU lost once more on Sparse before any fallback of the bench's own.
+SPARSE_OPTIONS = ".option method=gear reltol=1e-4 itl1=1000"
+KLU_OPTIONS = SPARSE_OPTIONS + " klu"
+
 
 def cal_logic(folder):
     """The FSM subcircuit for a deck run in folder, with the compiled FSM copied beside it.
@@ -162,11 +171,7 @@ class Bench:
             "",
             "* OPERATING-POINT HINTS",
             *hints,
-            # KLU pivots otherwise than Sparse 1.3: from the same hints it
-            # solved merged runs whose first iteration Sparse lost (trim,
-            # ff_cold, sample 14: 14 s against about 530 s of fallbacks), and
-            # each iteration is faster; the points agree within 3 uV
-            ".option method=gear reltol=1e-4 itl1=1000 klu",
+            KLU_OPTIONS,
             "",
             ".control",
             "set num_threads=1",
@@ -182,7 +187,19 @@ class Bench:
         return [f".param vcm={level:g} load={self.load}", self.start_hints] + ([self.loop_hints] if loops else [])
 
     def run(self, name, text):
-        return run_deck(self.folder, name, text, self.pdk_root)
+        """The log of one deck, run on KLU and, where KLU lost its operating point, again on Sparse 1.3.
+
+        A caller that reads name's log after a failure reads the KLU run's.
+        """
+        try:
+            return run_deck(self.folder, name, text, self.pdk_root)
+        except DriftError:
+            lines = text.splitlines()
+            log = self.folder / f"{name}.log"
+            if KLU_OPTIONS not in lines or not log.is_file() or not operating_point_lost(log.read_text()):
+                raise
+        sparse = [SPARSE_OPTIONS if line == KLU_OPTIONS else line for line in lines]
+        return run_deck(self.folder, f"{name}_sparse", "\n".join(sparse) + "\n", self.pdk_root)
 
     def solve(self, name, code, hints, points):
         """Operating points of one code, each checked, in the order given.

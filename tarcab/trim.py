@@ -202,10 +202,15 @@ def measure_static(bench, temperature=None):
         rest = {}
     else:
         rest = reset_code_rest()
+    # A merged run that lost a point sends every code to one run a level: a
+    # run of one code's three levels lost the same point again on every such
+    # sample at ff_cold (about 110 s of fallbacks each), where a converging
+    # level costs about 2 s.
     try:
         solved_codes = bench.solve_codes("codes", plan, switched_nodesets(rest.get(LEVELS[0], start), images))
         rest = rest or dict(zip(others, solved_codes[RESET_CODE]))
     except DriftError:
+        bench.levels_apart = True
         solved_codes = None
         rest = rest or reset_code_rest()
     bases = {**rest, first: start}
@@ -233,6 +238,7 @@ def solve_trimmed(bench, codes, static, temperature=None):
         solved = bench.solve_codes("after", [(code, points) for code in distinct],
                                    switched_nodesets(bases[LEVELS[0]], static.images))
     except DriftError:
+        bench.levels_apart = True
         solved = {code: solve_levels(bench, f"after_{code:02d}", code, list(LEVELS), bases, static.images, temperature)
                   for code in distinct}
     return {code: {level: offset(solution) for level, solution in zip(LEVELS, solved[code])} for code in distinct}

@@ -206,9 +206,12 @@ def test_static_figures_from_one_run_or_from_each_code(merged_fails):
     assert static.offsets[0.2] == pytest.approx(PRETRIM + 0.02e-3)
     assert static.weights[1.7] == pytest.approx([STEP * 2 ** bit for bit in range(6)])
     assert len(static.solutions) == 7 * 3
-    apart = [f"code_{code:02d}" for code in [RESET_CODE] + [toggled(bit) for bit in range(6)]]
+    # after a lost merged run, every code is solved one level a run
+    apart = [f"code_{RESET_CODE:02d}_{level}" for level in ("095", "170")]
+    apart += [f"code_{toggled(bit):02d}_{level}" for bit in range(6) for level in ("020", "095", "170")]
     assert bench.runs[:2] == ["start_020", "codes"]
     assert bench.runs[2:] == (apart if merged_fails else [])
+    assert bench.levels_apart == merged_fails
 
 
 def test_static_figures_after_a_cold_start_at_another_level():
@@ -231,7 +234,8 @@ def test_trimmed_offsets_once_for_each_code(merged_fails):
     trimmed = solve_trimmed(bench, [0b100111, 0b100110, 0b100111], static)
     assert list(trimmed) == [0b100111, 0b100110]
     assert trimmed[0b100110][1.7] == pytest.approx(linear_offset(0b100110) + 0.17e-3)
-    assert bench.runs == ["after"] + (["after_39", "after_38"] if merged_fails else [])
+    apart = [f"after_{code:02d}_{level}" for code in (39, 38) for level in ("020", "095", "170")]
+    assert bench.runs == ["after"] + (apart if merged_fails else [])
 
 
 class FailingLevelBench(StaticBench):

@@ -32,7 +32,7 @@ the current above the dead zone is mirrored M = 7 times into the fold node
 that charges the Miller capacitor. On the falling edge one more copy of that
 current drains fold_r, where the input tail's charge lands, so the gn
 cascode keeps conducting and the step undershoots by 44 mV at most (ff_cold,
-clean-clone CI run of baada5f). This is the
+clean-clone CI run of 048cbf8). This is the
 slew-rate enhancement of "A Class AB Operational Transconductance Amplifier
 (OTA) with a Slew-Rate Enhancement (SRE) Auxiliary Circuit" (Li, Luo and
 Wei, Section III.A), which lifts the slew rate from I_tail/Cc towards
@@ -418,66 +418,26 @@ FSM.
 
 .. include:: results.rst
 
-The table is from the clean-clone CI run of cee060b, before the input pair
-was drawn at 40/1 um and the Miller capacitors got their nulling resistors,
-and its loop rows read the amplifier's gain from its own pins. The run of
-baada5f, which the generator refused because three rows lacked a value
-there, gave these loop figures as the return ratio at the feedback wire with
-the 10 kOhm source on vin (transistors, core extracted, worst over corners,
-input levels and samples):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - 5 pF
-     - 10 pF
-     - 20 pF
-   * - UGB into C_L
-     - at least 10 MHz
-     - 15.20 MHz (ss_hot)
-     - 12.65 MHz (ss_hot)
-     - 10.81 MHz (ss_hot)
-   * - Phase margin into C_L
-     - at least 55 deg
-     - 60.02 deg (ff_cold)
-     - 60.72 deg (ff_cold)
-     - 57.71 deg (ff_cold)
-   * - Phase margin, 10 mismatch samples
-     - at least 55 deg
-     - 59.46 deg (ff_cold, sample 4), 119 of 120 runs
-     - no row
-     - no row
-   * - Phase margin into 0.2 pF
-     - at least 55 deg
-     - 72.99 deg (ff_cold)
-     - 77.99 deg (ff_cold)
-     - 81.08 deg (ff_cold)
-
-The row "Supply current disabled, vddd absent" is taken with vddd absent
-from power-up.
-
 The stress figures are read by the system bench over every MOS and every
 net of tarcab_analog in the simulated netlist, from the rise of bias_en to
-the end of the run (the clean-clone CI run of cee060b, core extracted, other
+the end of the run (the clean-clone CI run of 048cbf8, core extracted, other
 cells schematic). In the 5 pF class the largest gate voltage is 3.662 V at
-ff_cold, gate to drain of the trim-bit-0 shifter's XMlateb at 22.379 us
-during the calibration, against 3.349 V at tt and 3.048 V at ss_cold; it
+ff_cold, gate to drain of the trim-bit-1 shifter's XMlateb at 19.379 us
+during the calibration, against 3.349 V at tt and 3.043 V at ss_cold; it
 stays on the open list with its 3.6 V row. The largest excursion of a net
-beyond a rail is 0.124 V, sh_x of the switch below ground at 16.157 us at
+beyond a rail is 0.124 V, sh_x of the switch below ground at 25.157 us at
 ss_cold, and the largest forward bias of a junction is the same 0.124 V, the
-source junction of the switch's XMs1n at the same moment. In the 10 and 20 pF classes, run at ff_cold, the largest gate
-voltage is 3.712 and 3.683 V, gate to source of the class10 shifter's
-XMoutbn at 13.144 and 16.144 us, whose gate is the class10 line itself,
-pushed up to 0.112 V above the supply at a COMPARE exit by the channels of
-the class switches it drives; the rail excess and the junction figure stay at or under
-0.112 V. Stronger drivers on the class lines (a recorded attempt, not in
-this netlist) hold those lines within 16 mV of the rails and leave the
-classes at the trim shifters' 3.662 V. The
+source junction of the switch's XMs1n at the same moment. In the 10 and 20
+pF classes, run at ff_cold, the largest gate voltage is 3.723 and 3.693 V,
+gate to source of the class10 shifter's XMoutbn at 13.144 us, whose gate is
+the class10 line itself, pushed up to 0.123 V above the supply at a COMPARE
+exit by the channels of the class switches it drives; the rail excess and
+the junction figure stay at or under 0.123 V. Stronger drivers on the class
+lines (a recorded attempt, not in this netlist) hold those lines within 16
+mV of the rails and leave the classes at the trim shifters' 3.662 V. The
 COMPARE decision threshold, which has no row of its own, lies between
--0.014 and +0.443 mV over the 120 trim runs (30 samples at each corner, vin
-at 0.2 and 1.7 V), largest at ss_cold with vin at 0.2 V, sample 16.
+-0.005 and +0.548 mV over the 120 trim runs (30 samples at each corner, vin
+at 0.2 and 1.7 V), largest at ss_cold with vin at 0.2 V, sample 7.
 
 Figures
 -------

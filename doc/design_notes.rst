@@ -1392,8 +1392,8 @@ ss_hot. Two faults came with the better-damped loop:
   hint on both tails still failed; rshunt = 1e12 and dropping the vout and
   vinn hints each reached it, but rshunt lost samples 6 and 10 at ss_hot in
   the sre_rest bench, and the shared hints are not changed for one sample
-  (design note "Operating point lost at a crossing"). The two rows stay on
-  the open list with that run's other values.
+  (design note "Operating point lost at a crossing"). KLU reached both
+  points later (below, "CI over its time limit").
 
 CI over its time limit
 ----------------------
@@ -1464,3 +1464,14 @@ since a run of one code's three levels lost the same point again on each of
 them. The two class system runs, about 12 minutes each, were queued after
 every other class row and ended the spec stage alone for its last 9
 minutes; their rows now come first of the project's rows.
+
+The clean-clone CI run of 048cbf8 ended SIGNOFF PASS for both
+configurations (spec 72 of 72, faults 4 of 4, every run of every row
+valued) and printed 493.1 CPU-minutes and 76.5 minutes of wall time on this
+8-core machine: spec 3383 s against 4156 s, faults 1137 s. Its spec benches
+took 443.5 CPU-minutes by run folder: trim 197.5, system 59.0, loop 48.1,
+drift 35.7, model 26.1, step 24.0. The SRE fault's model run at ss_cold took
+825 s, since its merged run, lost on KLU, now also runs on Sparse. Still open:
+the cold start of trim sample 21 at ff_cold, which KLU and Sparse lost at
+each of the three levels before the start at 27 C found it (11.9 minutes),
+and the plan's 200 CPU-minute ceiling.

@@ -311,8 +311,8 @@ mended in the plan, and each is covered by the work that builds its mode.
      - .ci/run prints its CPU time, and the README records the CPU-minutes
        of every bench; the idle bench now starts from a checked operating
        point; the update is not built yet; the 180 CPU-minute aim is not met
-       with the classes (478.4 CPU-minutes in the clean-clone CI run of
-       cee060b, open item ci_cpu_budget)
+       with the classes (493.1 CPU-minutes in the clean-clone CI run of
+       048cbf8, open item ci_cpu_budget)
 
 Review of the built specification
 ---------------------------------
